@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Run a block testbench at one corner, outside signoff.
 # usage: tools/run_block.sh DECK [tt|ss|ff]
+# The deck names the cells that it needs on a line '* cells: ladder agg3'.
 set -euo pipefail
 
 deck=$1
@@ -16,8 +17,8 @@ printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$run/.spi
 {
   head -n 1 "$root/$deck"
   echo ".include $root/build/models/$corner.spice"
-  for cell in "$root"/cells/*.spice; do
-    echo ".include $cell"
+  for cell in $(sed -n 's/^\*[[:space:]]*cells:[[:space:]]*//p' "$root/$deck"); do
+    echo ".include $root/cells/$cell.spice"
   done
   tail -n +2 "$root/$deck"
 } > "$run/run.sp"
