@@ -1,0 +1,131 @@
+Aggregation core saturation margins over current, supply and temperature
+* cells: ladder agg3 core
+
+* supply
+VDD VDD 0 {vdd}
+
+* ladder ends
+VLL LL 0 0.885
+RLL LL VLADL 100
+CLL VLADL 0 100n
+VLH LH 0 0.915
+RLH LH VLADH 100
+CLH VLADH 0 100n
+
+* cascode bias current
+IBC IBC 0 0.5u
+
+* photocurrents
+ICOL0 COL0 0 0
+ICOL1 COL1 0 0
+ICOL2 COL2 0 0
+IROW0 ROW0 0 0
+IROW1 ROW1 0 0
+IROW2 ROW2 0 0
+CCOL0 COL0 0 0.15p
+CCOL1 COL1 0 0.15p
+CCOL2 COL2 0 0.15p
+CROW0 ROW0 0 0.15p
+CROW1 ROW1 0 0.15p
+CROW2 ROW2 0 0.15p
+
+* amplifier input loads
+CLX CX 0 0.25p
+CLY CY 0 0.25p
+
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CY IBC VDD 0 core
+
+.control
+set noaskquit
+* margin is |Vds| - |Vdsat| of each device in the X network, checked against 50 mV
+* device_index counts xp0 xm0 xp1 xm1 xp2 xm2 xcp0 xcm0 xcp1 xcm1 xcp2 xcm2 xma xmb xca xcb from 0
+let supplies = vector(2)
+let supplies[0] = 1.62
+let supplies[1] = 1.98
+let temps = vector(2)
+let temps[0] = 0
+let temps[1] = 70
+let spots = vector(2)
+let spots[0] = 2e-9
+let spots[1] = 500e-9
+let worst = 10
+let failures = 0
+let s = 0
+while s < 2
+  let supply = supplies[s]
+  alter VDD dc = supply
+  let t = 0
+  while t < 2
+    let temperature = temps[t]
+    set temp = $&temperature
+    let k = 0
+    while k < 2
+      let ispot = spots[k]
+      let c = 0
+      while c < 3
+        let lit = 1.04 * ispot
+        let dark = 0.06 * ispot
+        let i0 = dark
+        let i1 = dark
+        let i2 = dark
+        if c = 0
+          let i0 = lit
+        end
+        if c = 1
+          let i1 = lit
+        end
+        if c = 2
+          let i2 = lit
+        end
+        alter ICOL0 dc = i0
+        alter ICOL1 dc = i1
+        alter ICOL2 dc = i2
+        op
+        * collect the margins of the X network
+        let margins = vector(16)
+        let margins[0] = @m.xcore.xagx.xp0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xp0.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[1] = @m.xcore.xagx.xm0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xm0.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[2] = @m.xcore.xagx.xp1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xp1.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[3] = @m.xcore.xagx.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[4] = @m.xcore.xagx.xp2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xp2.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[5] = @m.xcore.xagx.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[6] = @m.xcore.xagx.xcp0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcp0.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[7] = @m.xcore.xagx.xcm0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcm0.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[8] = @m.xcore.xagx.xcp1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcp1.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[9] = @m.xcore.xagx.xcm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcm1.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[10] = @m.xcore.xagx.xcp2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcp2.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[11] = @m.xcore.xagx.xcm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcm2.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[12] = abs(@m.xcore.xagx.xma.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xma.msky130_fd_pr__pfet_01v8[vdsat])
+        let margins[13] = abs(@m.xcore.xagx.xmb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xmb.msky130_fd_pr__pfet_01v8[vdsat])
+        let margins[14] = abs(@m.xcore.xagx.xca.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xca.msky130_fd_pr__pfet_01v8[vdsat])
+        let margins[15] = abs(@m.xcore.xagx.xcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xcb.msky130_fd_pr__pfet_01v8[vdsat])
+        let low = minimum(margins)
+        let lowest = 0
+        let j = 0
+        while j < length(margins)
+          if margins[j] = low
+            let lowest = j
+          end
+          let j = j + 1
+        end
+        let low_mv = low * 1000
+        echo "headroom vdd=$&supply temp=$&temperature ispot=$&ispot column=$&c cx=$&v(cx) min_margin_mv=$&low_mv device_index=$&lowest"
+        if low < worst
+          let worst = low
+        end
+        if low < 0.05
+          let failures = failures + 1
+        end
+        let c = c + 1
+      end
+      let k = k + 1
+    end
+    let t = t + 1
+  end
+  let s = s + 1
+end
+let worst_mv = worst * 1000
+echo "worst_margin_mv=$&worst_mv below_50mv=$&failures"
+.endc
+
+.end

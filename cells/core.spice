@@ -1,0 +1,39 @@
+* Aggregation core: ladder, X and Y networks, cascode bias
+
+.subckt core VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CY IBC VDD VSS
+
+* tap ladder
+XLAD VLADL VMID VLADH VSS ladder
+
+* X and Y networks
+XAGX VLADL VMID VLADH COL0 COL1 COL2 CX CX VCN IBC VDD VSS agg3
+XAGY VLADL VMID VLADH ROW0 ROW1 ROW2 CY CY VCN IBC VDD VSS agg3
+
+* cascode bias, shared by both networks
+XBIAS VLADL VCN IBC VDD VSS cascode_bias
+
+.ends core
+
+* Cascode bias of the core
+
+.subckt cascode_bias VLADL VCN IBC VDD VSS
+
+* mirror cascode gate
+* IBC is drawn through this diode, so its gate is VCP directly. W/L 0.5 puts Vsg about
+* 0.15 V above the mirror cascodes' Vsg at 290 nA, which keeps XMA and XMB saturated at the top of the range.
+XBP0 IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica currents, 0.25 uA each
+XBP1 VCN IBC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBP2 NB IBC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN0 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBN1 SR NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input cascode gate
+* XR1 copies a pair device on the low tap, so SR sits where a pair source sits at the same density.
+* XR2 runs in moderate inversion, and its extra Vgs over a weak-inversion cascode sets the pair Vds
+* near 0.12 V. A larger Vds starves the dark pairs' cascodes at 70 C, where a 50 pA pair has only 0.2 V of Vgs.
+XR1 VDD VLADL SR VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XR2 VCN VCN SR VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends cascode_bias
