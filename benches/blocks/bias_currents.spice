@@ -1,0 +1,60 @@
+Bias output currents in both modes
+* cells: bias amp16
+
+* supply and bench current
+VDD VDD 0 {vdd}
+IBIAS VDD IBIAS 1u
+VREFS REFS 0 0.9
+RREF REFS VREF 100
+CREF VREF 0 100n
+
+* speed pin toggled with 2 ns edges through 1 kOhm
+VSPEED SPEEDS 0 pulse(0 {vdd} 5u 2n 2n 20u 40u)
+RSPEED SPEEDS SPEED 1k
+
+XBIAS IBIAS SPEED IBXO IBYO IBC VDD 0 bias
+
+* amplifiers as loads, ammeters in the bias lines
+VAMX IBXO IBX 0
+VAMY IBYO IBY 0
+VINP INPS 0 0.9
+RINP INPS INP 1meg
+CINP INP 0 0.75p
+XAMPX INP OUTX VREF IBX VDD 0 amp16
+XAMPY INP OUTY VREF IBY VDD 0 amp16
+
+* core cascode bias load
+VAMC IBCS IBC 0
+VIBC IBCS 0 0.9
+
+.control
+set noaskquit
+
+* operating point currents, slow then fast
+op
+let ibx = i(vamx)*1e6
+let iby = i(vamy)*1e6
+let ibc = i(vamc)*1e6
+echo "bias_currents: slow ibx_ua $&ibx iby_ua $&iby ibc_ua $&ibc"
+tran 10n 45u
+let ibxt = i(vamx)*1e6
+let settle = -1
+let slowx = -1
+let fastx = -1
+meas tran fastx find ibxt at=24u
+meas tran fastib find i(vamy) at=24u
+meas tran fastic find i(vamc) at=24u
+meas tran slowx find ibxt at=44u
+let fasty = fastib*1e6
+let fastc = fastic*1e6
+echo "bias_currents: fast ibx_ua $&fastx iby_ua $&fasty ibc_ua $&fastc (transient at 24 us)"
+echo "bias_currents: slow ibx_ua $&slowx (transient at 44 us)"
+
+* time for IBX to settle within 1 % after SPEED rises
+let band = 0.01*fastx
+let err = abs(ibxt - fastx)
+meas tran tset when err=band cross=last from=5u to=24u
+let tsetus = (tset - 5u)*1e6
+echo "bias_currents: fast_switch_settle_1pct_us $&tsetus"
+.endc
+.end

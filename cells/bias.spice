@@ -1,0 +1,64 @@
+* Amplifier and core bias
+
+.subckt bias IBIAS SPEED IBX IBY IBC VDD VSS
+
+* input diode
+* two 0.5 uA nfet units, long L for matching at low current
+XN0A IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN0B IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* core cascode bias sink
+* one unit, 0.5 uA in both modes
+XNC IBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pfet bias branch
+* one nfet unit pulls 0.5 uA from two 0.25 uA pfet units
+XN1 PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP0A PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP0B PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* speed inverter
+* SPEED_N low turns the fast-mode units on
+XINVP SPEED_N SPEED VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINVN SPEED_N SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* IBX slow units
+* two 0.25 uA units: 0.5 uA into the amplifier, 4 uA in all there
+XPXSA IBX PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPXSB IBX PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* IBX fast units
+* seven more units through a source switch: 2.25 uA, 18 uA in the amplifier
+* A source switch keeps every unit at the diode's Vsg and adds only a few mV at 1.75 uA.
+XSX SFX SPEED_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPXFA IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPXFB IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPXFC IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPXFD IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPXFE IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPXFF IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPXFG IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* IBY slow units
+* two 0.25 uA units: 0.5 uA into the amplifier, 4 uA in all there
+XPYSA IBY PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPYSB IBY PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* IBY fast units
+* seven more units through a source switch: 2.25 uA, 18 uA in the amplifier
+* A source switch keeps every unit at the diode's Vsg and adds only a few mV at 1.75 uA.
+XSY SFY SPEED_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPYFA IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPYFB IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPYFC IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPYFD IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPYFE IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPYFF IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPYFG IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimates
+CWX IBX VSS 50f
+CWY IBY VSS 50f
+CWC IBC VSS 50f
+CWP PB VSS 20f
+.ends bias
