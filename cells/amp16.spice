@@ -1,6 +1,6 @@
 * Gain-of-16 centroid amplifier
 
-* Two-stage Miller amplifier without its gain network
+* Two-stage amplifier without its gain network
 .subckt amp16_core INP INN OUT VREF IB VDD VSS
 
 * input pair
@@ -18,7 +18,8 @@ XM1C X VREF S1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.5
 XM2C D2 VREF S2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * mirror load
-* Long L keeps gm/Id low, so the mirror adds about 0.35 mV to the input offset.
+* Long L keeps gm/Id low, so the mirror adds an estimated 0.35 mV sigma to the
+* input offset.
 * lvt is needed for the cascode to fit under 1.62 V at the slow corner.
 XM3 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 X D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=14 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -29,7 +29,8 @@ XPXSB IBX PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 
 * IBX fast units
 * seven more units through a source switch: 2.25 uA, 18 uA in the amplifier
-* A source switch keeps every unit at the diode's Vsg and adds only a few mV at 1.75 uA.
+* The switch sits in the sources, so an off unit leaks nothing and an on unit
+* loses only a few mV of Vsg at 1.75 uA.
 XSX SFX SPEED_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPXFA IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPXFB IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -46,7 +47,8 @@ XPYSB IBY PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 
 * IBY fast units
 * seven more units through a source switch: 2.25 uA, 18 uA in the amplifier
-* A source switch keeps every unit at the diode's Vsg and adds only a few mV at 1.75 uA.
+* The switch sits in the sources, so an off unit leaks nothing and an on unit
+* loses only a few mV of Vsg at 1.75 uA.
 XSY SFY SPEED_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPYFA IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPYFB IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
