@@ -50,11 +50,14 @@ let fastc = fastic*1e6
 echo "bias_currents: fast ibx_ua $&fastx iby_ua $&fasty ibc_ua $&fastc (transient at 24 us)"
 echo "bias_currents: slow ibx_ua $&slowx (transient at 44 us)"
 
-* time for IBX to settle within 1 % after SPEED rises
-let band = 0.01*fastx
+* time for IBX to settle within 2 % after SPEED rises, then its drift
+let tset = -1
+let band = 0.02*fastx
 let err = abs(ibxt - fastx)
 meas tran tset when err=band cross=last from=5u to=24u
+meas tran early find ibxt at=7u
 let tsetus = (tset - 5u)*1e6
-echo "bias_currents: fast_switch_settle_1pct_us $&tsetus"
+let drift = (fastx - early)/fastx*100
+echo "bias_currents: fast_switch_settle_2pct_us $&tsetus drift_7us_to_24us_pct $&drift"
 .endc
 .end
