@@ -76,8 +76,8 @@ XR15 F14 INN VSS sky130_fd_pr__res_high_po_0p35 l=120
 XR16 INN VREF VSS sky130_fd_pr__res_high_po_0p35 l=120
 
 * lead capacitor
-* 12.5 fF across the 15 feedback units cancels the pole of INN's gate and
-* resistor capacitance against the 112 kOhm divider (about 4 degrees)
+* 12.5 fF across the 15 feedback units cancels the pole that INN's gate and
+* resistor capacitance make with the 112 kOhm divider (6 degrees at tt)
 XCF OUT INN sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * wire estimate
