@@ -1,0 +1,49 @@
+"""Settling time of a step response."""
+
+import numpy as np
+
+from measure.wrdata import SimulationOutputError
+
+
+def settling_time(time, value, t_step, band=0.02, tail=0.1):
+    """Time from t_step until value stays within band x step of its final value.
+
+    The final value is the mean over the last `tail` share of the record after
+    t_step, and the step is measured from the value just before t_step. A
+    record that is still outside the band within that tail, that never moves,
+    or that does not reach past t_step is undecided and raises.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 10:
+        raise SimulationOutputError("settling record is too short or misshapen")
+    if np.any(np.diff(time) <= 0):
+        raise SimulationOutputError("settling record time does not increase")
+    if not time[0] < t_step < time[-1]:
+        raise SimulationOutputError("the step lies outside the record")
+
+    before = np.interp(t_step, time, value)
+    after = time >= t_step
+    tail_start = time[-1] - tail * (time[-1] - t_step)
+    final = value[time >= tail_start].mean()
+    step = final - before
+    if abs(step) < 1e-9:
+        raise SimulationOutputError("the output did not move")
+
+    tail_values = value[time >= tail_start]
+    if np.ptp(tail_values) > 0.5 * band * abs(step):
+        raise SimulationOutputError("the output still moves at the end of the record")
+
+    outside = after & (np.abs(value - final) > band * abs(step))
+    if not np.any(outside):
+        return 0.0
+    last = np.flatnonzero(outside)[-1]
+    if last + 1 >= time.size or time[last + 1] >= tail_start:
+        raise SimulationOutputError("the output had not settled before the end of the record")
+
+    # interpolate the last crossing into the band
+    edge = band * abs(step)
+    distance = np.abs(value[last:last + 2] - final)
+    fraction = (distance[0] - edge) / (distance[0] - distance[1])
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    return float(crossing - t_step)
