@@ -9,20 +9,32 @@ XCKN CK SB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XCKP CK SB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tail
-* 4 um sets about 60 uA peak, enough to discharge P and Q within a few ns at ss
-XTAIL TAIL CK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a long tail keeps the current low, so P and Q integrate for longer and the pair sees less noise
+XTAIL TAIL CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * kickback match on INN
 * INP sees the floating DAC top plate, so the pair's gate charge moves it by several mV at the
-* strobe edge while a stiff INN would not move. INN is given the same 2.16 pF behind 28 kohm
-* (60 ns, long against the decision and short against the reset half-clock), so the kick is common.
-XRIN INN INNI VSS sky130_fd_pr__res_high_po_0p35 l=26
+* strobe edge, while a stiff INN would not move. INN is therefore sampled onto 2.16 pF, the DAC's
+* top-plate capacitance, and left floating while STROBE is high, so both inputs take the same kick
+* and both get it back at reset.
+XSIN INN SB INNI VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCIN INNI VSS sky130_fd_pr__cap_mim_m3_1 w=32.68 l=32.68
+
+* tail precharge
+* TAIL is set to INN (0.9 V) in every reset, so the pair is off and the kick it sends into both
+* inputs at the strobe edge is the same each time. Left floating, TAIL creeps up by subthreshold
+* current and the kick depends on how long ago the last strobe was.
+XPT TAIL CK INN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair
 * 4.5 um2 a device gives 2.2 mV Vth sigma for the pair, and the area keeps kT/C noise at P and Q low
 XIP P INP TAIL VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XIN Q INNI TAIL VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* integration capacitors
+* 300 fF on P and Q lengthens the integration window to several ns, which sets the input-referred noise
+XCP P VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * cross-coupled latch
 * L 0.3 halves the latch mismatch against minimum length while the pair gain divides it further

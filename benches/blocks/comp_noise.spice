@@ -1,0 +1,94 @@
+StrongARM comparator noise estimate and decision time
+* cells: comp
+
+.param vdiff=0
+
+* supply
+VDD VDD 0 {vdd}
+
+* reference, 100 ohm with 100 nF at the pin
+VVREF VREF_SRC 0 0.9
+RVREF VREF_SRC VREF 100
+CVREF VREF 0 100n
+
+* input, a 2.16 pF top plate reset to VREF and then floating, with its bottom plate stepped
+* The steps alternate in sign, +-0.6 mV (1/4 LSB) first, so that OUT toggles on every strobe.
+VDRV DRV_SRC 0 dc 0 ac 1 PWL(0 0 10n {vdiff} 1u {vdiff} 1.01u 0.0006 1.6u 0.0006 1.61u -0.0006
++ 2.225u -0.0006 2.235u 0.0006 2.85u 0.0006 2.86u -0.0006 3.475u -0.0006 3.485u 0.005 4.1u 0.005 4.11u -0.005)
+RDRV DRV_SRC DRV 50 noisy=0
+CINP INP DRV 2.16p
+VRSTI RSTI 0 PWL(0 {vdd} 0.5u {vdd} 0.502u 0)
+XRSTI INP RSTI VREF 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* strobe, 1 kohm source
+VSTR STROBE_SRC 0 PULSE(0 {vdd} 1.2875u 2n 2n 310.5n 625n 6)
+RSTR STROBE_SRC STROBE 1k
+
+XCMP INP VREF STROBE OUT VDD 0 comp
+
+* integration-phase hold for the noise estimate, open during the transient
+* The loads sit on the comparator's internal P and Q nodes, noiseless, so the pair stays saturated.
+.param rhold=1T
+RHP XCMP.P VDD {rhold} noisy=0
+RHQ XCMP.Q VDD {rhold} noisy=0
+COUT OUT 0 5f
+
+.control
+set noaskquit
+echo "comp_noise: decisions for +-0.6 mV and +-5 mV"
+tran 0.05n 5.2u
+let k = 0
+let fails = 0
+let tdmax = 0
+while k < 6
+  let tup = 1.2875u + 1n + k * 625n
+  let tread = tup + 311n
+  meas tran vin find v(inp) at=$&tup
+  meas tran vrf find v(vref) at=$&tup
+  meas tran vout find v(out) at=$&tread
+  let dmv = (vin - vrf) * 1000
+  let want = vin gt vrf
+  let got = vout gt 0.9
+  if want eq 1
+    meas tran tdec when v(out)=0.9 rise=1 from=$&tup
+  else
+    meas tran tdec when v(out)=0.9 fall=1 from=$&tup
+  end
+  let tdns = (tdec - tup) * 1e9
+  if tdns gt tdmax
+    let tdmax = tdns
+  end
+  echo "  strobe $&k: input $&dmv mV, OUT $&got, expected $&want, OUT valid $&tdns ns after STROBE"
+  if got ne want
+    let fails = fails + 1
+  end
+  let k = k + 1
+end
+echo "comp_noise: $&fails wrong decisions, slowest OUT $&tdmax ns after STROBE"
+
+* integration window, strobe edge until P has fallen by one threshold
+meas tran tint when v(xcmp.p)=1.3 fall=1 from=1.2875u
+let tintns = (tint - 1.2885u) * 1e9
+echo "comp_noise: integration window $&tintns ns"
+set tintv = $&tintns
+
+* noise at the balanced point, strobe held high
+* This is an estimate. P and Q are held near 1.4 V by noiseless loads so the pair is saturated as
+* in the integration phase, and the white floor of the input-referred density is taken over the
+* noise bandwidth 1/(2 tint) of the integration window.
+alterparam rhold=12k
+reset
+alter vstr dc=1.8
+op
+print v(xcmp.a) v(xcmp.b) v(xcmp.p) v(xcmp.q) v(xcmp.tail)
+noise v(xcmp.a,xcmp.b) vdrv dec 10 1k 10g
+setplot noise1
+let sfloor = vecmin(inoise_spectrum)
+let sigma = sfloor * sqrt(1 / (2 * $tintv * 1e-9))
+let sfloornv = sfloor * 1e9
+let sigmauv = sigma * 1e6
+echo "comp_noise: input-referred white floor $&sfloornv nV/rtHz"
+echo "comp_noise: input-referred noise estimate $&sigmauv uV rms"
+.endc
+
+.end
