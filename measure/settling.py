@@ -34,7 +34,13 @@ def settling_time(time, value, t_step, band=0.02, tail=0.1):
     if np.ptp(tail_values) > 0.5 * band * abs(step):
         raise SimulationOutputError("the output still moves at the end of the record")
 
-    outside = after & (np.abs(value - final) > band * abs(step))
+    return time_in_band(time, value, t_step, band * abs(step), final, tail_start)
+
+
+
+def time_in_band(time, value, t_start, width, final, tail_start):
+    """Time from t_start until value stays within width of final."""
+    outside = (time >= t_start) & (np.abs(value - final) > width)
     if not np.any(outside):
         return 0.0
     last = np.flatnonzero(outside)[-1]
@@ -42,8 +48,29 @@ def settling_time(time, value, t_step, band=0.02, tail=0.1):
         raise SimulationOutputError("the output had not settled before the end of the record")
 
     # interpolate the last crossing into the band
-    edge = band * abs(step)
     distance = np.abs(value[last:last + 2] - final)
-    fraction = (distance[0] - edge) / (distance[0] - distance[1])
+    fraction = (distance[0] - width) / (distance[0] - distance[1])
     crossing = time[last] + fraction * (time[last + 1] - time[last])
-    return float(crossing - t_step)
+    return float(crossing - t_start)
+
+
+def startup_time(time, value, width, tail=0.1):
+    """Time from the record's start until value stays within width of its final value.
+
+    The final value is the mean over the last `tail` share of the record; a
+    record that still moves by more than half the width there raises.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 10:
+        raise SimulationOutputError("start-up record is too short or misshapen")
+    if np.any(np.diff(time) <= 0):
+        raise SimulationOutputError("start-up record time does not increase")
+    if not width > 0:
+        raise ValueError("the band needs a positive width")
+
+    tail_start = time[-1] - tail * (time[-1] - time[0])
+    tail_values = value[time >= tail_start]
+    if np.ptp(tail_values) > 0.5 * width:
+        raise SimulationOutputError("the output still moves at the end of the record")
+    return time_in_band(time, value, time[0], width, tail_values.mean(), tail_start)

@@ -53,3 +53,22 @@ def test_flat_and_short_records_fail():
         settling_time(time[:5], time[:5], 1e-6)
     with pytest.raises(SimulationOutputError):
         settling_time(time, time, 2e-5)
+
+
+def test_startup_known_answer():
+    from measure.settling import startup_time
+    time = np.linspace(0, 100e-6, 10001)
+    value = 1.14 * (1 - np.exp(-time / 5e-6))
+    # 12 mV band around 1.14 V: 5 us x ln(1.14 / 0.012)
+    assert startup_time(time, value, 0.012) == pytest.approx(5e-6 * np.log(1.14 / 0.012), rel=2e-3)
+    assert startup_time(time, 2.0 - value, 0.012) == pytest.approx(5e-6 * np.log(1.14 / 0.012), rel=2e-3)
+    assert startup_time(time, value, 0.024) < startup_time(time, value, 0.012)
+
+
+def test_startup_still_moving_fails():
+    from measure.settling import startup_time
+    time = np.linspace(0, 100e-6, 10001)
+    with pytest.raises(SimulationOutputError):
+        startup_time(time, 1.14 * (1 - np.exp(-time / 50e-6)), 0.012)
+    with pytest.raises(ValueError):
+        startup_time(time, time, 0.0)
