@@ -27,10 +27,12 @@ RSTR STROBE_SRC STROBE 1k
 XCMP INP VREF STROBE OUT VDD 0 comp
 
 * integration-phase hold for the noise estimate, open during the transient
-* The loads sit on the comparator's internal P and Q nodes, noiseless, so the pair stays saturated.
+* The loads sit on the comparator's internal P and Q nodes, noiseless, so the pair stays saturated,
+* and INNI, which floats while STROBE is high, is held at VREF.
 .param rhold=1T
 RHP XCMP.P VDD {rhold} noisy=0
 RHQ XCMP.Q VDD {rhold} noisy=0
+RHI XCMP.INNI VREF {rhold} noisy=0
 COUT OUT 0 5f
 
 .control
@@ -89,6 +91,10 @@ let sfloornv = sfloor * 1e9
 let sigmauv = sigma * 1e6
 echo "comp_noise: input-referred white floor $&sfloornv nV/rtHz"
 echo "comp_noise: input-referred noise estimate $&sigmauv uV rms"
+* add the kT/C that XSIN samples onto INNI at every strobe, taken at 70 C for every corner
+let ktc = sqrt(1.38e-23 * 343.15 / 2.16e-12)
+let total = sqrt(sigma^2 + ktc^2) * 1e6
+echo "comp_noise: with kT/C sampled on INNI, estimate $&total uV rms"
 .endc
 
 .end
