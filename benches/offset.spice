@@ -1,0 +1,119 @@
+* Channel offset before trim, one mismatch sample
+
+* Both networks and both amplifiers are solved at an operating point for a
+* 50 nA spot on each diagonal pixel, which puts X and Y on the same column and
+* row number. The comparator's trip point comes from a bisection on a static input.
+* Each position prints its offset referred to the ladder: the amplifier output
+* against the ideal, plus the comparator trip point divided by the gain of 16.
+* The row takes one figure a sample, the X network with the spot on the edge
+* column 0, where one pair carries 90 % of the current. The other five
+* positions are printed under their own names.
+* The comparator term takes the DAC's charge-sharing ratio as 1, an estimate
+* that overstates it by about 10 %.
+
+.include cells/core.spice
+
+VDD VDD 0 {vdd}
+VLADL LADL_S 0 0.885
+RLADL LADL_S VLADL 100
+CLADL VLADL 0 100n
+VLADH LADH_S 0 0.915
+RLADH LADH_S VLADH 100
+CLADH VLADH 0 100n
+VREF REF_S 0 0.9
+RREF REF_S VREF 100
+CREF VREF 0 100n
+IBIAS VDD IBIAS 1u
+VSPEED SPEED 0 {vdd}
+
+* photodiode nodes
+ICOL0 COL0 0 52n
+ICOL1 COL1 0 3n
+ICOL2 COL2 0 3n
+IROW0 ROW0 0 52n
+IROW1 ROW1 0 3n
+IROW2 ROW2 0 3n
+CCOL0 COL0 0 0.15p
+CCOL1 COL1 0 0.15p
+CCOL2 COL2 0 0.15p
+CROW0 ROW0 0 0.15p
+CROW1 ROW1 0 0.15p
+CROW2 ROW2 0 0.15p
+
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CY IBC VDD 0 core
+XBIAS IBIAS SPEED IBX IBY IBC VDD 0 bias
+XAMPX CX AX VREF IBX VDD 0 amp16
+XAMPY CY AY VREF IBY VDD 0 amp16
+
+* converter load at the sampling switch
+CLAX AX 0 0.1p
+CLAY AY 0 0.1p
+
+* comparator trip point by bisection on a static input
+VSTROBE STROBE_S 0 PULSE(0 {vdd} 1u 2n 2n 310.5n 625n)
+RSTROBE STROBE_S STROBE 1k
+VTOP TOP_S 0 0.9
+RTOP TOP_S TOPN 1k
+CTOP TOPN 0 2.1p
+XCOMP TOPN VREF STROBE COMPOUT VDD 0 comp
+
+.control
+set noaskquit
+
+* comparator trip point, 10 halvings of +-20 mV after four strobes each
+set low = -0.02
+set high = 0.02
+repeat 10
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter VTOP dc = 0.9 + $middle
+  tran 10n 3.2u
+  let last = length(v(compout)) - 1
+  if v(compout)[last] > v(vdd)[last] / 2
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+end
+let trip_mv = 1000 * ($low + $high) / 2
+echo "comparator trip point $&trip_mv mV (TOP above VREF)"
+set trip = "$&trip_mv"
+
+* spot on pixel (0, 0), (1, 1) and (2, 2)
+foreach position 0 1 2
+  if $position = 0
+    alter ICOL0 dc = 52n
+    alter ICOL1 dc = 3n
+    alter ICOL2 dc = 3n
+    alter IROW0 dc = 52n
+    alter IROW1 dc = 3n
+    alter IROW2 dc = 3n
+  end
+  if $position = 1
+    alter ICOL0 dc = 3n
+    alter ICOL1 dc = 52n
+    alter IROW0 dc = 3n
+    alter IROW1 dc = 52n
+  end
+  if $position = 2
+    alter ICOL1 dc = 3n
+    alter ICOL2 dc = 52n
+    alter IROW1 dc = 3n
+    alter IROW2 dc = 52n
+  end
+  op
+  let ideal = 0.9 + 0.015 * ($position - 1) * 0.98 / 1.16
+  let offset_x = 1000 * ((v(ax) - 0.9) / 16 + 0.9 - ideal) + $trip / 16
+  let offset_y = 1000 * ((v(ay) - 0.9) / 16 + 0.9 - ideal) + $trip / 16
+  echo "offset_mv_x$position = $&offset_x"
+  echo "offset_mv_y$position = $&offset_y"
+  if $position = 0
+    set edge = "$&offset_x"
+  end
+end
+
+* one figure a sample: X with the spot on the edge column 0
+echo "offset_mv = $edge"
+
+.endc
+.end
