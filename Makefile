@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: all models logic test signoff clean
+.PHONY: all models logic synth clean
 
-all: models logic benches/channel_spots.inc
+all: models logic synth benches/channel_spots.inc
 
 # model headers for block testbenches
 models: $(foreach c,$(CORNERS),build/models/$(c).spice)
@@ -27,3 +27,18 @@ build/sim/sar_ctrl_cosim.vvp: sim/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 # generated bench stimulus
 benches/channel_spots.inc: tools/channel_spots.py measure/centroid.py
 	$(PYTHON) tools/channel_spots.py $@
+
+# controller in kit cells, for the power testbench
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+
+synth: build/logic/sar_ctrl_cells.spice
+
+build/logic/tt.lib:
+	@mkdir -p $(@D)
+	cp $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
+build/logic/sar_ctrl.json: logic/synth.ys rtl/sar_ctrl.sv build/logic/tt.lib
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s logic/synth.ys
+
+build/logic/sar_ctrl_cells.spice: build/logic/sar_ctrl.json tools/netlist_spice.py
+	$(PYTHON) tools/netlist_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice sar_ctrl $@

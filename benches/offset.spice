@@ -50,10 +50,13 @@ CLAX AX 0 0.1p
 CLAY AY 0 0.1p
 
 * comparator trip point by bisection on a static input
+* TOP floats during each strobe in the converter, and the comparator matches
+* its kickback on INN to that. A 10 Mohm feed keeps TOPN floating for the
+* strobe while the operating point still sets it.
 VSTROBE STROBE_S 0 PULSE(0 {vdd} 1u 2n 2n 310.5n 625n)
 RSTROBE STROBE_S STROBE 1k
 VTOP TOP_S 0 0.9
-RTOP TOP_S TOPN 1k
+RTOP TOP_S TOPN 10meg
 CTOP TOPN 0 2.1p
 XCOMP TOPN VREF STROBE COMPOUT VDD 0 comp
 
