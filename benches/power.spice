@@ -70,7 +70,7 @@ XLOGIC CLK_B RST_B SPEED_B COMP SELX SELY RSTTOP TRK PARK CONV
 + CODE_Y0 CODE_Y1 CODE_Y2 CODE_Y3 CODE_Y4 CODE_Y5 CODE_Y6 CODE_Y7 VALID VDD 0 sar_ctrl_cells
 
 .control
-save i(VDD)
+save i(VDD) VDD
 
 * fast mode, first X and Y slots
 tran 10n 22.6u

@@ -8,7 +8,7 @@
 * The core is drawn out so that each loop breaks between OUT and FB. The core's
 * cascode bias does not follow SPEED, so 2, 50 and 500 nA cover both ranges.
 VDD VDD 0 {vdd}
-VLL LL 0 0.885
+VLL LL 0 0.885 ac 0
 RLL LL VLADL 100
 CLL VLADL 0 100n
 VLH LH 0 0.915
@@ -86,6 +86,14 @@ let offset_mv = 1000*(v(cx) - 0.9)
 echo "systematic_offset_mv = $&offset_mv"
 let supply = v(vdd)
 set supply = "$&supply"
+
+* loop noise at CX, 50 nA on the centre pixel, 1 Hz to 100 MHz
+* This is an estimate from .noise: the sampled noise of the clocked channel
+* is not simulated.
+noise v(cx) VLL dec 20 1 100meg
+setplot noise2
+let cx_noise_uv = onoise_total * 1e6
+echo "cx_noise_uv = $&cx_noise_uv"
 
 * centroid loops at both ends of both ranges
 foreach current 2e-9 50e-9 500e-9
