@@ -1,0 +1,114 @@
+# wurfspot-centroid
+
+wurfspot-centroid is the spot-position channel of one 3x3 Shack-Hartmann cell for the
+beam monitor of a laser-processing head, in SKY130. Two subthreshold aggregation networks
+compute the X and Y centroids of the spot at the same time. Each network is three nfet
+differential pairs whose tails are the column (or row) photocurrents, with every plus
+branch summed into one cascoded pfet mirror and the output fed back to the minus gates, so
+the output settles at the intensity-weighted mean of the ladder taps. Two gain-of-16
+Miller amplifiers lift the centroids to the converter's range, and one 8-bit SAR with a
+binary MIM DAC and a StrongARM comparator converts X and Y in turn. The wavefront loop
+reads two codes every 20 us (fast) or 500 us (slow) instead of whole frames.
+
+```
+ COL0 COL1 COL2 (X)          ROW0 ROW1 ROW2 (Y)        photocurrent nodes, 0.15 pF each
+   |    |    |                 |    |    |
+ +-v----v----v-+            +--v----v----v--+
+ |  agg3  X    |            |   agg3  Y     |   3 nfet pairs on the photocurrents,
+ +------+------+            +------+--------+   one cascoded pfet mirror
+   VLADL -[ ladder: -15 | 0 | +15 mV ]- VLADH      shared res_high_po ladder (core)
+        | CX                       | CY
+   +----v----+                +----v----+
+   | amp16 X |                | amp16 Y |     two-stage Miller, gain 16 to VREF
+   +----+----+                +----+----+
+        +-------- mux2 (SELX, SELY) -----+
+                        | VIN
+          +-------------v-----------+   +-----------+
+          | sar_dac 8 bit MIM       |-->| comp      |--> sar_ctrl.sv --> CODE_X, CODE_Y, VALID
+          +-------------------------+   | StrongARM |
+                                        +-----------+
+```
+
+## Results
+
+Every figure comes from `signoff run signoff/channel.toml` on the schematic (no layout is
+drawn yet), at the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C), with
+nominal devices except the offset row. The worst corner is named.
+
+| Figure | Limit | Result | Testbench, worst corner |
+|---|---|---|---|
+| Centroid error, 50 and 500 nA | at most 8 % of pitch | 3.92 % | channel, ff 50 nA (schematic) |
+| Centroid error at typical | at most 8 % of pitch | 3.64 % | channel, tt 500 nA (schematic) |
+| Fast settling, 50 nA step to the next pixel | at most 10 us | 6.62 us | settle, ff (schematic) |
+| Slow settling, 2 nA | at most 200 us | 124 us | settle, ff (schematic) |
+| Centroid loop phase margin, 2 to 500 nA | at least 50 deg | 50.5 deg | stability, ss 500 nA (schematic) |
+| Amplifier phase margin, beta 1/16 | at least 50 deg | 73.1 deg | stability, ff (schematic) |
+| Fast start-up, 50 nA | at most 100 us | 38.8 us | startup, ff (schematic) |
+| Slow start-up, 2 nA | at most 2000 us | 150 us | startup, ff (schematic) |
+| Offset sigma before trim, 30 samples | at most 2 mV | 1.01 mV | offset, ss (schematic, mismatch) |
+| Fast-mode supply power | below 170 uW | 76.5 uW | power, tt (schematic, controller in kit cells) |
+| Slow-mode power (stretch) | below 25 uW | not measured | see below |
+| DNL, SNDR, model agreement | | not measured | model not written yet |
+| Logic bench, reset test, flow | | not measured | not built yet |
+
+Slow-mode power is not simulated, because two slow slots with the controller in
+transistors take about an hour. The model, the linearity and logic benches, the
+controller's OpenROAD flow and the drawn core are still to come and stand in
+`signoff/pending`.
+
+## Getting started
+
+On a fresh machine of the project's kind (SKY130A under `$PDK_ROOT`, ngspice with
+d_cosim, Icarus Verilog, Yosys and `signoff` on the path), these two commands set up the
+project and run the channel testbench at typical, then run the tests:
+
+```
+python3 -m pip install -r requirements.txt && make all && signoff sim signoff/channel.toml channel --corner tt
+python3 -m pytest
+```
+
+`make all` writes the model headers for the block testbenches, compiles the controller
+for ngspice's d_cosim, synthesises it into sky130_fd_sc_hd cells for the power testbench,
+and writes the channel testbench's photocurrent schedule. `.ci/run` does the whole check.
+
+The project needs `signoff`, the sign-off tool installed on the machine. It runs every
+testbench at the corners and holds each figure to the specification's limits in
+`signoff/channel.limits.toml`. Only its last line `SIGNOFF PASS` is a sign-off. Until the
+whole specification is built it ends `SIGNOFF OPEN`, with the open items listed in
+`signoff/pending`.
+
+## Ports
+
+| Port | Kind | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, 0 to 70 C |
+| COL0..2, ROW0..2 | photocurrent nodes | each column and row photodiode sum, 0.15 pF each |
+| VLADL, VLADH | ladder ends | 0.885 V and 0.915 V |
+| VREF | reference | 0.900 V, for the gain networks, the DAC reset and the comparator |
+| VREFP, VREFN | references | 1.200 V and 0.600 V, the converter's full scale |
+| IBIAS | bias | 1 uA pushed into the channel |
+| SPEED | logic input | 1 selects fast mode (50 kS/s an axis), 0 slow (2 kS/s) |
+| CLK, RST_N | logic inputs | 1.6 MHz clock, low resets |
+| CODE_X[7:0], CODE_Y[7:0] | logic outputs | registered codes |
+| VALID | logic output | high for one CLK when a code is new |
+
+A code k stands for the position (k + 0.5 - 128) / 102.4 pitch. A lone spot on an edge
+pixel reads -0.845 or +0.845 pitch, because the 2 % background of the other pixels pulls
+the ideal centroid inward. The first code of each axis after a reset or a change of SPEED
+is not flagged VALID.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one subcircuit a block, and the top level `channel.spice` |
+| `rtl/` | the SAR controller in SystemVerilog |
+| `sim/` | the controller's wrapper for ngspice d_cosim |
+| `logic/` | the controller's Yosys script |
+| `benches/` | the sign-off testbenches, with block testbenches in `benches/blocks/` |
+| `measure/` | the Python measurements that the testbenches' post scripts use |
+| `tools/` | generators and the block testbench runner |
+| `tests/` | pytest tests, and the planted faults in `tests/faults/` |
+| `doc/` | the design-review table and the design failures |
+
+To run a block testbench outside signoff, use `tools/run_block.sh benches/blocks/NAME.spice tt`.
