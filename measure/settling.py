@@ -5,6 +5,17 @@ import numpy as np
 from measure.wrdata import SimulationOutputError
 
 
+def checked_record(time, value):
+    """Arrays of a record, which must be long enough and move forward in time."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 10:
+        raise SimulationOutputError("the record is too short or misshapen")
+    if np.any(np.diff(time) <= 0):
+        raise SimulationOutputError("the record's time does not increase")
+    return time, value
+
+
 def settling_time(time, value, t_step, band=0.02, tail=0.1):
     """Time from t_step until value stays within band x step of its final value.
 
@@ -13,12 +24,7 @@ def settling_time(time, value, t_step, band=0.02, tail=0.1):
     record that is still outside the band within that tail, that never moves,
     or that does not reach past t_step is undecided and raises.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 10:
-        raise SimulationOutputError("settling record is too short or misshapen")
-    if np.any(np.diff(time) <= 0):
-        raise SimulationOutputError("settling record time does not increase")
+    time, value = checked_record(time, value)
     if not time[0] < t_step < time[-1]:
         raise SimulationOutputError("the step lies outside the record")
 
@@ -60,12 +66,7 @@ def startup_time(time, value, width, tail=0.1):
     The final value is the mean over the last `tail` share of the record; a
     record that still moves by more than half the width there raises.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 10:
-        raise SimulationOutputError("start-up record is too short or misshapen")
-    if np.any(np.diff(time) <= 0):
-        raise SimulationOutputError("start-up record time does not increase")
+    time, value = checked_record(time, value)
     if not width > 0:
         raise ValueError("the band needs a positive width")
 
