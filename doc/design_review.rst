@@ -64,4 +64,4 @@ tt, ss and ff unless a block testbench is named.
      - 36 spot conditions and a long slow power run would put CI near 35 minutes.
      - moderate
      - Eleven spots cover every column- and row-sum vector. Power is one X and one Y slot in fast mode only.
-     - One run at tt on one thread: channel about 6 minutes, over the 5-minute aim. settle 2.1 minutes, power 4.0 minutes, startup 16 s, offset 9 s a sample, stability 8 s.
+     - One run at tt on one thread: channel 5.7 minutes, over the 5-minute aim. settle 2.1 minutes, power 4.0 minutes, startup 16 s, offset 9 s a sample, stability 8 s.
