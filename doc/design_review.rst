@@ -39,7 +39,7 @@ tt, ss and ff unless a block testbench is named.
      - Each pair's mismatch counts with its current share, so an edge pixel keeps about 0.9 mV after a zero calibration.
      - moderate
      - The offset testbench measures every single-pixel position of both axes in each sample.
-     - offset testbench, 30 samples at tt, ss and ff. The row's figure is X on the edge column (sigma 1.01 mV at ss), and the other five positions print under their own names. The datasheet's 3-sigma residual after calibration is not written yet.
+     - offset testbench, 30 samples at tt, ss and ff. The row's figure is X on the edge column (sigma 1.08 mV at ff), and the other five positions print under their own names. The datasheet's 3-sigma residual after calibration is not written yet.
    * - R6
      - The DAC still holds the other axis when the mux closes, so up to 0.6 V kicks CX through the amplifier's input.
      - serious

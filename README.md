@@ -45,7 +45,7 @@ nominal devices except the offset row. The worst corner is named.
 | Amplifier phase margin, beta 1/16 | at least 50 deg | 73.1 deg | stability, ff (schematic) |
 | Fast start-up, 50 nA | at most 100 us | 38.8 us | startup, ff (schematic) |
 | Slow start-up, 2 nA | at most 2000 us | 150 us | startup, ff (schematic) |
-| Offset sigma before trim, 30 samples | at most 2 mV | 1.01 mV | offset, ss (schematic, mismatch) |
+| Offset sigma before trim, 30 samples | at most 2 mV | 1.08 mV | offset, ff (schematic, mismatch) |
 | Fast-mode supply power | below 170 uW | 76.5 uW | power, tt (schematic, controller in kit cells) |
 | Slow-mode power (stretch) | below 25 uW | not measured | see below |
 | DNL, SNDR, model agreement | | not measured | model not written yet |
