@@ -8,8 +8,8 @@
 * The row takes one figure a sample, the X network with the spot on the edge
 * column 0, where one pair carries 90 % of the current. The other five
 * positions are printed under their own names.
-* The comparator term takes the DAC's charge-sharing ratio as 1, an estimate
-* that overstates it by about 10 %.
+* The comparator term takes the DAC's charge-sharing ratio as 1. The DAC's
+* block testbench gives 0.947 at tt, so this term reads about 5 % low.
 
 .include cells/core.spice
 

@@ -12,7 +12,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/logic/sar_ctrl_cells.spice
 
-* KLU halves the time of this large netlist's transient
+* KLU cuts this large netlist's transient time by about 40 %
 .option klu
 
 * supply and references, each through 100 ohm and 100 nF

@@ -61,7 +61,7 @@ Control-language vectors lost between analyses
    A worst-case vector made before an AC analysis is not visible after it, so the stability testbench read nothing. Every case now prints its own figure.
 
 Comparator trip point from a ramp
-   A ramp driven through 1 kOhm gave a false trip at -13.8 mV, from a glitch and from the kickback match, which expects a floating top plate. The offset testbench now bisects a static input fed through 10 MOhm, so the input floats during each strobe.
+   A measure on a ramp driven through 1 kOhm reported a trip at -13.8 mV, while the output sampled at each strobe first went high near +1.4 mV and flipped back on a few later strobes. The measure had caught a short glitch between strobes, and the driven input defeats the kickback match, which expects a floating top plate. The offset testbench now bisects a static input fed through 10 MOhm, so the input floats during each strobe (nominal trip point +0.76 mV at tt).
 
 One offset figure a sample
    signoff computes a sigma from one value a sample, and the offset testbench printed six. The row takes the X network with the spot on the edge column 0, and the other five positions print under their own names.
