@@ -5,7 +5,7 @@ CORNERS := tt ss ff
 
 .PHONY: all models logic synth clean
 
-all: models logic synth benches/channel_spots.inc
+all: models logic synth benches/channel_spots.inc benches/core_spots.inc
 
 # model headers for block testbenches
 models: $(foreach c,$(CORNERS),build/models/$(c).spice)
@@ -27,6 +27,9 @@ build/sim/sar_ctrl_cosim.vvp: sim/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 # generated bench stimulus
 benches/channel_spots.inc: tools/channel_spots.py measure/centroid.py
 	$(PYTHON) tools/channel_spots.py $@
+
+benches/core_spots.inc: tools/channel_spots.py measure/centroid.py
+	$(PYTHON) tools/channel_spots.py --dc $@
 
 # controller in kit cells, for the power testbench
 SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd

@@ -1,13 +1,13 @@
 * Aggregation core: ladder, X and Y networks, cascode bias
 
-.subckt core VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CY IBC VDD VSS
+.subckt core VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX FBX CY FBY IBC VDD VSS
 
 * tap ladder
 XLAD VLADL VMID VLADH VSS ladder
 
 * X and Y networks
-XAGX VLADL VMID VLADH COL0 COL1 COL2 CX CX VCN IBC VDD VSS agg3
-XAGY VLADL VMID VLADH ROW0 ROW1 ROW2 CY CY VCN IBC VDD VSS agg3
+XAGX VLADL VMID VLADH COL0 COL1 COL2 CX FBX VCN IBC VDD VSS agg3
+XAGY VLADL VMID VLADH ROW0 ROW1 ROW2 CY FBY VCN IBC VDD VSS agg3
 
 * cascode bias, shared by both networks
 XBIAS VLADL VCN IBC VDD VSS cascode_bias

@@ -14,6 +14,13 @@ def test_channel_spots_is_current(tmp_path):
     assert output.read_text() == (ROOT / "benches" / "channel_spots.inc").read_text()
 
 
+def test_core_spots_is_current(tmp_path):
+    output = tmp_path / "core_spots.inc"
+    subprocess.run([sys.executable, str(ROOT / "tools" / "channel_spots.py"), "--dc",
+                    str(output)], check=True)
+    assert output.read_text() == (ROOT / "benches" / "core_spots.inc").read_text()
+
+
 def test_channel_spots_cover_every_sum_vector():
     sys.path.insert(0, str(ROOT / "tools"))
     import channel_spots

@@ -35,7 +35,7 @@ CROW2 ROW2 0 0.15p
 CLX CX 0 0.25p
 CLY CY 0 0.25p
 
-XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CY IBC VDD 0 core
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC VDD 0 core
 
 .control
 set noaskquit
