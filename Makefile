@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: all models logic synth clean
+.PHONY: all models logic synth clean crossings
 
 all: models logic synth benches/channel_spots.inc benches/core_spots.inc
 
@@ -45,3 +45,22 @@ build/logic/sar_ctrl.json: logic/synth.ys rtl/sar_ctrl.sv build/logic/tt.lib
 
 build/logic/sar_ctrl_cells.spice: build/logic/sar_ctrl.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice sar_ctrl $@
+
+# crossings of the ranges, outside CI
+# Each block's shortest testbench runs once at each crossing, and the loop
+# testbench of the channel with them. Logs go to build/crossings.
+CROSSINGS := ff_low_supply ss_high_supply ss_hot ff_passives_high ss_passives_low
+CROSSING_BENCHES := core_headroom amp_loop bias_currents mux_settle dac_convert comp_noise
+CROSSING_DECKS := $(foreach b,$(CROSSING_BENCHES),benches/blocks/$(b).spice) benches/stability.spice
+
+crossings: benches/core_spots.inc
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for deck in $(CROSSING_DECKS); do \
+	    name=$$(basename $$deck .spice); \
+	    echo "crossings: $$name at $$corner"; \
+	    tools/run_block.sh $$deck $$corner > build/crossings/$$name.$$corner.log 2>&1 || exit 1; \
+	    if grep -q "^Error\|FAIL" build/crossings/$$name.$$corner.log; then \
+	      echo "crossings: $$name at $$corner reported an error or a failure"; fi; \
+	  done; \
+	done

@@ -1,21 +1,43 @@
 * Loop gain of both centroid loops and of the gain-of-16 amplifier
+* cells: ladder agg3 bias amp16 mux2 sar_dac comp
+
+* The core is reached only through its ports, so the same deck judges the drawn
+* core. Each centroid loop is broken outside the core between CX and FBX (CY and
+* FBY) and carries the real amplifier, bias block and converter as in the
+* channel. The converter tracks the X amplifier, so the X loop carries the DAC
+* through the mux and the Y loop sees the open mux only. The X amplifier is
+* placed as its two halves so that its own loop can be broken at its minus gate.
 
 .include cells/core.spice
 
 .param ispot=50n
 
-* centroid loops
-* The core is drawn out so that each loop breaks between OUT and FB. The core's
-* cascode bias does not follow SPEED, so 2, 50 and 500 nA cover both ranges.
+* supply and references, each through 100 ohm and 100 nF
 VDD VDD 0 {vdd}
-VLL LL 0 0.885 ac 0
-RLL LL VLADL 100
-CLL VLADL 0 100n
-VLH LH 0 0.915
-RLH LH VLADH 100
-CLH VLADH 0 100n
-IBC IBC 0 0.5u
+VLADL LADL_S 0 0.885 ac 0
+RLADL LADL_S VLADL 100
+CLADL VLADL 0 100n
+VLADH LADH_S 0 0.915
+RLADH LADH_S VLADH 100
+CLADH VLADH 0 100n
+VREF REF_S 0 0.9
+RREF REF_S VREF 100
+CREF VREF 0 100n
+VREFP REFP_S 0 1.2
+RREFP REFP_S VREFP 100
+CREFP VREFP 0 100n
+VREFN REFN_S 0 0.6
+RREFN REFN_S VREFN 100
+CREFN VREFN 0 100n
+IBIAS VDD IBIAS 1u
 
+* controller levels in the track phase of X
+VHIGH HIGH 0 {vdd}
+VLOW LOW 0 0
+VSPEED SPEED 0 {vdd}
+VSELX SELX 0 {vdd}
+
+* photodiode nodes
 ICOL0 COL0 0 {0.06*ispot}
 ICOL1 COL1 0 {1.04*ispot}
 ICOL2 COL2 0 {0.06*ispot}
@@ -29,14 +51,21 @@ CROW0 ROW0 0 0.15p
 CROW1 ROW1 0 0.15p
 CROW2 ROW2 0 0.15p
 
-* amplifier input loads, closed-loop input capacitance at 1 MHz and wiring
-CLX CX 0 0.2p
-CLY CY 0 0.2p
+* core, bias, amplifiers and converter as in the channel
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX FBX CY FBY IBC VDD 0 core
+XBIAS IBIAS SPEED IBX IBY IBC VDD 0 bias
+XAMPXC CX INNG AX VREF IBX VDD 0 amp16_core
+XAMPXG AX INNF VREF 0 amp16_gain
+XAMPY CY AY VREF IBY VDD 0 amp16
+XMUX AX AY SELX LOW VIN VDD 0 mux2
+XDAC VIN TOP VREF VREFP VREFN HIGH HIGH LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
++ LOW LOW LOW LOW LOW LOW LOW LOW VDD 0 sar_dac
+XCOMP TOP VREF LOW COMP VDD 0 comp
 
-XLAD VLADL VMID VLADH 0 ladder
-XCB VLADL VCN IBC VDD 0 cascode_bias
-XAGX VLADL VMID VLADH COL0 COL1 COL2 CX FBX VCN IBC VDD 0 agg3
-XAGY VLADL VMID VLADH ROW0 ROW1 ROW2 CY FBY VCN IBC VDD 0 agg3
+* wire estimates as in the channel
+CWAX AX 0 40f
+CWAY AY 0 40f
+CWIB IBIAS 0 20f
 
 * Tian probes, one loop injected at a time
 VPX CX FBX dc 0 ac 0
@@ -44,149 +73,196 @@ IPX 0 CX dc 0 ac 0
 VPY CY FBY dc 0 ac 0
 IPY 0 CY dc 0 ac 0
 
-* amplifier loops
-* Two copies of the amplifier, one for each Tian injection, give the return
-* ratio from one AC run.
-.subckt amp_half VDD SPEEDS REFS INPS OUT vac=0 iac=0
-RREF REFS VREF 100
-CREF VREF 0 100n
-IBIAS VDD IBIAS 1u
-RSPEED SPEEDS SPEED 1k
-XBIAS IBIAS SPEED IBX IBY IBC VDD 0 bias
-VIBC IBC 0 0.9
-RINP INPS INP 1meg
-CINP INP 0 0.75p
-XCORE INP INNG OUT VREF IBX VDD 0 amp16_core
-XGAIN OUT INNF VREF 0 amp16_gain
-VPROBE INNG INNF dc 0 ac {vac}
-IPROBE 0 INNF dc 0 ac {iac}
-RINPY INPS INPY 1meg
-CINPY INPY 0 0.75p
-XAMPY INPY OUTY VREF IBY VDD 0 amp16
-.ends amp_half
+* Tian probe in the X amplifier's loop, between its minus gate and the gain network
+VPA INNG INNF dc 0 ac 0
+IPA 0 INNF dc 0 ac 0
 
-VREFS REFS 0 0.9
-VSPEED SPEEDS 0 {vdd}
-VINP INPS 0 0.9
-XAV VDD SPEEDS REFS INPS OUTV amp_half vac=1 iac=0
-XAI VDD SPEEDS REFS INPS OUTI amp_half vac=0 iac=1
-
-* converter load through the sampling switch
-RDACV OUTV DACV 500
-CDACV DACV 0 2.5p
-RDACI OUTI DACI 500
-CDACI DACI 0 2.5p
+.csparam ispot={ispot}
 
 .control
 set noaskquit
 
 * systematic offset, centred spot, nominal devices
 op
-let offset_mv = 1000*(v(cx) - 0.9)
-echo "systematic_offset_mv = $&offset_mv"
 let supply = v(vdd)
 set supply = "$&supply"
+let offset_mv = 1000*(v(cx) - 0.9)
+echo "systematic_offset_mv = $&offset_mv"
 
 * loop noise at CX, 50 nA on the centre pixel, 1 Hz to 100 MHz
 * This is an estimate from .noise: the sampled noise of the clocked channel
 * is not simulated.
-noise v(cx) VLL dec 20 1 100meg
+noise v(cx) VLADL dec 20 1 100meg
 setplot noise2
 let cx_noise_uv = onoise_total * 1e6
 echo "cx_noise_uv = $&cx_noise_uv"
 
 * centroid loops at both ends of both ranges
-foreach current 2e-9 50e-9 500e-9
-  foreach axis 0 1
-    foreach column 0 1
-      let lit = 1.04 * $current
-      let dark = 0.06 * $current
-      if $column = 0
-        alter ICOL0 dc = lit
-        alter ICOL1 dc = dark
-        alter IROW0 dc = lit
-        alter IROW1 dc = dark
-      else
-        alter ICOL0 dc = dark
-        alter ICOL1 dc = lit
-        alter IROW0 dc = dark
-        alter IROW1 dc = lit
-      end
-      alter ICOL2 dc = dark
-      alter IROW2 dc = dark
-      alter VPX acmag = 0
-      alter IPX acmag = 0
-      alter VPY acmag = 0
-      alter IPY acmag = 0
-
-      * voltage injection, then current injection
-      if $axis = 0
-        alter VPX acmag = 1
-      else
-        alter VPY acmag = 1
-      end
-      ac dec 20 10 1g
-      set voltage_run = $curplot
-      if $axis = 0
+foreach fast 1 0
+  if $fast = 1
+    alter VSPEED dc = $supply
+    set range = fast
+    set currents = ( 50e-9 500e-9 )
+  else
+    alter VSPEED dc = 0
+    set range = slow
+    set currents = ( 2e-9 50e-9 )
+  end
+  foreach current $currents
+    foreach axis 0 1
+      foreach column 0 1
+        let lit = 1.04 * $current
+        let dark = 0.06 * $current
+        if $column = 0
+          alter ICOL0 dc = lit
+          alter ICOL1 dc = dark
+          alter IROW0 dc = lit
+          alter IROW1 dc = dark
+        else
+          alter ICOL0 dc = dark
+          alter ICOL1 dc = lit
+          alter IROW0 dc = dark
+          alter IROW1 dc = lit
+        end
+        alter ICOL2 dc = dark
+        alter IROW2 dc = dark
         alter VPX acmag = 0
-        alter IPX acmag = 1
-      else
+        alter IPX acmag = 0
         alter VPY acmag = 0
-        alter IPY acmag = 1
-      end
-      ac dec 20 10 1g
-      if $axis = 0
-        let ip1 = {$voltage_run}.i(vpx)
-        let vx1 = {$voltage_run}.v(cx)
-        let ip2 = i(vpx)
-        let vx2 = v(cx)
-      else
-        let ip1 = {$voltage_run}.i(vpy)
-        let vx1 = {$voltage_run}.v(cy)
-        let ip2 = i(vpy)
-        let vx2 = v(cy)
-      end
+        alter IPY acmag = 0
 
-      * loop gain, positive for negative feedback
-      let loop = -1/(1-1/(2*(ip1*vx2-vx1*ip2)+vx1+ip2))
-      let loop_db = vdb(loop)
-      let loop_deg = cph(loop)*180/pi
-      let ugf = -1
-      let phase_at_ugf = -1000
-      meas ac ugf when loop_db=0 fall=1
-      meas ac phase_at_ugf find loop_deg at=ugf
-      let pm = 180 + phase_at_ugf
-      if ugf < 0
-        let pm = -1000
+        * voltage injection, then current injection
+        if $axis = 0
+          alter VPX acmag = 1
+        else
+          alter VPY acmag = 1
+        end
+        ac dec 20 10 1g
+        set voltage_run = $curplot
+        if $axis = 0
+          alter VPX acmag = 0
+          alter IPX acmag = 1
+        else
+          alter VPY acmag = 0
+          alter IPY acmag = 1
+        end
+        ac dec 20 10 1g
+        if $axis = 0
+          let ip1 = {$voltage_run}.i(vpx)
+          let vx1 = {$voltage_run}.v(cx)
+          let ip2 = i(vpx)
+          let vx2 = v(cx)
+        else
+          let ip1 = {$voltage_run}.i(vpy)
+          let vx1 = {$voltage_run}.v(cy)
+          let ip2 = i(vpy)
+          let vx2 = v(cy)
+        end
+
+        * loop gain, positive for negative feedback
+        let loop = -1/(1-1/(2*(ip1*vx2-vx1*ip2)+vx1+ip2))
+        let loop_db = vdb(loop)
+        let loop_deg = cph(loop)*180/pi
+        let ugf = -1
+        let phase_at_ugf = -1000
+        meas ac ugf when loop_db=0 fall=1
+        meas ac phase_at_ugf find loop_deg at=ugf
+        let pm = 180 + phase_at_ugf
+        if ugf < 0
+          let pm = -1000
+        end
+        echo "loop (0 = X, 1 = Y) $axis, $range bias, $current A, spot on column or row $column"
+        echo "loop_pm_deg = $&pm"
+        destroy $voltage_run
       end
-      echo "loop (0 = X, 1 = Y) $axis at $current A, spot on column or row $column"
-      echo "loop_pm_deg = $&pm"
     end
   end
 end
 
+* slow-mode centroid at 2 nA at the amplifier outputs
+* Every spot of the channel testbench is an operating point. The ideal output is
+* 0.9 V plus 240 mV a pitch of the intensity-weighted centroid.
+* The vectors live in the constant plot, so every op below can read them.
+setplot const
+alter VSPEED dc = 0
+.include benches/core_spots.inc
+let count = length(spot_col0)
+let worst = -1
+let solved = 0
+let index = 0
+while index < count
+  alter ICOL0 dc = spot_col0[index] * 2e-9
+  alter ICOL1 dc = spot_col1[index] * 2e-9
+  alter ICOL2 dc = spot_col2[index] * 2e-9
+  alter IROW0 dc = spot_row0[index] * 2e-9
+  alter IROW1 dc = spot_row1[index] * 2e-9
+  alter IROW2 dc = spot_row2[index] * 2e-9
+  op
+  let ideal_x = 0.9 + 0.24 * (spot_col2[index] - spot_col0[index]) / (spot_col0[index] + spot_col1[index] + spot_col2[index])
+  let ideal_y = 0.9 + 0.24 * (spot_row2[index] - spot_row0[index]) / (spot_row0[index] + spot_row1[index] + spot_row2[index])
+  let error_x = 100 * abs(v(ax) - ideal_x) / 0.24
+  let error_y = 100 * abs(v(ay) - ideal_y) / 0.24
+  let spot = index + 1
+  echo "slow spot $&spot: ax $&v(ax) V against $&ideal_x V, ay $&v(ay) V against $&ideal_y V"
+  if error_x > worst
+    let worst = error_x
+  end
+  if error_y > worst
+    let worst = error_y
+  end
+  let solved = solved + 1
+  let index = index + 1
+end
+if solved = count
+  echo "slow_error_pct = $&worst"
+else
+  echo "stability: $&solved of $&count slow spots solved"
+end
+
 * amplifiers at beta 1/16, both speeds, converter load on and off
+* The spot sets the amplifier input: column 0, centred, column 2 at 50 nA.
+alter VPX acmag = 0
+alter IPX acmag = 0
+alter VPY acmag = 0
+alter IPY acmag = 0
 foreach speed 1 0
   foreach load 1 0
-    foreach vin 0.8875 0.9 0.9125
+    foreach column 0 1 2
       if $speed = 1
-        alter vspeed dc = $supply
+        alter VSPEED dc = $supply
       else
-        alter vspeed dc = 0
+        alter VSPEED dc = 0
       end
       if $load = 1
-        alter cdacv c = 2.5p
-        alter cdaci c = 2.5p
+        alter VSELX dc = $supply
       else
-        alter cdacv c = 1e-18
-        alter cdaci c = 1e-18
+        alter VSELX dc = 0
       end
-      alter vinp dc = $vin
+      alter ICOL0 dc = 3e-9
+      alter ICOL1 dc = 3e-9
+      alter ICOL2 dc = 3e-9
+      if $column = 0
+        alter ICOL0 dc = 52e-9
+      end
+      if $column = 1
+        alter ICOL1 dc = 52e-9
+      end
+      if $column = 2
+        alter ICOL2 dc = 52e-9
+      end
+
+      * voltage injection, then current injection
+      alter VPA acmag = 1
+      alter IPA acmag = 0
+      ac dec 40 1 1g
+      set voltage_run = $curplot
+      alter VPA acmag = 0
+      alter IPA acmag = 1
       ac dec 40 1 1g
 
       * return ratio from the two injections
-      let tv = -v(xav.innf)/v(xav.inng)
-      let igate = -i(v.xai.vprobe)
+      let tv = -{$voltage_run}.v(innf)/{$voltage_run}.v(inng)
+      let igate = -i(vpa)
       let ti = (1 - igate)/igate
       let loop = (tv*ti - 1)/(tv + ti + 2)
       let loopdb = vdb(loop)
@@ -199,8 +275,9 @@ foreach speed 1 0
       if fc < 0
         let pm = -1000
       end
-      echo "amplifier speed $speed, converter load $load, input $vin V"
+      echo "amplifier speed $speed, converter load $load, spot on column $column"
       echo "amp_pm_deg = $&pm"
+      destroy $voltage_run
     end
   end
 end

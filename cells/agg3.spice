@@ -3,13 +3,14 @@
 .subckt agg3 V0 V1 V2 S0 S1 S2 OUT FB VCN VCP VDD VSS
 
 * input pairs
-* 60 um2 and W/L 15 keep the lit pair below IC 0.1 at 580 nA and give 0.43 mV Vth sigma a device
-XP0 DP0 V0 S0 VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM0 DM0 FB S0 VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XP1 DP1 V1 S1 VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM1 DM1 FB S1 VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XP2 DP2 V2 S2 VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM2 DM2 FB S2 VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 61 um2 gives 0.43 mV Vth sigma a device. W/L 12, the least that keeps the lit pair below IC 0.1
+* at 580 nA, gives the most Vgs to a dark pair and so the most headroom to its cascodes at 70 C.
+XP0 DP0 V0 S0 VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM0 DM0 FB S0 VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XP1 DP1 V1 S1 VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM1 DM1 FB S1 VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XP2 DP2 V2 S2 VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM2 DM2 FB S2 VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * drain cascodes
 * W/L 10 stays in weak inversion, so its Vgs tracks the pair's and the pair Vds holds steady from 50 pA to 300 nA
@@ -31,8 +32,9 @@ XMB XB MIR VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1.7 ad=17.4 as=17.4 pd=120.58 
 XCA MIR VCP XA VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB OUT VCP XB VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire estimates
-CWMIR MIR VSS 10f
-CWOUT OUT VSS 20f
+* output capacitor
+* The amplifier's bootstrapped input adds almost nothing near the 1 MHz crossover,
+* so 0.51 pF of MIM sets the crossover below the mirror doublet.
+XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends agg3

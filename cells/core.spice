@@ -19,9 +19,9 @@ XBIAS VLADL VCN IBC VDD VSS cascode_bias
 .subckt cascode_bias VLADL VCN IBC VDD VSS
 
 * mirror cascode gate
-* IBC is drawn through this diode, so its gate is VCP directly. W/L 0.5 puts Vsg about
-* 0.15 V above the mirror cascodes' Vsg at 290 nA, which keeps XMA and XMB saturated at the top of the range.
-XBP0 IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* IBC is drawn through this diode, so its gate is VCP directly. W/L 1 sets VCP high enough
+* for the mirror cascodes at 2 nA and 70 C, and still leaves XMA and XMB saturated at 500 nA.
+XBP0 IBC IBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * replica currents, 0.25 uA each
 XBP1 VCN IBC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -31,9 +31,10 @@ XBN1 SR NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=1
 
 * input cascode gate
 * XR1 copies a pair device on the low tap, so SR sits where a pair source sits at the same density.
-* XR2 runs in moderate inversion, and its extra Vgs over a weak-inversion cascode sets the pair Vds
-* near 0.12 V. A larger Vds starves the dark pairs' cascodes at 70 C, where a 50 pA pair has only 0.2 V of Vgs.
-XR1 VDD VLADL SR VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XR2 VCN VCN SR VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XR2 runs in moderate inversion, and its extra Vgs over a weak-inversion cascode sets the pair Vds.
+* W 1.4 balances the pairs at 0 C against the dark pairs' minus cascodes at 70 C, where a 40 pA
+* device has only 0.2 V of Vgs for itself and its cascode.
+XR1 VDD VLADL SR VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XR2 VCN VCN SR VSS sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.41 as=0.41 pd=3.38 ps=3.38
 
 .ends cascode_bias

@@ -8,6 +8,12 @@ CORNERS = {
     "tt": ("tt", "nom", "nom", "res_typical__cap_typical", 1.8, 27),
     "ss": ("ss", "high", "high", "res_high__cap_high", 1.62, 0),
     "ff": ("ff", "low", "low", "res_low__cap_low", 1.98, 70),
+    # crossings of the ranges, run once outside sign-off
+    "ff_low_supply": ("ff", "low", "low", "res_low__cap_low", 1.62, 70),
+    "ss_high_supply": ("ss", "high", "high", "res_high__cap_high", 1.98, 0),
+    "ss_hot": ("ss", "high", "high", "res_high__cap_high", 1.62, 70),
+    "ff_passives_high": ("ff", "high", "high", "res_high__cap_high", 1.98, 70),
+    "ss_passives_low": ("ss", "low", "low", "res_low__cap_low", 1.62, 0),
 }
 
 
@@ -45,7 +51,7 @@ def header(corner, pdk_root):
 
 def main():
     if len(sys.argv) != 3 or sys.argv[1] not in CORNERS:
-        sys.exit("usage: models_header.py tt|ss|ff OUTPUT")
+        sys.exit("usage: models_header.py CORNER OUTPUT, CORNER one of " + " ".join(CORNERS))
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root or not os.path.isdir(os.path.join(pdk_root, "sky130A")):
         sys.exit("models_header.py: PDK_ROOT does not hold sky130A")

@@ -49,6 +49,8 @@ let spots = vector(2)
 let spots[0] = 2e-9
 let spots[1] = 500e-9
 let worst = 10
+let device_worst = vector(16)
+let device_worst = device_worst + 10
 let failures = 0
 let s = 0
 while s < 2
@@ -99,6 +101,13 @@ while s < 2
         let margins[13] = abs(@m.xcore.xagx.xmb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xmb.msky130_fd_pr__pfet_01v8[vdsat])
         let margins[14] = abs(@m.xcore.xagx.xca.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xca.msky130_fd_pr__pfet_01v8[vdsat])
         let margins[15] = abs(@m.xcore.xagx.xcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xcb.msky130_fd_pr__pfet_01v8[vdsat])
+        let j = 0
+        while j < 16
+          if margins[j] < device_worst[j]
+            let device_worst[j] = margins[j]
+          end
+          let j = j + 1
+        end
         let low = minimum(margins)
         let lowest = 0
         let j = 0
@@ -124,6 +133,9 @@ while s < 2
   end
   let s = s + 1
 end
+* worst margin of each device over every case
+let device_worst_mv = device_worst * 1000
+print device_worst_mv
 let worst_mv = worst * 1000
 echo "worst_margin_mv=$&worst_mv below_50mv=$&failures"
 .endc
