@@ -63,14 +63,17 @@ CLCY1 CY1 0 10f
 CLCY0 CY0 0 10f
 CLVALID VALID 0 10f
 
+* KLU cuts the transient time by about a fifth
+.option klu
+
 .control
 save @ICOL0[current] @ICOL1[current] @ICOL2[current] @IROW0[current] @IROW1[current] @IROW2[current]
 save CX7 CX6 CX5 CX4 CX3 CX2 CX1 CX0 CY7 CY6 CY5 CY4 CY3 CY2 CY1 CY0 VALID
-save xdut.cx xdut.cy xdut.ax xdut.ay
+save xdut.cx xdut.cy xdut.ax xdut.ay xdut.rsttop xdut.trk xdut.selx xdut.sely
 run
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat @ICOL0[current] @ICOL1[current] @ICOL2[current] @IROW0[current] @IROW1[current] @IROW2[current] CX7 CX6 CX5 CX4 CX3 CX2 CX1 CX0 CY7 CY6 CY5 CY4 CY3 CY2 CY1 CY0 VALID xdut.cx xdut.cy xdut.ax xdut.ay
+wrdata channel.dat @ICOL0[current] @ICOL1[current] @ICOL2[current] @IROW0[current] @IROW1[current] @IROW2[current] CX7 CX6 CX5 CX4 CX3 CX2 CX1 CX0 CY7 CY6 CY5 CY4 CY3 CY2 CY1 CY0 VALID xdut.cx xdut.cy xdut.ax xdut.ay xdut.rsttop xdut.trk xdut.selx xdut.sely
 .endc
 .end

@@ -5,9 +5,8 @@
 * row number. The comparator's trip point comes from a bisection on a static input.
 * Each position prints its offset referred to the ladder: the amplifier output
 * against the ideal, plus the comparator trip point divided by the gain of 16.
-* The row takes one figure a sample, the X network with the spot on the edge
-* column 0, where one pair carries 90 % of the current. The other five
-* positions are printed under their own names.
+* The row takes one figure a sample, the signed offset of largest magnitude
+* among the six positions, so it bounds every one of them.
 * The comparator term takes the DAC's charge-sharing ratio as 1. The DAC's
 * block testbench gives 0.947 at tt, so this term reads about 5 % low.
 
@@ -63,14 +62,34 @@ XCOMP TOPN VREF STROBE COMPOUT VDD 0 comp
 .control
 set noaskquit
 
-* comparator trip point, 10 halvings of +-20 mV after four strobes each
+* The strobe's integration window lasts a few ns, so the step is capped well
+* inside it; a finer cap moves the trip point by less than 0.01 mV.
+set tmax = 1n
+
+* comparator at both ends of the search
+alter VTOP dc = 0.88
+tran 10n 3.2u 0 $tmax
+let last = length(v(compout)) - 1
+let flip = v(compout)[last] lt v(vdd)[last] / 2
+set low_end = "$&flip"
+alter VTOP dc = 0.92
+tran 10n 3.2u 0 $tmax
+let last = length(v(compout)) - 1
+let flip = v(compout)[last] gt v(vdd)[last] / 2
+set high_end = "$&flip"
+if $low_end = 0 | $high_end = 0
+  echo "offset: the comparator does not flip between -20 and +20 mV, no figure"
+  quit
+end
+
+* comparator trip point, 12 halvings of +-20 mV after four strobes each
 set low = -0.02
 set high = 0.02
-repeat 10
+repeat 12
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alter VTOP dc = 0.9 + $middle
-  tran 10n 3.2u
+  tran 10n 3.2u 0 $tmax
   let last = length(v(compout)) - 1
   if v(compout)[last] > v(vdd)[last] / 2
     set high = "$middle"
@@ -83,6 +102,7 @@ echo "comparator trip point $&trip_mv mV (TOP above VREF)"
 set trip = "$&trip_mv"
 
 * spot on pixel (0, 0), (1, 1) and (2, 2)
+set worst = 0
 foreach position 0 1 2
   if $position = 0
     alter ICOL0 dc = 52n
@@ -110,13 +130,16 @@ foreach position 0 1 2
   let offset_y = 1000 * ((v(ay) - 0.9) / 16 + 0.9 - ideal) + $trip / 16
   echo "offset_mv_x$position = $&offset_x"
   echo "offset_mv_y$position = $&offset_y"
-  if $position = 0
-    set edge = "$&offset_x"
+  if abs(offset_x) > abs($worst)
+    set worst = "$&offset_x"
+  end
+  if abs(offset_y) > abs($worst)
+    set worst = "$&offset_y"
   end
 end
 
-* one figure a sample: X with the spot on the edge column 0
-echo "offset_mv = $edge"
+* one figure a sample: the largest of the six
+echo "offset_mv = $worst"
 
 .endc
 .end

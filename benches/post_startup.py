@@ -11,6 +11,11 @@ from measure.wrdata import SimulationOutputError, read_wrdata  # noqa: E402
 
 FULL_SCALE = 0.6
 BAND = 0.02 * FULL_SCALE
+
+# The spot is on the centre pixel, so each output ends near VREF; 50 mV is
+# 0.2 pitch.
+TARGET = 0.9
+TOLERANCE = 0.05
 CASES = [("axf", "fast_us"), ("ayf", "fast_us"), ("axs", "slow_us"), ("ays", "slow_us")]
 
 
@@ -18,14 +23,14 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     columns = read_wrdata(os.path.join(run, "startup.dat"), ["time"] + [name for name, _ in CASES])
     for name, figure in CASES:
-        start = startup_time(columns["time"], columns[name], BAND)
         print(f"{name}: within {BAND * 1e3:.0f} mV of its final value from the ramp's start")
+        start = startup_time(columns["time"], columns[name], BAND, TARGET, TOLERANCE)
         print(f"{figure} = {start * 1e6:.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except SimulationOutputError as error:
+    except (SimulationOutputError, ValueError) as error:
         print(f"post_startup: {error}", file=sys.stderr)
         sys.exit(1)

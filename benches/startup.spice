@@ -1,30 +1,33 @@
 * Start-up from a supply ramp, controller in reset
 
-* The supply ramps from 0 to its corner value in 10 us while the controller is
+* The supply, the references and the ladder ends ramp from 0 to their values
+* in 10 us together, as they would from one regulator, while the controller is
 * held in reset, so the mux is off and the DAC is parked. The controller's
 * reset-state levels follow the supply: the top-plate reset and the park are
-* tied to VDD, every other control to ground, and SPEED to the mode of each
-* channel. One channel runs in fast mode with a 50 nA spot, the other in slow
-* mode with 2 nA, both on the centre pixel.
+* tied to VDD, every other control to ground. The fast channel's mode input is
+* high, as the controller holds it in reset. The slow channel's is low, as it
+* is once the reset is released with SPEED low, before the first slot tracks.
+* The fast channel has a 50 nA spot and the slow one 2 nA, both on the centre
+* pixel.
 
 .include cells/core.spice
 .include cells/channel.spice
 
-* supply ramp and references
+* supply, references and ladder ends ramping together
 VDD VDD 0 PWL(0 0 10u {vdd})
-VLADL LADL_S 0 0.885
+VLADL LADL_S 0 PWL(0 0 10u 0.885)
 RLADL LADL_S VLADL 100
 CLADL VLADL 0 100n
-VLADH LADH_S 0 0.915
+VLADH LADH_S 0 PWL(0 0 10u 0.915)
 RLADH LADH_S VLADH 100
 CLADH VLADH 0 100n
-VREF REF_S 0 0.9
+VREF REF_S 0 PWL(0 0 10u 0.9)
 RREF REF_S VREF 100
 CREF VREF 0 100n
-VREFP REFP_S 0 1.2
+VREFP REFP_S 0 PWL(0 0 10u 1.2)
 RREFP REFP_S VREFP 100
 CREFP VREFP 0 100n
-VREFN REFN_S 0 0.6
+VREFN REFN_S 0 PWL(0 0 10u 0.6)
 RREFN REFN_S VREFN 100
 CREFN VREFN 0 100n
 VLOW LOW 0 0

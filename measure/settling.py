@@ -16,13 +16,14 @@ def checked_record(time, value):
     return time, value
 
 
-def settling_time(time, value, t_step, band=0.02, tail=0.1):
+def settling_time(time, value, t_step, expected, band=0.02, tail=0.1, tolerance=0.25):
     """Time from t_step until value stays within band x step of its final value.
 
     The final value is the mean over the last `tail` share of the record after
-    t_step, and the step is measured from the value just before t_step. A
-    record that is still outside the band within that tail, that never moves,
-    or that does not reach past t_step is undecided and raises.
+    t_step, and the step is measured from the value just before t_step. A step
+    whose sign differs from `expected` or whose size is more than `tolerance`
+    of it away, a record that is still outside the band within that tail, or
+    one that does not reach past t_step is undecided and raises.
     """
     time, value = checked_record(time, value)
     if not time[0] < t_step < time[-1]:
@@ -33,15 +34,20 @@ def settling_time(time, value, t_step, band=0.02, tail=0.1):
     tail_start = time[-1] - tail * (time[-1] - t_step)
     final = value[time >= tail_start].mean()
     step = final - before
-    if abs(step) < 1e-9:
-        raise SimulationOutputError("the output did not move")
+    if not expected:
+        raise ValueError("the expected step must not be zero")
+    if step * expected <= 0:
+        raise SimulationOutputError(
+            f"the output stepped by {step * 1e3:+.3f} mV, expected {expected * 1e3:+.1f} mV")
+    if abs(step - expected) > tolerance * abs(expected):
+        raise SimulationOutputError(
+            f"the output stepped by {step * 1e3:+.3f} mV, expected {expected * 1e3:+.1f} mV")
 
     tail_values = value[time >= tail_start]
     if np.ptp(tail_values) > 0.5 * band * abs(step):
         raise SimulationOutputError("the output still moves at the end of the record")
 
     return time_in_band(time, value, t_step, band * abs(step), final, tail_start)
-
 
 
 def time_in_band(time, value, t_start, width, final, tail_start):
@@ -60,11 +66,12 @@ def time_in_band(time, value, t_start, width, final, tail_start):
     return float(crossing - t_start)
 
 
-def startup_time(time, value, width, tail=0.1):
+def startup_time(time, value, width, target, tolerance, tail=0.1):
     """Time from the record's start until value stays within width of its final value.
 
-    The final value is the mean over the last `tail` share of the record; a
-    record that still moves by more than half the width there raises.
+    The final value is the mean over the last `tail` share of the record. A
+    final value more than `tolerance` from `target`, or a record that still
+    moves by more than half the width in its tail, raises.
     """
     time, value = checked_record(time, value)
     if not width > 0:
@@ -72,6 +79,11 @@ def startup_time(time, value, width, tail=0.1):
 
     tail_start = time[-1] - tail * (time[-1] - time[0])
     tail_values = value[time >= tail_start]
+    final = tail_values.mean()
+    if abs(final - target) > tolerance:
+        raise SimulationOutputError(
+            f"the output ends at {final:.4f} V, more than {tolerance * 1e3:.0f} mV "
+            f"from {target:.4f} V")
     if np.ptp(tail_values) > 0.5 * width:
         raise SimulationOutputError("the output still moves at the end of the record")
-    return time_in_band(time, value, time[0], width, tail_values.mean(), tail_start)
+    return time_in_band(time, value, time[0], width, final, tail_start)

@@ -49,17 +49,25 @@ module sar_ctrl (
   end
 
   // synchronise the speed pin
-  always_ff @(posedge clk) begin
-    speed_meta <= speed;
-    speed_sync <= speed_meta;
+  // Reset holds the mode at fast, so the bias input is defined while the
+  // clock is stopped; the pin takes over once the reset is released.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      speed_meta <= 1'b1;
+      speed_sync <= 1'b1;
+    end else begin
+      speed_meta <= speed;
+      speed_sync <= speed_meta;
+    end
   end
 
   assign slot_last = speed_int ? 9'(FastSlot - 1) : 9'(SlowSlot - 1);
 
-  // Load the mode on every clock in reset and at each slot boundary, so
-  // that the bias follows the pin while the converter is held.
-  always_ff @(posedge clk) begin
-    if (!reset_sync_n || count >= slot_last) speed_int <= speed_sync;
+  // Load the mode on every clock while the reset release is synchronised
+  // and at each slot boundary, so that the first slot runs in the pin's mode.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) speed_int <= 1'b1;
+    else if (!reset_sync_n || count >= slot_last) speed_int <= speed_sync;
   end
 
   // count slots and alternate axes

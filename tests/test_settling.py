@@ -15,17 +15,17 @@ def first_order(tau, sign=1.0, t_step=1e-6, stop=60e-6):
 
 def test_first_order_rising():
     time, value, t_step = first_order(2e-6)
-    assert settling_time(time, value, t_step) == pytest.approx(2e-6 * np.log(50), rel=2e-3)
+    assert settling_time(time, value, t_step, 0.2) == pytest.approx(2e-6 * np.log(50), rel=2e-3)
 
 
 def test_first_order_falling():
     time, value, t_step = first_order(2e-6, sign=-1.0)
-    assert settling_time(time, value, t_step) == pytest.approx(2e-6 * np.log(50), rel=2e-3)
+    assert settling_time(time, value, t_step, -0.2) == pytest.approx(2e-6 * np.log(50), rel=2e-3)
 
 
 def test_band_sets_the_answer():
     time, value, t_step = first_order(1e-6)
-    assert settling_time(time, value, t_step, band=0.01) == pytest.approx(1e-6 * np.log(100), rel=2e-3)
+    assert settling_time(time, value, t_step, 0.2, band=0.01) == pytest.approx(1e-6 * np.log(100), rel=2e-3)
 
 
 def test_ringing_counts_its_last_exit():
@@ -34,7 +34,7 @@ def test_ringing_counts_its_last_exit():
     shifted = np.clip(time - t_step, 0, None)
     value = np.where(time < t_step, 0.0,
                      1 - np.exp(-shifted / 5e-6) * np.cos(2 * np.pi * shifted / 8e-6))
-    result = settling_time(time, value, t_step)
+    result = settling_time(time, value, t_step, 1.0)
     envelope = 5e-6 * np.log(50)
     assert 0.7 * envelope < result <= envelope
 
@@ -42,17 +42,38 @@ def test_ringing_counts_its_last_exit():
 def test_unsettled_record_fails():
     time, value, t_step = first_order(20e-6, stop=40e-6)
     with pytest.raises(SimulationOutputError):
-        settling_time(time, value, t_step)
+        settling_time(time, value, t_step, 0.2)
 
 
 def test_flat_and_short_records_fail():
     time = np.linspace(0, 1e-5, 100)
     with pytest.raises(SimulationOutputError):
-        settling_time(time, np.zeros_like(time), 5e-6)
+        settling_time(time, np.zeros_like(time), 5e-6, 0.2)
     with pytest.raises(SimulationOutputError):
-        settling_time(time[:5], time[:5], 1e-6)
+        settling_time(time[:5], time[:5], 1e-6, 0.2)
     with pytest.raises(SimulationOutputError):
-        settling_time(time, time, 2e-5)
+        settling_time(time, time, 2e-5, 0.2)
+
+
+def test_tiny_step_fails():
+    time, value, t_step = first_order(2e-6)
+    tiny = 0.9 + (value - 0.9) * 1e-5
+    with pytest.raises(SimulationOutputError):
+        settling_time(time, tiny, t_step, 0.2)
+
+
+def test_wrong_sign_fails():
+    time, value, t_step = first_order(2e-6, sign=-1.0)
+    with pytest.raises(SimulationOutputError):
+        settling_time(time, value, t_step, 0.2)
+
+
+def test_step_of_twice_the_size_fails():
+    time, value, t_step = first_order(2e-6)
+    with pytest.raises(SimulationOutputError):
+        settling_time(time, value, t_step, 0.1)
+    with pytest.raises(SimulationOutputError):
+        settling_time(time, value, t_step, 0.4)
 
 
 def test_startup_known_answer():
@@ -60,15 +81,27 @@ def test_startup_known_answer():
     time = np.linspace(0, 100e-6, 10001)
     value = 1.14 * (1 - np.exp(-time / 5e-6))
     # 12 mV band around 1.14 V: 5 us x ln(1.14 / 0.012)
-    assert startup_time(time, value, 0.012) == pytest.approx(5e-6 * np.log(1.14 / 0.012), rel=2e-3)
-    assert startup_time(time, 2.0 - value, 0.012) == pytest.approx(5e-6 * np.log(1.14 / 0.012), rel=2e-3)
-    assert startup_time(time, value, 0.024) < startup_time(time, value, 0.012)
+    assert startup_time(time, value, 0.012, 1.14, 0.05) == pytest.approx(
+        5e-6 * np.log(1.14 / 0.012), rel=2e-3)
+    assert startup_time(time, 2.0 - value, 0.012, 0.86, 0.05) == pytest.approx(
+        5e-6 * np.log(1.14 / 0.012), rel=2e-3)
+    assert startup_time(time, value, 0.024, 1.14, 0.05) < startup_time(time, value, 0.012, 1.14, 0.05)
+
+
+def test_startup_away_from_target_fails():
+    from measure.settling import startup_time
+    time = np.linspace(0, 100e-6, 10001)
+    stuck = 1.257 * (1 - np.exp(-time / 5e-6))
+    with pytest.raises(SimulationOutputError):
+        startup_time(time, stuck, 0.012, 0.9, 0.05)
+    with pytest.raises(SimulationOutputError):
+        startup_time(time, 1.8 - stuck, 0.012, 0.9, 0.05)
 
 
 def test_startup_still_moving_fails():
     from measure.settling import startup_time
     time = np.linspace(0, 100e-6, 10001)
     with pytest.raises(SimulationOutputError):
-        startup_time(time, 1.14 * (1 - np.exp(-time / 50e-6)), 0.012)
+        startup_time(time, 1.14 * (1 - np.exp(-time / 50e-6)), 0.012, 1.14, 0.2)
     with pytest.raises(ValueError):
-        startup_time(time, time, 0.0)
+        startup_time(time, time, 0.0, 1.14, 0.05)

@@ -27,10 +27,23 @@ SPOTS = [
     [(2, 2)],
 ]
 
-SLOT_START = 2.5e-6
-FIRST_HOLD = 60e-6
-HOLD = 40e-6
+# The controller's first slot (X) starts 2.5 us into the run, and each X
+# sample is taken 6.25 us into its 20 us pair of slots. The first codes after
+# reset are not flagged valid, so the first spot is held until the X sample of
+# slot 4; every later spot changes 0.25 us after an X sample, so its Y is
+# sampled about 10 us later and its X 20 us later.
+FIRST_CHANGE = 46.5e-6
+HOLD = 20e-6
+LAST_CODE = 26.5e-6
 EDGE = 100e-9
+
+# strobes on the rising clock edges 7 to 14 of every 10 us slot
+FIRST_SLOT = 2.5e-6
+SLOT = 10e-6
+CLOCK = 625e-9
+STROBES = range(7, 15)
+WINDOW = 24e-9
+WINDOW_STEP = 2e-9
 
 
 def schedule():
@@ -38,11 +51,26 @@ def schedule():
     times, sums = [], []
     for index, lit in enumerate(SPOTS):
         columns, rows = axis_sums(pixel_map(lit, 1.0))
-        start = 0.0 if index == 0 else SLOT_START + FIRST_HOLD + (index - 1) * HOLD
+        start = 0.0 if index == 0 else FIRST_CHANGE + (index - 1) * HOLD
         times.append(start)
         sums.append(list(columns) + list(rows))
-    stop = SLOT_START + FIRST_HOLD + (len(SPOTS) - 1) * HOLD + 0.5e-6
+    stop = times[-1] + LAST_CODE
     return times, sums, stop
+
+
+def strobe_breakpoints(stop):
+    """PWL points every WINDOW_STEP over the first WINDOW of each strobe."""
+    points = []
+    start = FIRST_SLOT
+    while start < stop:
+        for edge in STROBES:
+            first = start + edge * CLOCK - WINDOW_STEP
+            for step in range(round(WINDOW / WINDOW_STEP) + 2):
+                time = first + step * WINDOW_STEP
+                if time < stop:
+                    points.append(f"{time * 1e9:.1f}n {step % 2}m")
+        start += SLOT
+    return points
 
 
 def pwl(values, times):
@@ -86,6 +114,17 @@ def main():
     for column, (name, node) in enumerate(zip(names, nodes)):
         values = [entry[column] for entry in sums]
         lines.append(f"{name} {node} 0 {pwl(values, times)}")
+
+    # A source with a breakpoint every 2 ns over each strobe holds the time step
+    # inside the comparator's integration window, which a global 2 ns cap does
+    # at several times the run time.
+    lines.append("* step control over each comparator strobe")
+    points = strobe_breakpoints(stop)
+    lines.append("VSTEP STEP 0 PWL(0 0m")
+    for index in range(0, len(points), 10):
+        lines.append("+ " + " ".join(points[index:index + 10]))
+    lines.append("+ )")
+    lines.append("RSTEP STEP 0 1k")
     with open(sys.argv[1], "w") as out:
         out.write("\n".join(lines) + "\n")
 

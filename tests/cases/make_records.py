@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Write the short bench records that the post-script tests read."""
+
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
+sys.path.insert(0, ROOT)
+
+from measure.centroid import ideal_position  # noqa: E402
+from measure.conversion import ideal_code  # noqa: E402
+from tools.channel_spots import (CLOCK, EDGE, FIRST_SLOT, SLOT,  # noqa: E402
+                                 schedule)
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+VDD = 1.8
+STEP = 0.98 / 1.16 * 0.24
+
+
+def write(name, header, rows):
+    with open(os.path.join(HERE, name), "w") as out:
+        out.write(" ".join(header) + "\n")
+        for row in rows:
+            out.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def settle_record(scale=1.0):
+    """Single-pole steps of +STEP: fast tau 1 us at 20 us, slow tau 20 us at 30 us."""
+    time = np.arange(0, 290e-6 + 1e-12, 0.25e-6)
+    rows = []
+    for now in time:
+        fast = 0.9 - STEP + scale * STEP * (1 - np.exp(-(now - 20e-6) / 1e-6)) * (now >= 20e-6)
+        slow = 0.9 - STEP + scale * STEP * (1 - np.exp(-(now - 30e-6) / 20e-6)) * (now >= 30e-6)
+        rows.append([now, fast, fast, slow, slow])
+    return ["time", "axfx", "ayfy", "axsx", "aysy"], rows
+
+
+def startup_record(final=0.9):
+    """Single-pole rises to `final`: fast tau 5 us, slow tau 30 us."""
+    time = np.arange(0, 1000e-6 + 1e-12, 0.5e-6)
+    rows = []
+    for now in time:
+        fast = final * (1 - np.exp(-now / 5e-6))
+        slow = final * (1 - np.exp(-now / 30e-6))
+        rows.append([now, fast, fast, slow, slow])
+    return ["time", "axf", "ayf", "axs", "ays"], rows
+
+
+def channel_record(offset_lsb=0):
+    """The channel schedule at 50 nA with every code ideal, rows only around events."""
+    times, sums, stop = schedule()
+    ispot = 50e-9
+
+    def spot_at(now):
+        return max(index for index, start in enumerate(times) if start + EDGE <= now or index == 0)
+
+    def outputs(now):
+        planned = sums[spot_at(now)]
+        return 0.9 + 0.24 * ideal_position(planned[:3]), 0.9 + 0.24 * ideal_position(planned[3:])
+
+    # slot events: track ends at 3.75 us, reset opens half a clock earlier,
+    # the code loads with VALID at 9.375 us
+    events = []
+    slot = 0
+    while FIRST_SLOT + slot * SLOT < stop:
+        start = FIRST_SLOT + slot * SLOT
+        for offset in (0.05e-6, 1e-6, 3.3e-6, 3.5e-6, 3.9e-6, 8e-6, 9.3e-6, 9.45e-6,
+                       9.6e-6, 9.8e-6, 9.95e-6):
+            if start + offset < stop:
+                events.append((start + offset, slot, offset))
+        slot += 1
+    for start in times[1:]:
+        events.append((start - 0.1e-6, None, None))
+        events.append((start + 0.3e-6, None, None))
+    events.sort(key=lambda event: event[0])
+
+    code = {"X": 0, "Y": 0}
+    rows = []
+    for now, slot, offset in events:
+        if slot is None:
+            slot = int((now - FIRST_SLOT) // SLOT)
+            offset = now - FIRST_SLOT - slot * SLOT
+        axis = "X" if slot % 2 == 0 else "Y"
+        tracking = offset < 3.75e-6
+        reset = not 3.4375e-6 <= offset < 9.0625e-6
+        valid = slot >= 2 and 9.375e-6 <= offset < 9.375e-6 + CLOCK
+        if 9.375e-6 <= offset:
+            sample_time = FIRST_SLOT + slot * SLOT + 3.4e-6
+            sampled = outputs(sample_time)[0 if axis == "X" else 1]
+            code[axis] = ideal_code(sampled) + offset_lsb
+        ax, ay = outputs(now)
+        currents = [value * ispot for value in sums[spot_at(now)]]
+        bits = [((code["X"] >> bit) & 1) * VDD for bit in range(7, -1, -1)]
+        bits += [((code["Y"] >> bit) & 1) * VDD for bit in range(7, -1, -1)]
+        logic = [valid * VDD, reset * VDD, (tracking and axis == "X") * VDD,
+                 (tracking and axis == "Y") * VDD]
+        rows.append([now] + currents + bits + logic + [ax, ay])
+    header = (["time", "@ICOL0[current]", "@ICOL1[current]", "@ICOL2[current]",
+               "@IROW0[current]", "@IROW1[current]", "@IROW2[current]"]
+              + [f"CX{bit}" for bit in range(7, -1, -1)]
+              + [f"CY{bit}" for bit in range(7, -1, -1)]
+              + ["VALID", "xdut.rsttop", "xdut.selx", "xdut.sely", "xdut.ax", "xdut.ay"])
+    return header, rows
+
+
+def main():
+    write("settle_good.dat", *settle_record())
+    write("settle_tiny.dat", *settle_record(scale=1e-5))
+    write("settle_wrong_sign.dat", *settle_record(scale=-1.0))
+    write("startup_good.dat", *startup_record())
+    write("startup_stuck.dat", *startup_record(final=1.257))
+    header, rows = channel_record()
+    write("channel_good.dat", header, rows)
+    write("channel_two_spots.dat", header, [row for row in rows if row[0] < 80e-6])
+    write("channel_codes_off.dat", *channel_record(offset_lsb=3))
+    print(f"records written to {HERE}")
+
+
+if __name__ == "__main__":
+    main()

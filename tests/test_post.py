@@ -1,0 +1,85 @@
+"""Post scripts on short written records, good and dead."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def post(tmp_path, script, case, record):
+    shutil.copy(CASES / case, tmp_path / record)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)],
+                            capture_output=True, text=True, env=environment)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures.setdefault(name, []).append(float(value))
+    return result.returncode, figures
+
+
+def test_records_are_current(tmp_path):
+    for path in CASES.glob("*.dat"):
+        shutil.copy(path, tmp_path / path.name)
+    subprocess.run([sys.executable, str(CASES / "make_records.py")], check=True,
+                   capture_output=True)
+    for path in CASES.glob("*.dat"):
+        assert path.read_bytes() == (tmp_path / path.name).read_bytes(), path.name
+
+
+def test_settle_known_answer(tmp_path):
+    code, figures = post(tmp_path, "post_settle.py", "settle_good.dat", "settle.dat")
+    assert code == 0
+    # 2 % band of a single pole: tau ln 50
+    assert figures["fast_us"] == pytest.approx([3.912] * 2, rel=0.03)
+    assert figures["slow_us"] == pytest.approx([78.24] * 2, rel=0.03)
+
+
+@pytest.mark.parametrize("case", ["settle_tiny.dat", "settle_wrong_sign.dat"])
+def test_settle_dead_fails(tmp_path, case):
+    code, figures = post(tmp_path, "post_settle.py", case, "settle.dat")
+    assert code != 0
+    assert "fast_us" not in figures
+
+
+def test_startup_known_answer(tmp_path):
+    code, figures = post(tmp_path, "post_startup.py", "startup_good.dat", "startup.dat")
+    assert code == 0
+    # 12 mV band around 0.9 V: tau ln 75
+    assert figures["fast_us"] == pytest.approx([21.59] * 2, rel=0.03)
+    assert figures["slow_us"] == pytest.approx([129.5] * 2, rel=0.03)
+
+
+def test_startup_stuck_fails(tmp_path):
+    code, figures = post(tmp_path, "post_startup.py", "startup_stuck.dat", "startup.dat")
+    assert code != 0
+    assert not figures
+
+
+def test_channel_known_answer(tmp_path):
+    code, figures = post(tmp_path, "post_channel.py", "channel_good.dat", "channel.dat")
+    assert code == 0
+    # a centred spot sits on the 127/128 edge: half a code, 0.5 / 102.4 pitch
+    assert figures["error_pct"] == [pytest.approx(0.4883, abs=1e-3)]
+    assert figures["conv_error_lsb"] == [pytest.approx(0.5, abs=1e-3)]
+
+
+@pytest.mark.parametrize("case", ["channel_two_spots.dat", "channel_codes_off.dat"])
+def test_channel_dead_fails(tmp_path, case):
+    code, figures = post(tmp_path, "post_channel.py", case, "channel.dat")
+    assert code != 0
+    assert "error_pct" not in figures
+
+
+def test_channel_missing_record_fails(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "post_channel.py")],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
