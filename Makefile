@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: all models logic synth clean
+.PHONY: all models logic synth layout clean
 
 all: models logic synth benches/channel_spots.inc benches/core_spots.inc
 
@@ -45,3 +45,10 @@ build/logic/sar_ctrl.json: logic/synth.ys rtl/sar_ctrl.sv build/logic/tt.lib
 
 build/logic/sar_ctrl_cells.spice: build/logic/sar_ctrl.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice sar_ctrl $@
+
+# drawn aggregation core
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/core.py $@
