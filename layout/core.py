@@ -249,7 +249,7 @@ def region(kind, rows, y, rail):
     corner = ring(kind, *ring_box)
     if kind == "n":
         box(NWELL, ring_box[0] - 0.3, ring_box[1] - 0.3, ring_box[2] + 0.3, ring_box[3] + 0.3)
-    connections.append((rail, corner[1], corner[0]))
+    connections.append((rail, corner[1], corner[0], "via1"))
     return ring_box[3] + 2.0
 
 
@@ -321,7 +321,36 @@ def build():
                  + fingers(BIAS_P, "NB", "IBC", "VDD"), "VDD")
 
     y = region("p", [ladder, bias_n] + pairs + [cascode_n], 0.0, "VSS")
-    region("n", mirrors + [cascode_p, bias_p], y + 1.0, "VDD")
+    y = region("n", mirrors + [cascode_p, bias_p], y + 1.0, "VDD")
+    place_capacitors(y + 1.0)
+
+
+def capacitor(x, y, w, l):
+    """cap_mim_m3_1: capm with via3 to the met4 top plate over a met3 bottom plate."""
+    box(CAPM, x, y, x + w, y + l)
+    box(MET3, x - 2.0, y - 0.14, x + w + 0.14, y + l + 0.14)
+    box(MET4, x, y, x + w, y + l)
+    for cx in column(x + 0.14, x + w - 0.14, 0.2, 0.4):
+        for cy in column(y + 0.14, y + l - 0.14, 0.2, 0.4):
+            square(VIA3, cx, cy, 0.2)
+
+
+def place_capacitors(y):
+    """Capacitors above the arrays, each joined to the spines of its two nets."""
+    for top_net, bottom_net, w, l in capacitors():
+        capacitor(0.0, y, w, l)
+        connections.append((bottom_net, y + 0.5, -1.0, "via2"))
+        plates.append((top_net, y + l / 2, w / 2))
+        y += l + 3.0
+
+
+def capacitors():
+    if not OUT_CAP["w"]:
+        return []
+    return [(net["out"], "VSS", OUT_CAP["w"], OUT_CAP["l"]) for net in NETWORKS.values()]
+
+
+plates = []  # (net, y, x) met4 straps from a spine to a top plate
 
 
 def route():
@@ -359,10 +388,17 @@ def route():
             box(MET2, low - 0.2, ty - 0.15, high + 0.2, ty + 0.15)
 
     # ring contacts
-    for net, y, x in connections:
-        square(VIA1, x, y, 0.15)
+    for net, y, x, via in connections:
+        square(VIA1 if via == "via1" else VIA2, x, y, 0.15 if via == "via1" else 0.2)
         square(VIA2, spine_x[net], y, 0.2)
         box(MET2, spine_x[net] - 0.2, y - 0.15, x + 0.2, y + 0.15)
+        span = spine_span.get(net, (y, y))
+        spine_span[net] = (min(span[0], y), max(span[1], y))
+
+    # top plates
+    for net, y, x in plates:
+        square(VIA3, spine_x[net], y, 0.2)
+        box(MET4, spine_x[net] - 0.25, y - 0.5, x, y + 0.5)
         span = spine_span.get(net, (y, y))
         spine_span[net] = (min(span[0], y), max(span[1], y))
 
