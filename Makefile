@@ -1,11 +1,12 @@
 # wurfspot-centroid
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNERS := tt ss ff
 
 .PHONY: all models logic synth layout clean
 
-all: models logic synth benches/channel_spots.inc benches/core_spots.inc
+all: models logic synth layout benches/channel_spots.inc benches/core_spots.inc
 
 # model headers for block testbenches
 models: $(foreach c,$(CORNERS),build/models/$(c).spice)
@@ -46,9 +47,10 @@ build/logic/sar_ctrl.json: logic/synth.ys rtl/sar_ctrl.sv build/logic/tt.lib
 build/logic/sar_ctrl_cells.spice: build/logic/sar_ctrl.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice sar_ctrl $@
 
-# drawn aggregation core
-layout: build/gds/core.gds
+# drawn aggregation core, redrawn on every call
+layout:
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/core.py build/gds/core.gds
 
-build/gds/core.gds: layout/core.py
-	@mkdir -p $(@D)
-	$(PYTHON_EXE) layout/core.py $@
+doc/core_layout.png: layout/picture.py layout
+	$(PYTHON_EXE) layout/picture.py build/gds/core.gds $@
