@@ -84,27 +84,28 @@ def mosfet(x, y, w, l, ptype, drain, gate, source):
     return pins, 2 * sd + l
 
 
-# one res_high_po_0p35 unit, heads at the bottom and the top
-def resistor(x, y, length, bottom, upper):
+# one res_high_po_0p35 unit lying along x; each head is wired straight to its net's spine
+def resistor(x, y, length, left, right):
     head = 2.08
     total = length + 2 * head
-    box(POLY, x, y, x + 0.35, y + total)
-    box(POLYRES, x, y + head, x + 0.35, y + head + length)
-    box(PSDM, x - 0.11, y - 0.11, x + 0.46, y + total + 0.11)
-    box(NPC, x - 0.095, y - 0.095, x + 0.445, y + total + 0.095)
-    box(RPM, x + 0.175 - 0.635, y - 0.2, x + 0.175 + 0.635, y + total + 0.2)
-    cx = x + 0.175
-    pins = []
-    for net, low, side in ((bottom, y, "bottom"), (upper, y + head + length, "top")):
-        contact_low = low + (0.08 if side == "bottom" else 0.0)
-        box(LICON, x + 0.08, contact_low, x + 0.27, contact_low + 2.0)
-        box(LI, x, contact_low - 0.08, x + 0.35, contact_low + 2.08)
-        vias = column(contact_low, contact_low + 2.0, 0.17, 0.36)
-        for cy in vias:
+    box(POLY, x, y, x + total, y + 0.35)
+    box(POLYRES, x + head, y, x + head + length, y + 0.35)
+    box(PSDM, x - 0.11, y - 0.11, x + total + 0.11, y + 0.46)
+    box(NPC, x - 0.095, y - 0.095, x + total + 0.095, y + 0.445)
+    box(RPM, x - 0.2, y + 0.175 - 0.635, x + total + 0.2, y + 0.175 + 0.635)
+    cy = y + 0.175
+    for net, low, rise in ((left, x + 0.08, 0.0), (right, x + head + length, 1.0)):
+        box(LICON, low, y + 0.08, low + 2.0, y + 0.27)
+        box(LI, low - 0.08, y, low + 2.08, y + 0.35)
+        vias = column(low, low + 2.0, 0.17, 0.36)
+        for cx in vias:
             square(MCON, cx, cy, 0.17)
-        far = vias[-1] + 0.145 if side == "bottom" else vias[0] - 0.145
-        pins.append(Pin(net, cx, far, side))
-    return pins
+        box(MET1, vias[0] - 0.145, cy - 0.13, vias[-1] + 0.145, cy + 0.13)
+
+        # the far head rises before turning, so its met2 clears the near head's via
+        middle = (vias[0] + vias[-1]) / 2
+        box(MET1, middle - 0.13, cy - 0.13, middle + 0.13, cy + rise + 0.16)
+        connections.append((net, cy + rise, middle, "via1"))
 
 
 class Finger:
@@ -154,15 +155,19 @@ def tap_strip(kind, x1, x2, y):
 
 def place_row(row, y, x_left, x_right):
     """Draw a row with its channel below and above; returns the next free y."""
-    # gather pins with a dry run of the geometry
-    gap = 0.27 if row.kind != "res" else 2.2 - 0.35
+    # resistors: a stack wired straight to the spines
+    if row.kind == "res":
+        y += 1.0
+        for left, right in row.units:
+            resistor(0.0, y, LADDER_L, left, right)
+            y += 2.2
+        return y + 0.6, LADDER_L + 4.16
+
+    # gather the nets of each channel
+    gap = 0.27
     bottom_nets, top_nets = [], []
     for unit in row.units:
-        if row.kind == "res":
-            nets = [(unit[0], "bottom"), (unit[1], "top")]
-        else:
-            nets = [(unit.source, "bottom"), (unit.drain, "bottom"), (unit.gate, "top")]
-        for net, side in nets:
+        for net, side in ((unit.source, "bottom"), (unit.drain, "bottom"), (unit.gate, "top")):
             target = bottom_nets if side == "bottom" else top_nets
             if net not in target:
                 target.append(net)
@@ -176,23 +181,16 @@ def place_row(row, y, x_left, x_right):
     # devices
     x = 0.0
     pins = []
-    if row.kind == "res":
-        height = 2 * 2.08 + LADDER_L
-        for low, high in row.units:
-            pins += resistor(x, y, LADDER_L, low, high)
-            x += 0.35 + gap
-        row_top = y + height + 0.2
-    else:
-        ptype = row.kind == "pmos"
-        tap_strip("n" if ptype else "p", x_left, x_right, y - 1.135)
-        height = max(unit.w for unit in row.units)
-        for unit in row.units:
-            more, width = mosfet(x, y, unit.w, unit.l, ptype, unit.drain, unit.gate, unit.source)
-            pins += more
-            x += width + gap
-        tap_strip("n" if ptype else "p", x_left, x_right, y + height + 0.925)
-        box(PSDM if ptype else NSDM, -0.125, y - 0.125, x - gap + 0.125, y + height + 0.125)
-        row_top = y + height + 1.46
+    ptype = row.kind == "pmos"
+    tap_strip("n" if ptype else "p", x_left, x_right, y - 1.135)
+    height = max(unit.w for unit in row.units)
+    for unit in row.units:
+        more, width = mosfet(x, y, unit.w, unit.l, ptype, unit.drain, unit.gate, unit.source)
+        pins += more
+        x += width + gap
+    tap_strip("n" if ptype else "p", x_left, x_right, y + height + 0.925)
+    box(PSDM if ptype else NSDM, -0.125, y - 0.125, x - gap + 0.125, y + height + 0.125)
+    row_top = y + height + 1.46
     row_width = x - gap
 
     # channel above
@@ -237,7 +235,7 @@ def region(kind, rows, y, rail):
     for row in rows:
         units = row.units
         if row.kind == "res":
-            width = max(width, len(units) * 2.2)
+            width = max(width, LADDER_L + 4.16)
         else:
             width = max(width, sum(2 * 0.3 + unit.l + 0.27 for unit in units))
     x_left, x_right = -1.3, width + 1.0
@@ -268,7 +266,7 @@ def pair_row(axis, pattern):
 
 
 def build():
-    # ladder: lower, upper, upper, lower between dummy units
+    # ladder: lower, upper, upper, lower between dummy units, stacked
     ladder = Row("ladder", "res", [
         ("VSS", "VSS"),
         ("VLADL", "NLOW"), ("VMID", "NHIGH"), ("VLADH", "NHIGH"), ("VMID", "NLOW"),
@@ -359,6 +357,8 @@ def route():
     for index, pin in all_pins:
         seen.setdefault(pin.net, set()).add(index)
     spine_nets = [net for net in PORTS]
+    for number, (net, *_) in enumerate(connections + plates):
+        seen.setdefault(net, set()).update({-1 - number, -2 - number})
     spine_nets += sorted(net for net, where in seen.items() if len(where) > 1 and net not in spine_nets)
     spine_x = {net: -4.0 - index * SPINE_PITCH for index, net in enumerate(spine_nets)}
     spine_span = {}

@@ -39,5 +39,6 @@ for name, layer, datatype, colour in LAYERS:
 # fit the whole cell and write the picture
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 520, 1600)
+bbox = view.active_cellview().cell.dbbox()
+view.save_image(png, 480, int(480 * bbox.height() / bbox.width()))
 print(f"picture.py: wrote {png}")
