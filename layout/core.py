@@ -225,12 +225,11 @@ def ring(kind, x1, y1, x2, y2):
         box(layer, x1 + inner - half, y2 - inner - half, x2 - inner + half, y2 - inner + half)
         box(layer, x1 + inner - half, y1 + inner - half, x1 + inner + half, y2 - inner + half)
         box(layer, x2 - inner - half, y1 + inner - half, x2 - inner + half, y2 - inner + half)
-    # the strips' tap and li run into the ring's sides
     return x1 + inner, y1 + inner + 1.0
 
 
 def region(kind, rows, y, rail):
-    """Rows inside one guard ring; returns the next free y and the ring's corner contact."""
+    """Rows inside one guard ring, tied to its rail; returns the next free y."""
     width = 0.0
     for row in rows:
         units = row.units
@@ -251,7 +250,7 @@ def region(kind, rows, y, rail):
     return ring_box[3] + 2.0
 
 
-connections = []  # (net, y, x) met2 stubs from a spine to a met1 point
+connections = []  # (net, y, x, via) met2 stubs from a spine to a met1 or met3 point
 
 
 def pair_row(axis, pattern):
@@ -294,22 +293,22 @@ def build():
     cascodes = []
     for axis, net in NETWORKS.items():
         for index in range(3):
-            cascodes.append(Finger(CASCODE_N, "MIR" + axis, "VCN", f"{axis}.DP{index}"))
+            cascodes.append(Finger(CASCODE_N, f"{axis}.MIR", "VCN", f"{axis}.DP{index}"))
             cascodes.append(Finger(CASCODE_N, net["out"], "VCN", f"{axis}.DM{index}"))
     cascode_n = Row("cascode_n", "nmos", common_centroid(cascodes), "VSS")
 
     # summing mirrors
     mirror_half = []
     for axis in NETWORKS:
-        a = Finger(MIRROR, f"{axis}.XA", "MIR" + axis, "VDD")
-        b = Finger(MIRROR, f"{axis}.XB", "MIR" + axis, "VDD")
+        a = Finger(MIRROR, f"{axis}.XA", f"{axis}.MIR", "VDD")
+        b = Finger(MIRROR, f"{axis}.XB", f"{axis}.MIR", "VDD")
         mirror_half += [a, b, b, a]
     mirrors = [Row("mirror0", "pmos", mirror_half, "VDD"), Row("mirror1", "pmos", mirror_half[::-1], "VDD")]
 
     # mirror cascodes
     cascodes = []
     for axis, net in NETWORKS.items():
-        cascodes.append(Finger(CASCODE_P, "MIR" + axis, "IBC", f"{axis}.XA"))
+        cascodes.append(Finger(CASCODE_P, f"{axis}.MIR", "IBC", f"{axis}.XA"))
         cascodes.append(Finger(CASCODE_P, net["out"], "IBC", f"{axis}.XB"))
     cascode_p = Row("cascode_p", "pmos", common_centroid(cascodes), "VDD")
 
