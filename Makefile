@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNERS := tt ss ff
 
-.PHONY: all models logic synth layout clean
+.PHONY: all models logic synth layout clean crossings
 
 all: models logic synth layout benches/channel_spots.inc benches/core_spots.inc
 
@@ -54,3 +54,22 @@ layout:
 
 doc/core_layout.png: layout/picture.py layout
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds $@
+
+# crossings of the ranges, outside CI
+# Each block's shortest testbench runs once at each crossing, and the loop
+# testbench of the channel with them. Logs go to build/crossings.
+CROSSINGS := ff_low_supply ss_high_supply ss_hot ff_passives_high ss_passives_low
+CROSSING_BENCHES := core_headroom amp_loop bias_currents mux_settle dac_convert comp_noise
+CROSSING_DECKS := $(foreach b,$(CROSSING_BENCHES),benches/blocks/$(b).spice) benches/stability.spice
+
+crossings: benches/core_spots.inc
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for deck in $(CROSSING_DECKS); do \
+	    name=$$(basename $$deck .spice); \
+	    echo "crossings: $$name at $$corner"; \
+	    tools/run_block.sh $$deck $$corner > build/crossings/$$name.$$corner.log 2>&1 || exit 1; \
+	    if grep -q "^Error\|FAIL" build/crossings/$$name.$$corner.log; then \
+	      echo "crossings: $$name at $$corner reported an error or a failure"; fi; \
+	  done; \
+	done
