@@ -4,18 +4,18 @@ import sys
 import klayout.db as db
 
 # device sizes: total w, l (um) and fingers
-PAIR = dict(w=30, l=2, fingers=4)
+PAIR = dict(w=27, l=2.25, fingers=4)
 CASCODE_N = dict(w=10, l=1, fingers=2)
 MIRROR = dict(w=60, l=1.7, fingers=4)
 CASCODE_P = dict(w=4, l=0.5, fingers=2)
-BIAS_P0 = dict(w=2, l=4, fingers=1)
+BIAS_P0 = dict(w=4, l=4, fingers=1)
 BIAS_P = dict(w=1, l=4, fingers=1)
 BIAS_N0 = dict(w=4, l=4, fingers=1)
 BIAS_N1 = dict(w=8, l=4, fingers=2)
-REPLICA = dict(w=30, l=2, fingers=4)
-REPLICA_CASCODE = dict(w=1, l=4, fingers=1)
+REPLICA = dict(w=27, l=2.25, fingers=4)
+REPLICA_CASCODE = dict(w=1.4, l=4, fingers=1)
 LADDER_L = 50
-OUT_CAP = dict(w=0, l=0)
+OUT_CAP = dict(w=16, l=16)
 
 # networks: taps, tails, output, minus gates
 NETWORKS = {
@@ -247,7 +247,7 @@ def region(kind, rows, y, rail):
     if kind == "n":
         box(NWELL, ring_box[0] - 0.3, ring_box[1] - 0.3, ring_box[2] + 0.3, ring_box[3] + 0.3)
     connections.append((rail, corner[1], corner[0], "via1"))
-    return ring_box[3] + 2.0
+    return ring_box[3] + 2.0, ring_box[2]
 
 
 connections = []  # (net, y, x, via) met2 stubs from a spine to a met1 or met3 point
@@ -317,9 +317,9 @@ def build():
                  fingers(BIAS_P, "VCN", "IBC", "VDD") + fingers(BIAS_P0, "IBC", "IBC", "VDD")
                  + fingers(BIAS_P, "NB", "IBC", "VDD"), "VDD")
 
-    y = region("p", [ladder, bias_n] + pairs + [cascode_n], 0.0, "VSS")
-    y = region("n", mirrors + [cascode_p, bias_p], y + 1.0, "VDD")
-    place_capacitors(y + 1.0)
+    y, _ = region("p", [ladder, bias_n] + pairs + [cascode_n], 0.0, "VSS")
+    _, x = region("n", mirrors + [cascode_p, bias_p], y + 1.0, "VDD")
+    place_capacitors(x + 4.0, y + 1.0)
 
 
 def capacitor(x, y, w, l):
@@ -332,12 +332,13 @@ def capacitor(x, y, w, l):
             square(VIA3, cx, cy, 0.2)
 
 
-def place_capacitors(y):
-    """Capacitors above the arrays, each joined to the spines of its two nets."""
+def place_capacitors(x, y):
+    """Capacitors beside the well, each joined to the spines of its two nets on met4."""
     for top_net, bottom_net, w, l in capacitors():
-        capacitor(0.0, y, w, l)
-        connections.append((bottom_net, y + 0.5, -1.0, "via2"))
-        plates.append((top_net, y + l / 2, w / 2))
+        capacitor(x, y, w, l)
+        square(VIA3, x - 1.0, y + 0.5, 0.2)
+        plates.append((bottom_net, y + 0.5, x - 0.7))
+        plates.append((top_net, y + l / 2, x + w / 2))
         y += l + 3.0
 
 
@@ -347,7 +348,7 @@ def capacitors():
     return [(net["out"], "VSS", OUT_CAP["w"], OUT_CAP["l"]) for net in NETWORKS.values()]
 
 
-plates = []  # (net, y, x) met4 straps from a spine to a top plate
+plates = []  # (net, y, x) met4 straps from a spine to a capacitor plate
 
 
 def route():
