@@ -59,21 +59,37 @@ RTOP TOP_S TOPN 10meg
 CTOP TOPN 0 2.1p
 XCOMP TOPN VREF STROBE COMPOUT VDD 0 comp
 
+* step control over each strobe
+* Breakpoints every 2 ns over the first 24 ns after each strobe edge hold the
+* time step inside the comparator's integration window.
+VSTEP0 STEP0 0 PULSE(0 1m 998n 2n 2n 1p 625n)
+VSTEP1 STEP1 0 PULSE(0 1m 1002n 2n 2n 1p 625n)
+VSTEP2 STEP2 0 PULSE(0 1m 1006n 2n 2n 1p 625n)
+VSTEP3 STEP3 0 PULSE(0 1m 1010n 2n 2n 1p 625n)
+VSTEP4 STEP4 0 PULSE(0 1m 1014n 2n 2n 1p 625n)
+VSTEP5 STEP5 0 PULSE(0 1m 1018n 2n 2n 1p 625n)
+RSTEP0 STEP0 0 1k
+RSTEP1 STEP1 0 1k
+RSTEP2 STEP2 0 1k
+RSTEP3 STEP3 0 1k
+RSTEP4 STEP4 0 1k
+RSTEP5 STEP5 0 1k
+
+* Decisions near the trip point need node voltages resolved to well under
+* 0.1 mV, which the default reltol of 1e-3 does not give at 0.9 V.
+.options reltol=1e-4
+
 .control
 set noaskquit
 
-* The strobe's integration window lasts a few ns, so the step is capped well
-* inside it; a finer cap moves the trip point by less than 0.01 mV.
-set tmax = 1n
-
 * comparator at both ends of the search
 alter VTOP dc = 0.88
-tran 10n 3.2u 0 $tmax
+tran 10n 3.2u
 let last = length(v(compout)) - 1
 let flip = v(compout)[last] lt v(vdd)[last] / 2
 set low_end = "$&flip"
 alter VTOP dc = 0.92
-tran 10n 3.2u 0 $tmax
+tran 10n 3.2u
 let last = length(v(compout)) - 1
 let flip = v(compout)[last] gt v(vdd)[last] / 2
 set high_end = "$&flip"
@@ -89,7 +105,7 @@ repeat 12
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alter VTOP dc = 0.9 + $middle
-  tran 10n 3.2u 0 $tmax
+  tran 10n 3.2u
   let last = length(v(compout)) - 1
   if v(compout)[last] > v(vdd)[last] / 2
     set high = "$middle"

@@ -116,8 +116,8 @@ def main():
         lines.append(f"{name} {node} 0 {pwl(values, times)}")
 
     # A source with a breakpoint every 2 ns over each strobe holds the time step
-    # inside the comparator's integration window, which a global 2 ns cap does
-    # at several times the run time.
+    # inside the comparator's integration window. A global 2 ns cap gives the
+    # same codes with nearly three times the time points.
     lines.append("* step control over each comparator strobe")
     points = strobe_breakpoints(stop)
     lines.append("VSTEP STEP 0 PWL(0 0m")
