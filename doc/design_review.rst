@@ -65,3 +65,92 @@ tt, ss and ff unless a block testbench is named.
      - moderate
      - Eleven spots cover every column- and row-sum vector. Power is one X and one Y slot in fast mode only.
      - One run at tt on one thread: channel 5.7 minutes, over the 5-minute aim. settle 2.1 minutes, power 4.0 minutes, startup 16 s, offset 9 s a sample, stability 8 s.
+
+Review of the first landing and of the drawn core
+-------------------------------------------------
+
+The landed channel was run again with its benches loaded and stepped as the channel
+runs, and the plan for the drawn core was reviewed before layout. Figures in this table
+name their run. "stability at X" is ``signoff sim signoff/channel.toml stability --corner X``
+on the schematic core, and "core.toml" is ``signoff run signoff/core.toml`` on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - With the real amplifier on CX in place of an ideal 0.2 pF, the loop margin at 500 nA, fast bias, centred spot, was 47.2 degrees at tt, under the 50 degree limit at every corner.
+     - serious
+     - A 16 x 16 um cap_mim_m3_1 (0.51 pF) on each network output. The stability testbench places the whole core, breaks each loop outside it between CX and FBX (CY and FBY), and loads it with the real amplifiers, bias, mux, DAC in track and comparator.
+     - stability at tt, ss, ff on the schematic: 57.6, 57.9 and 57.9 degrees, 55.6 degrees at the worst crossing (ss_passives_low, ``make crossings``). Extracted core, stability at tt: 56.6 degrees. Settling on the schematic stays 8.9 us fast and 152 us slow at worst (settle at ff).
+   * - R12
+     - ``.tran 50n`` with no maximum step let ngspice step across the comparator's 8.5 ns integration window, and the same sampled input gave codes 217, 214 and 211.
+     - serious
+     - A breakpoint every 2 ns over the first 24 ns of each comparator strobe, with KLU, in every bench that converts. It gave the same 23 codes as a 2 ns maximum step at tt, 50 nA, in about a third of the time. The offset bench also runs at reltol 1e-4, which removed a 0.1 to 0.2 mV scatter of its trip point.
+     - ``post_channel.py`` compares every code with the ideal quantisation of the amplifier output when the top-plate reset opens, prints ``conv_error_lsb`` and fails above 1 LSB: 0.51 LSB at tt, 50 nA (schematic core). The offset trip point moved by less than the 0.01 mV bisection step from 2 ns breakpoints to a 0.25 ns maximum step (tt, sample 1).
+   * - R13
+     - The references were held at full value while VDD ramped, so the start-up figure timed VREF's recovery.
+     - moderate
+     - VREF, VREFP, VREFN and the ladder ends ramp with the supply over 10 us.
+     - startup at tt: fast 52.5 us, slow 124.9 us (schematic core).
+   * - R14
+     - The start-up, settling, channel and offset measurements passed records of dead circuits.
+     - serious
+     - The settling time needs the expected step and fails on a wrong sign or a size more than 25 % off. The start-up time fails when the final value is more than 50 mV from its target. The channel script fails when a scheduled spot has no valid X or Y code. The offset bench prints no figure unless the comparator flips at -20 and +20 mV. The bit and segment readers are in ``measure/conversion.py``.
+     - pytest: ``tests/test_post.py`` runs each post script on written records in ``tests/cases/`` with a known answer and on dead ones (a 2 uV step, a wrong-sign step, outputs stuck at 1.257 V, a record cut to 2 spots, codes 3 LSB off). ``tests/test_conversion.py`` reads the bits 1000 0000 as 128.
+   * - R15
+     - ``speed_int`` and its synchroniser had no reset, so SPEEDI was unknown for three clocks after reset and while the clock was stopped.
+     - moderate
+     - The synchroniser and ``speed_int`` reset to fast mode. The pin is loaded at the first slot boundary after reset.
+     - pytest: ``tests/test_logic_reset.py`` runs an Icarus reset bench that counts outputs still x or z, with the clock stopped and running (1 with the old RTL, 0 now). The locked logic_reset row waits for the logic command bench.
+   * - R16
+     - At 2 nA and 70 C the dark pair's minus-side cascode kept 3.4 mV over its 50 mV saturation margin at ff.
+     - moderate
+     - Pairs at W/L 12 (the least that keeps the lit pair below IC 0.1), a wider mirror-cascode diode and a rebalanced pair replica. The worst margin is now 32.8 mV, still under 50 mV. The limit is set by a 40 pA dark pair whose device and cascode share about 0.19 V at 70 C, against the plus-side device at 0 C. Two further attempts (split cascode gates, long lvt cascodes) lost the offset or the loop margin and are recorded in the design failures.
+     - ``core_headroom`` at every corner and crossing (``make crossings``, ``doc/crossings.rst``). Open in ``signoff/pending`` with its best figure. The slow-mode error at 2 nA is printed as ``slow_error_pct`` by the stability testbench: 0.88 % at tt, 2.81 % at ff (schematic).
+   * - R17
+     - The offset row judged only the X network with the spot on column 0.
+     - moderate
+     - ``offset_mv`` is the signed offset of largest magnitude among the six single-pixel positions, and each position still prints under its own name.
+     - offset row, 30 samples at tt, ss and ff.
+   * - R18
+     - The power figure did not check that the controller converted.
+     - moderate
+     - The power bench prints no figure unless VALID rises with codes within 8 codes of the spot's ideal, and prints the reference and ladder power as ``ref_uw``.
+     - power row at tt.
+   * - R19
+     - ``.ci/run`` installed no apt package and only tested that the tools existed.
+     - minor
+     - ``.ci/run`` installs make, Icarus, Netgen and pip with apt, and checks ngspice with an Icarus d_cosim deck, Yosys with ``read_slang``, Icarus with -g2012, Magic with the kit's tech file, Netgen, KLayout's Python module and signoff, each with a clear error.
+     - ``.ci/run`` on a clean clone.
+   * - R20, R25
+     - With a fine step the channel bench would take about 11 minutes, and CI would pass 90 CPU minutes before the drawn core.
+     - moderate
+     - The channel bench reads one settled conversion of each axis a spot (253 us in place of 463 us). The ladder-tap fault moved to the DC core bench.
+     - Bench times in the table below.
+   * - R21
+     - Once the core is a drawn block, a bench cannot break its loop inside it.
+     - serious
+     - FBX and FBY are ports of the core, joined to CX and CY in ``channel.spice``.
+     - stability placed on the extracted core (tt: 56.6 degrees).
+   * - R22
+     - With ``core`` listed alone, signoff finds no subcircuit for its children, and LVS refuses the wire-estimate capacitors.
+     - moderate
+     - A schematic list on the core cell in both configurations. The wire estimates left agg3, and the extraction carries the wires.
+     - core.toml: DRC zero errors in KLayout and Magic, LVS matched, 45 devices.
+   * - R23
+     - A fault that changes the layout script would run on the old GDS.
+     - moderate
+     - Both core faults rebuild the layout (``build = "make layout"``).
+     - core.toml: ladder_taps_swapped caught by core_centroid_error (84 % of pitch), cc_unit_wrong_tail caught by LVS.
+   * - R24
+     - The layout would chase a netlist still changing for the loop margin and the cascode bias.
+     - minor
+     - The netlist was settled first, and the device primitives were drawn from one size table meanwhile.
+     - core.toml after the settled netlist.

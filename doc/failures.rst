@@ -15,6 +15,24 @@ Loop phase margin near the limit at 500 nA
 Dark-pair cascodes starved
    A pair drain voltage of 0.19 V left the minus-side cascodes of the dark pairs 16 mV of Vds at 70 C and 2 nA (core_headroom, ff). The replica diode XR2 was shortened from L 12 to L 4, which sets the pair Vds near 0.12 V. At 70 C with a 2 nA spot, those cascodes still keep only 3 to 33 mV above their own saturation margin of 50 mV.
 
+Loop margin under the real amplifier
+   The stability testbench loaded CX with an ideal 0.2 pF. With the real amplifier, bias, mux and DAC the margin at 500 nA was 47.2 degrees at tt, and 46.7 degrees once the wire estimates left agg3. A 0.51 pF MIM on each output gives 57.6 to 57.9 degrees (stability, tt, ss and ff). 0.29 pF gave 53.8 degrees and 0.39 pF 55.9 degrees at tt.
+
+Larger drain cascodes for headroom
+   20/2 drain cascodes cost 3.9 degrees of loop margin at ff from the added capacitance at the pair drains and gave no headroom back. They were returned to 10/1.
+
+Dark-pair headroom at 70 C still short
+   With the spot on column 0 the far dark pair's minus device carries about 40 pA, and at 70 C (ff) its Vgs of about 196 mV must hold its own Vds and its cascode's. The plus-side device limits from the other side at 0 C, because its cascode runs at about twice the current. Three attempts were made against the 50 mV margin aimed (core_headroom at tt, ss, ff and the five crossings):
+
+   1. Pairs at W/L 12, a wider mirror-cascode diode and a rebalanced pair replica: 32.8 mV at worst (ff), from 3.4 mV. This is the design as built.
+   2. Separate cascode gates for the plus and minus sides: the plus side reached 53 mV, but the minus side peaked at 34.7 mV, because its two worst cases (spot on column 2 at 0 C, spot on column 0 at 70 C) want opposite gate voltages. The drain difference raised the systematic offset to 0.6 mV against 0.3 mV. Rejected.
+   3. Long lvt drain cascodes (W/L 10 at L 4) with an lvt replica: 41.4 mV at worst with the offset held, but the loop margin fell to 45 degrees at 500 nA from the slow pole at the pair drains. A shorter variant (20/2) kept 53.8 degrees at tt and reached 38.2 mV at ff. Rejected.
+
+   Keeping the drains equal and all three devices 50 mV over saturation needs about 210 mV of Vgs on the dark minus device, which has 196 mV. A minus-cascode gate that follows OUT through a level shift would remove the spot-position conflict and has not been tried. The margin stays open in ``signoff/pending`` with its best figure.
+
+Mirror node wiring
+   The extracted mirror node carries about 83 fF (23 fF to VDD and 12 fF to the other network's mirror node) against the old 10 fF estimate. On the drawn core the loop margin is 56.6 degrees at tt against 57.6 degrees on the schematic (stability).
+
 Amplifier and bias
 ------------------
 
@@ -48,6 +66,15 @@ Comparator kickback offset
 Bottom plates following the kick
    With small VREFP and VREFN switches the bottom plates followed the top plate's kick for about 2 ns (-3.9 mV). The reference switches were widened to a 0.5 ns time constant.
 
+Layout of the core
+------------------
+
+Implant notches between rows of fingers
+   Fingers of different heights each had their own implant box, which left notches under 0.38 um (86 nsdm and 31 psdm spacing errors). Each row now has one implant box.
+
+Ring vias at an inner corner
+   The via1 that ties each guard ring to its rail sat at the ring's inner corner, where met1 enclosed it by only 0.055 um on two sides (KLayout via.5a, Magic via.4a and via.5a). It was moved 1 um along the ring.
+
 Controller and testbenches
 --------------------------
 
@@ -68,3 +95,22 @@ One offset figure a sample
 
 Slow-mode power too long to simulate
    The controller in kit cells has 19 156 circuit equations, and 4 us took 51 s (30 s with KLU). Two slow slots (500 us) would take about an hour, so the power testbench covers fast mode only, with KLU.
+
+Channel testbench slower than its record implied
+   With no step control the channel testbench still averaged about 5 ns a step, which is why steps landed inside the comparator window. A 2 ns maximum step costs about 2.8 times the time points. Breakpoints over each strobe with KLU give the same codes in about 5 minutes (channel, tt, 50 nA).
+
+Comparisons read as redirections
+   In an ngspice control section a ``let`` with ``>`` or ``<`` writes to a file. The benches use ``gt`` and ``lt``, and keep values across analyses with ``set``, because vectors made with ``let`` vanish at the next analysis.
+
+Offset trip point scattered with the step
+   At the default reltol the comparator trip point moved by 0.1 to 0.2 mV with the time step. The offset testbench runs at reltol 1e-4.
+
+Lowercased co-simulation path
+   ngspice lowercases the deck, the path in d_cosim's ``sim_args`` included. A folder name with capitals sent it to a path that does not exist, and the run hung. The CI check runs its d_cosim probe from a relative path.
+
+First code after reset in the channel testbench
+   The first code of each axis after reset is not flagged VALID, so the first spot is held until the X sample of the fourth slot.
+
+Loop testbench control flags
+   A string comparison ``if $range = fast`` was never true, so both ranges ran with slow bias. Numeric flags replaced it.
+
