@@ -34,8 +34,10 @@ Results
 -------
 
 The figures below were printed by ``make crossings`` on the schematic of the
-core as settled for layout (pairs at W/L 12 and a 0.51 pF MIM on each network
-output).
+core as first settled for layout (pairs at W/L 12 and a 0.51 pF MIM on each network
+output). The output capacitor has since been cut to 0.39 pF for settling on the drawn
+core, and the crossings have not been run again with it. At tt that change cost about
+3 degrees of loop margin, so the loop figures below read about 3 degrees high.
 
 ========================  =============  ================  =====================================================================  ===============  ============================
 Block                     Bench          Crossing          Figure                                                                 Value            Limit

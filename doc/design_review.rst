@@ -87,8 +87,8 @@ extracted core.
    * - R11
      - With the real amplifier on CX in place of an ideal 0.2 pF, the loop margin at 500 nA, fast bias, centred spot, was 47.2 degrees at tt, under the 50 degree limit at every corner.
      - serious
-     - A 16 x 16 um cap_mim_m3_1 (0.51 pF) on each network output. The stability testbench places the whole core, breaks each loop outside it between CX and FBX (CY and FBY), and loads it with the real amplifiers, bias, mux, DAC in track and comparator.
-     - stability at tt, ss, ff on the schematic: 57.6, 57.9 and 57.9 degrees, 55.6 degrees at the worst crossing (ss_passives_low, ``make crossings``). Extracted core, stability at tt: 56.6 degrees. Settling on the schematic stays 8.9 us fast and 152 us slow at worst (settle at ff).
+     - A cap_mim_m3_1 on each network output. The stability testbench places the whole core, breaks each loop outside it between CX and FBX (CY and FBY), and loads it with the real amplifiers, bias, mux, DAC in track and comparator. 0.51 pF (16 x 16 um) gave 57.6 to 57.9 degrees on the schematic but 10.8 us of fast settling at ff on the drawn core, so the capacitor is 0.39 pF (14 x 14 um).
+     - stability on the drawn core with 0.39 pF: 54.5 degrees at tt and 54.6 at ss (``signoff sim``). With 0.51 pF on the schematic the worst crossing was 55.6 degrees (ss_passives_low, ``make crossings``). Fast settling on the drawn core is 10.19 us at ff, over the 10 us limit, and stays open in ``signoff/pending``.
    * - R12
      - ``.tran 50n`` with no maximum step let ngspice step across the comparator's 8.5 ns integration window, and the same sampled input gave codes 217, 214 and 211.
      - serious
@@ -118,12 +118,12 @@ extracted core.
      - The offset row judged only the X network with the spot on column 0.
      - moderate
      - ``offset_mv`` is the signed offset of largest magnitude among the six single-pixel positions, and each position still prints under its own name.
-     - offset row, 30 samples at tt, ss and ff.
+     - offset row, 30 samples at tt, ss and ff. With the largest of six positions the sigma is 1.97 mV at tt and 2.03 mV at ss (24 samples, clean-clone run with 0.51 pF outputs), against the 2 mV limit, so the row stays open in ``signoff/pending``.
    * - R18
      - The power figure did not check that the controller converted.
      - moderate
      - The power bench prints no figure unless VALID rises with codes within 8 codes of the spot's ideal, and prints the reference and ladder power as ``ref_uw``.
-     - power row at tt.
+     - power at tt: the controller in kit cells lost its slot count in a transient glitch, VALID never rose, and the bench printed no figure. fast_power stays open in ``signoff/pending`` (see the design failures).
    * - R19
      - ``.ci/run`` installed no apt package and only tested that the tools existed.
      - minor

@@ -31,7 +31,10 @@ Dark-pair headroom at 70 C still short
    Keeping the drains equal and all three devices 50 mV over saturation needs about 210 mV of Vgs on the dark minus device, which has 196 mV. A minus-cascode gate that follows OUT through a level shift would remove the spot-position conflict and has not been tried. The margin stays open in ``signoff/pending`` with its best figure.
 
 Mirror node wiring
-   The extracted mirror node carries about 83 fF (23 fF to VDD and 12 fF to the other network's mirror node) against the old 10 fF estimate. On the drawn core the loop margin is 56.6 degrees at tt against 57.6 degrees on the schematic (stability).
+   The extracted mirror node carries about 83 fF (23 fF to VDD and 12 fF to the other network's mirror node) against the old 10 fF estimate. On the drawn core with 0.51 pF outputs the loop margin is 56.6 degrees at tt against 57.6 degrees on the schematic (stability).
+
+Fast settling on the drawn core
+   With 0.51 pF on each output the drawn core settled the 50 nA step in 10.8 us at ff, against 8.9 us on the schematic and the 10 us limit (settle in the clean-clone run). The output capacitor was cut to 0.39 pF, which gives 10.19 us at ff (settle, ``signoff sim``) and 54.5 degrees of loop margin at tt. The larger mirror-node wiring raises C_m / C_out, so a smaller output capacitor buys little. A shorter mirror-node route in the layout is the next attempt, and the row stays open.
 
 Amplifier and bias
 ------------------

@@ -59,7 +59,8 @@ controller's OpenROAD flow and the drawn core are still to come and stand in
 ## Getting started
 
 On a fresh machine of the project's kind (SKY130A under `$PDK_ROOT`, ngspice with
-d_cosim, Icarus Verilog, Yosys and `signoff` on the path), these two commands set up the
+d_cosim, Icarus Verilog, Yosys, Magic, Netgen, KLayout with a Python in `$PYTHON_EXE`
+that has the klayout module, and `signoff` on the path), these two commands set up the
 project and run the channel testbench at typical, then run the tests:
 
 ```
@@ -69,11 +70,14 @@ python3 -m pytest
 
 `make all` writes the model headers for the block testbenches, compiles the controller
 for ngspice's d_cosim, synthesises it into sky130_fd_sc_hd cells for the power testbench,
-and writes the channel testbench's photocurrent schedule. `.ci/run` does the whole check.
+draws the aggregation core into `build/gds/core.gds` (`make layout`, under a second),
+and writes the testbenches' spot schedules. `.ci/run` installs what apt serves, checks
+each tool's version and the feature the project uses, and does the whole check.
 
 The project needs `signoff`, the sign-off tool installed on the machine. It runs every
 testbench at the corners and holds each figure to the specification's limits in
-`signoff/channel.limits.toml`. Only its last line `SIGNOFF PASS` is a sign-off. Until the
+`signoff/channel.limits.toml`, and checks the drawn core's DRC, LVS and extracted
+centroid with `signoff/core.toml`. Only its last line `SIGNOFF PASS` is a sign-off. Until the
 whole specification is built it ends `SIGNOFF OPEN`, with the open items listed in
 `signoff/pending`.
 
@@ -95,7 +99,8 @@ whole specification is built it ends `SIGNOFF OPEN`, with the open items listed 
 A code k stands for the position (k + 0.5 - 128) / 102.4 pitch. A lone spot on an edge
 pixel reads -0.845 or +0.845 pitch, because the 2 % background of the other pixels pulls
 the ideal centroid inward. The first code of each axis after a reset or a change of SPEED
-is not flagged VALID.
+is not flagged VALID. While RST_N is low the bias is held in fast mode, and SPEED takes
+effect at the first slot boundary after the reset is released.
 
 ## Layout of the repository
 
@@ -105,10 +110,14 @@ is not flagged VALID.
 | `rtl/` | the SAR controller in SystemVerilog |
 | `sim/` | the controller's wrapper for ngspice d_cosim |
 | `logic/` | the controller's Yosys script |
+| `layout/` | the klayout.db script that draws the aggregation core, and its picture script |
 | `benches/` | the sign-off testbenches, with block testbenches in `benches/blocks/` |
 | `measure/` | the Python measurements that the testbenches' post scripts use |
 | `tools/` | generators and the block testbench runner |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
-| `doc/` | the design-review table and the design failures |
+| `doc/` | the design-review table, the design failures, the crossings and the layout picture |
 
 To run a block testbench outside signoff, use `tools/run_block.sh benches/blocks/NAME.spice tt`.
+`make crossings` runs each block's shortest testbench at the five crossings of the
+corners outside CI (about 18 minutes on one thread), and `doc/crossings.rst` records
+the figures.
