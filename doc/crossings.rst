@@ -37,7 +37,7 @@ The figures below were printed by ``make crossings`` on the schematic of the
 core as first settled for layout (pairs at W/L 12 and a 0.51 pF MIM on each network
 output). The output capacitor has since been cut to 0.39 pF for settling on the drawn
 core, and the crossings have not been run again with it. At tt that change cost about
-3 degrees of loop margin, so the loop figures below read about 3 degrees high.
+2 degrees of loop margin on the drawn core, so the loop figures below read about 2 degrees high.
 
 ========================  =============  ================  =====================================================================  ===============  ============================
 Block                     Bench          Crossing          Figure                                                                 Value            Limit
