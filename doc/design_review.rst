@@ -118,7 +118,7 @@ extracted core.
      - The offset row judged only the X network with the spot on column 0.
      - moderate
      - ``offset_mv`` is the signed offset of largest magnitude among the six single-pixel positions, and each position still prints under its own name.
-     - offset row, 30 samples at tt, ss and ff. With the largest of six positions the sigma is 1.97 mV at tt and 2.03 mV at ss (24 samples, clean-clone run with 0.51 pF outputs), against the 2 mV limit, so the row stays open in ``signoff/pending``.
+     - offset row, 30 samples at tt, ss and ff. With the largest of six positions the sigma is 1.97 mV at tt (clean-clone run), 1.91 mV at ss and 2.02 mV at ff (``signoff sim``), against the 2 mV limit, so the row stays open in ``signoff/pending``.
    * - R18
      - The power figure did not check that the controller converted.
      - moderate
@@ -154,3 +154,51 @@ extracted core.
      - minor
      - The netlist was settled first, and the device primitives were drawn from one size table meanwhile.
      - core.toml after the settled netlist.
+
+Testbench times
+---------------
+
+One run of each testbench at one corner on one thread, with the schematic core unless
+noted, measured while other simulations shared the machine. CPU minutes are runs times
+minutes for one sign-off of ``channel.toml`` and ``core.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Minutes a run
+     - Runs
+     - CPU minutes
+   * - channel
+     - 4.1 to 4.9 (tt, schematic), about 10 on the extracted core under full load
+     - 6
+     - 30 to 60
+   * - stability
+     - 0.7 (schematic), 1.6 (extracted)
+     - 3
+     - 5
+   * - settle
+     - 4.8
+     - 3
+     - 14
+   * - startup
+     - 0.65
+     - 3
+     - 2
+   * - offset
+     - 0.57 a sample (schematic), about 1.5 on the extracted core under full load
+     - 90
+     - 51 to 135
+   * - power
+     - 20 (at the default reltol)
+     - 1
+     - 20
+   * - core.toml (DRC, LVS, extraction, core bench, faults)
+     - 0.3 to 0.6 in all
+     - 1
+     - 1
+
+The total is about 125 CPU minutes on the schematic figures, over the 100 aimed, and the
+extracted core and the power testbench at reltol 1e-4 raise it further. The offset
+testbench's twelve bisection steps and the channel testbench on the extracted core are
+the places to cut.

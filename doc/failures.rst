@@ -118,5 +118,5 @@ Loop testbench control flags
    A string comparison ``if $range = fast`` was never true, so both ranges ran with slow bias. Numeric flags replaced it.
 
 Controller in kit cells loses its count
-   The power testbench now checks that VALID rises with the spot's codes, and at tt it never rose in 45 us. The controller alone in kit cells, clocked by an ideal source, ran its first slot correctly, but at 15.0 us its slot count went from 3 to 1 within one 0.62 ns time step on the clock edge, where every count bit fell to near 0 V for one time point. The Y slot then tracked for 9 clocks in place of 6. The synthesised netlist gives the right timing in Icarus with the kit's functional cell models (VALID at 32.2 and 42.2 us), and with KLU or without it the transistor run fails alike, so the fault lies in the transient solution of the flip-flops. The earlier fast-mode power of 76.5 uW came from a bench that never checked a conversion. fast_power stays open in ``signoff/pending``.
+   The power testbench now checks that VALID rises with the spot's codes, and at tt it never rose in 45 us. The controller alone in kit cells, clocked by an ideal source, ran its first slot correctly, but at 15.0 us its slot count went from 3 to 1 within one 0.62 ns time step on the clock edge, where every count bit fell to near 0 V for one time point. The Y slot then tracked for 9 clocks in place of 6. The synthesised netlist gives the right timing in Icarus with the kit's functional cell models (VALID at 32.2 and 42.2 us), and with KLU or without it the transistor run fails alike, so the fault lies in the transient solution of the flip-flops. The same run at reltol 1e-4 counted every clock and ended the Y track after 6 clocks. The power testbench at reltol 1e-4 did not finish within signoff's 30 minutes at tt while other runs shared the machine, so it stays at the default reltol and fast_power stays open in ``signoff/pending``. The earlier fast-mode power of 76.5 uW came from a bench that never checked a conversion.
 
