@@ -36,10 +36,7 @@ def settling_time(time, value, t_step, expected, band=0.02, tail=0.1, tolerance=
     step = final - before
     if not expected:
         raise ValueError("the expected step must not be zero")
-    if step * expected <= 0:
-        raise SimulationOutputError(
-            f"the output stepped by {step * 1e3:+.3f} mV, expected {expected * 1e3:+.1f} mV")
-    if abs(step - expected) > tolerance * abs(expected):
+    if step * expected <= 0 or abs(step - expected) > tolerance * abs(expected):
         raise SimulationOutputError(
             f"the output stepped by {step * 1e3:+.3f} mV, expected {expected * 1e3:+.1f} mV")
 
