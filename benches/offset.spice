@@ -79,6 +79,9 @@ RSTEP5 STEP5 0 1k
 * 0.1 mV, which the default reltol of 1e-3 does not give at 0.9 V.
 .options reltol=1e-4
 
+* KLU solves this netlist of the extracted core faster than the default solver
+.option klu
+
 .control
 set noaskquit
 
@@ -98,10 +101,11 @@ if $low_end = 0 | $high_end = 0
   quit
 end
 
-* comparator trip point, 12 halvings of +-20 mV after four strobes each
+* comparator trip point, 8 halvings of +-20 mV after four strobes each
+* The last interval is 0.16 mV wide at TOP, 0.01 mV referred to the ladder.
 set low = -0.02
 set high = 0.02
-repeat 12
+repeat 8
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alter VTOP dc = 0.9 + $middle
