@@ -34,8 +34,9 @@ XCB OUT VCP XB VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 
 * output capacitor
 * The amplifier's bootstrapped input adds almost nothing near the 1 MHz crossover,
-* so 0.39 pF of MIM sets the crossover below the mirror doublet. 0.51 pF gave 57 degrees
-* but 10.8 us of fast settling at ff on the drawn core.
-XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* so the MIM sets the crossover below the mirror doublet. On the drawn core 0.29 pF
+* settles the fast step in 9.6 us at ff and keeps 52.4 degrees of loop margin at tt;
+* 0.39 pF gave 54.5 degrees but 10.2 us, and 0.51 pF 57 degrees but 10.8 us.
+XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 .ends agg3
