@@ -87,8 +87,8 @@ extracted core.
    * - R11
      - With the real amplifier on CX in place of an ideal 0.2 pF, the loop margin at 500 nA, fast bias, centred spot, was 47.2 degrees at tt, under the 50 degree limit at every corner.
      - serious
-     - A cap_mim_m3_1 on each network output. The stability testbench places the whole core, breaks each loop outside it between CX and FBX (CY and FBY), and loads it with the real amplifiers, bias, mux, DAC in track and comparator. 0.51 pF (16 x 16 um) gave 57.6 to 57.9 degrees on the schematic but 10.8 us of fast settling at ff on the drawn core, so the capacitor is 0.39 pF (14 x 14 um).
-     - stability on the drawn core with 0.39 pF: 54.5 degrees at tt and 54.6 at ss (``signoff sim``). With 0.51 pF on the schematic the worst crossing was 55.6 degrees (ss_passives_low, ``make crossings``). Fast settling on the drawn core is 10.19 us at ff, over the 10 us limit, and stays open in ``signoff/pending``.
+     - A cap_mim_m3_1 on each network output. The stability testbench places the whole core, breaks each loop outside it between CX and FBX (CY and FBY), and loads it with the real amplifiers, bias, mux, DAC in track and comparator. 0.51 pF (16 x 16 um) gave 57.6 to 57.9 degrees on the schematic but 10.8 us of fast settling at ff on the drawn core, and 0.39 pF gave 10.19 us, so the capacitor is 0.29 pF (12 x 12 um).
+     - stability on the drawn core with 0.29 pF: 52.4 degrees at tt, 52.5 at ss and 53.0 at ff (``signoff sim``), above the 50 degree limit and under the 55 aimed. Fast settling on the drawn core: 9.59 us at ff (settle, ``signoff sim``). The crossings were last run with 0.51 pF (worst 55.6 degrees, ss_passives_low, ``make crossings``) and not again with 0.29 pF.
    * - R12
      - ``.tran 50n`` with no maximum step let ngspice step across the comparator's 8.5 ns integration window, and the same sampled input gave codes 217, 214 and 211.
      - serious
@@ -118,12 +118,12 @@ extracted core.
      - The offset row judged only the X network with the spot on column 0.
      - moderate
      - ``offset_mv`` is the signed offset of largest magnitude among the six single-pixel positions, and each position still prints under its own name.
-     - offset row, 30 samples at tt, ss and ff. With the largest of six positions the sigma is 1.97 mV at tt (clean-clone run), 1.91 mV at ss and 2.02 mV at ff (``signoff sim``), against the 2 mV limit, so the row stays open in ``signoff/pending``.
+     - offset row, 30 samples at tt, ss and ff. With the largest of six positions the sigma was 1.97 mV at tt (clean-clone run), 1.91 mV at ss and 2.02 mV at ff, and 2.14 mV at ff on the drawn core with 0.29 pF outputs (``signoff sim``), against the 2 mV limit, so the row stays open in ``signoff/pending``. At ff the part common to the three positions of an axis has a sigma of 1.46 mV (X) and 1.13 mV (Y), and each position's own part about 0.45 mV: the mirror and the amplifier dominate, not the pairs.
    * - R18
      - The power figure did not check that the controller converted.
      - moderate
-     - The power bench prints no figure unless VALID rises with codes within 8 codes of the spot's ideal, and prints the reference and ladder power as ``ref_uw``.
-     - power at tt: the controller in kit cells lost its slot count in a transient glitch, VALID never rose, and the bench printed no figure. fast_power stays open in ``signoff/pending`` (see the design failures).
+     - The power bench is two transistor runs side by side (``benches/power.py``): the analog channel with the controller co-simulated, whose VALID must rise after the second slot with codes within 8 codes of the spot's ideal, and the controller in kit cells at reltol 1e-4, which must convert the same codes exactly, X first, both unflagged. It prints ``analog_uw``, ``logic_uw``, their sum ``fast_uw``, and the reference and ladder power as ``ref_uw``.
+     - power at tt (``signoff sim``): 75.4 uW, of which the controller and pin buffers draw 3.5 uW, 7.4 minutes. pytest: ``tests/test_power.py`` (the comparator stand-in's edges, codes in the wrong register, VALID on the first slot, a lost bit, a dead or reversed supply, a missing figure).
    * - R19
      - ``.ci/run`` installed no apt package and only tested that the tools existed.
      - minor
@@ -158,9 +158,11 @@ extracted core.
 Testbench times
 ---------------
 
-One run of each testbench at one corner on one thread, with the schematic core unless
-noted, measured while other simulations shared the machine. CPU minutes are runs times
-minutes for one sign-off of ``channel.toml`` and ``core.toml``.
+One run of each testbench at one corner on one thread, on the drawn core with 0.29 pF
+outputs, from ``signoff sim`` runs of the last changes. Most ran while other simulations
+shared the machine, whose kind has two cores (``nproc`` reports 8), so a run read up to
+four times its time alone; the column says which. CPU minutes are runs times minutes for
+one sign-off of ``channel.toml`` and ``core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -170,35 +172,34 @@ minutes for one sign-off of ``channel.toml`` and ``core.toml``.
      - Runs
      - CPU minutes
    * - channel
-     - 4.1 to 4.9 (tt, schematic), about 10 on the extracted core under full load
+     - 14.2 (tt, 50 nA, with up to seven other runs); 4.1 to 4.9 on the schematic core alone
      - 6
-     - 30 to 60
+     - 30 to 85
    * - stability
-     - 0.7 (schematic), 1.6 (extracted)
+     - 2.7 (tt, with seven other runs); 1.0 alone
      - 3
-     - 5
+     - 3 to 8
    * - settle
-     - 4.8
+     - 9.2 (ff, with seven other runs); 4.8 on the schematic core
      - 3
-     - 14
+     - 15 to 28
    * - startup
-     - 0.65
+     - 1.4 (tt, with two other runs)
      - 3
-     - 2
+     - 4
    * - offset
-     - 0.57 a sample (schematic), about 1.5 on the extracted core under full load
+     - 0.45 a sample (ff, with two other runs; two strobes a decision, six halvings)
      - 90
-     - 51 to 135
+     - 40
    * - power
-     - 20 (at the default reltol)
+     - 7.4 (two runs side by side, nothing else running)
      - 1
-     - 20
+     - 9
    * - core.toml (DRC, LVS, extraction, core bench, faults)
      - 0.3 to 0.6 in all
      - 1
      - 1
 
-The total is about 125 CPU minutes on the schematic figures, over the 100 aimed, and the
-extracted core and the power testbench at reltol 1e-4 raise it further. The offset
-testbench's twelve bisection steps and the channel testbench on the extracted core are
-the places to cut.
+The total is about 100 to 175 CPU minutes. On two cores that is 50 to 90 minutes of
+machine time, over the 30 minutes aimed; the channel testbench on the extracted core and
+the 90 offset samples are the bulk.

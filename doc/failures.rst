@@ -31,10 +31,23 @@ Dark-pair headroom at 70 C still short
    Keeping the drains equal and all three devices 50 mV over saturation needs about 210 mV of Vgs on the dark minus device, which has 196 mV. A minus-cascode gate that follows OUT through a level shift would remove the spot-position conflict and has not been tried. The margin stays open in ``signoff/pending`` with its best figure.
 
 Mirror node wiring
-   The extracted mirror node carries about 83 fF (23 fF to VDD and 12 fF to the other network's mirror node) against the old 10 fF estimate. On the drawn core with 0.51 pF outputs the loop margin is 56.6 degrees at tt against 57.6 degrees on the schematic (stability).
+   The extracted mirror node carries about 83 fF (23 fF to VDD and 12 fF to the other network's mirror node) against the old 10 fF estimate. On the drawn core with 0.51 pF outputs the loop margin is 56.6 degrees at tt against 57.6 degrees on the schematic (stability). Quiet routes for the mirror and mirror-cascode nodes, with their spines nearest the array and a free pitch beside each track and spine, brought the mirror node to 69 fF and its cascode nodes from about 50 to 38 fF, and raised the margin by 0.4 degrees (stability, tt and ff, ``signoff sim``); they slowed fast settling (next entry) and were not kept.
 
 Fast settling on the drawn core
-   With 0.51 pF on each output the drawn core settled the 50 nA step in 10.8 us at ff, against 8.9 us on the schematic and the 10 us limit (settle in the clean-clone run). The output capacitor was cut to 0.39 pF, which gives 10.19 us at ff (settle, ``signoff sim``) and 54.5 degrees of loop margin at tt. The larger mirror-node wiring raises C_m / C_out, so a smaller output capacitor buys little. A shorter mirror-node route in the layout is the next attempt, and the row stays open.
+   The fast step's response rises in about 4 us and overshoots by about 16 % of the step, and the overshoot decays with a time constant near 1.7 us; the 2 % band is reached on that decay (settle, ff). Three attempts were made against the 10 us limit (settle at ff, ``signoff sim``, on the drawn core):
+
+   1. The output capacitor cut from 0.51 to 0.39 pF: 10.19 us, from 10.8 us, with 54.5 degrees of loop margin at tt.
+   2. Quiet routes for the mirror and mirror-cascode nodes (previous entry), then for the photocurrent tails as well (tail wiring 45.6 to 39.3 fF): 10.47 us and 10.53 us. The response rose faster and overshot more. Not kept.
+   3. The output capacitor cut to 0.29 pF (12 x 12 um): 9.59 us, with 52.4 degrees of loop margin at tt, 52.5 at ss and 53.0 at ff (stability). 0.34 pF gave 9.88 us and 53.4 degrees. This is the design as built: the margin is above its 50 degree limit but under the 55 degrees aimed.
+
+Channel offset over six positions
+   Taken as the signed largest of the six single-pixel positions, the offset sigma over 30 samples is 2.14 mV at ff on the drawn core with 0.29 pF outputs (offset, ``signoff sim``), against 2 mV. The part common to the three positions of an axis has a sigma of 1.46 mV (X) and 1.13 mV (Y), and each position's own part about 0.45 mV, so the summing mirror and the amplifier's input pair set the figure, and both load the loop when made larger. Three attempts were made:
+
+   1. The amplifier's input pair at four times the area (48/4) in its own p-well, its body on the tail, so that its gate-to-body charge would not load CX: with no body effect the pair lost its Vds under the VREF cascodes, and the gain fell to 70.6 dB and the amplifier's margin to 55.4 degrees (amp_loop, tt). Not pursued.
+   2. The amplifier's input pair at twice the area (34/2.83, body on VSS): 1.97 mV at ff, but its gate charge on CX slowed fast settling to 10.08 us at ff (offset and settle, ``signoff sim``). Not kept.
+   3. The summing mirror at 1.5 times the area (72/2.1, W/L 35): the loop margin fell to 50.07 degrees at tt (stability), at the limit. Not kept.
+
+   The figure trades against fast settling and the loop margin through the capacitance of the devices that set it. A trim of the common part, or a pair body tied to its source with cascodes that keep its Vds, would lift the conflict and has not been built. The row stays open in ``signoff/pending`` with its best figure.
 
 Amplifier and bias
 ------------------
@@ -118,5 +131,13 @@ Loop testbench control flags
    A string comparison ``if $range = fast`` was never true, so both ranges ran with slow bias. Numeric flags replaced it.
 
 Controller in kit cells loses its count
-   The power testbench now checks that VALID rises with the spot's codes, and at tt it never rose in 45 us. The controller alone in kit cells, clocked by an ideal source, ran its first slot correctly, but at 15.0 us its slot count went from 3 to 1 within one 0.62 ns time step on the clock edge, where every count bit fell to near 0 V for one time point. The Y slot then tracked for 9 clocks in place of 6. The synthesised netlist gives the right timing in Icarus with the kit's functional cell models (VALID at 32.2 and 42.2 us), and with KLU or without it the transistor run fails alike, so the fault lies in the transient solution of the flip-flops. The same run at reltol 1e-4 counted every clock and ended the Y track after 6 clocks. The power testbench at reltol 1e-4 did not finish within signoff's 30 minutes at tt while other runs shared the machine, so it stays at the default reltol and fast_power stays open in ``signoff/pending``. The earlier fast-mode power of 76.5 uW came from a bench that never checked a conversion.
+   The power testbench now checks that VALID rises with the spot's codes, and at tt it never rose in 45 us. The controller alone in kit cells, clocked by an ideal source with 2 ns edges, ran its first slot correctly, but at 15.0 us its slot count went from 3 to 1 within one 0.62 ns time step on the clock edge, where every count bit fell to near 0 V for one time point. The synthesised netlist gives the right timing in Icarus with the kit's functional cell models (VALID at 32.2 and 42.2 us). Over 19.5 us of the controller alone, the count was kept at reltol 1e-4, with trtol 1 at the default reltol, and with a 0.1 ns clock edge at the default reltol; it was lost at reltol 3e-4, at 2e-4 (where it skipped several counts), through a clkbuf_16 at the default reltol, and with gear integration. In that test the comparator input also changed on the clock edges. The run depends on the numerical settings, so the kit-cell run of the power testbench keeps reltol 1e-4 and checks the codes it converts.
 
+Power testbench too long for its rows
+   The whole channel with the controller in kit cells at reltol 1e-4 did not finish 45 us within signoff's 30 minutes, and the architecture gives each testbench 5 minutes. The power testbench is now two transistor runs side by side: the analog channel with the extracted core and the controller co-simulated in Icarus over four slots (about 2 minutes), and the controller in kit cells with the pin buffers over reset and one X and one Y slot. fast_uw is the sum of their means; each run checks its codes.
+
+Kit cells set up for 3.5 minutes
+   The controller in kit cells took 211 s before its first time point with ngspice's default settings, and 14 s with the kit's own ``set ngbehavior=hsa``. The power testbench's runs use the kit's settings.
+
+CI on two cores
+   The machine's ``nproc`` gives 8, but its kind has two cores: seven offset samples side by side took 170 s each against 42 s for one alone. The testbench times in the design-review table are for one run alone; the CI time follows from their sum over two cores.
