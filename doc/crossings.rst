@@ -35,9 +35,10 @@ Results
 
 The figures below were printed by ``make crossings`` on the schematic of the
 core as first settled for layout (pairs at W/L 12 and a 0.51 pF MIM on each network
-output). The output capacitor has since been cut to 0.39 pF for settling on the drawn
+output). The output capacitor has since been cut to 0.29 pF for settling on the drawn
 core, and the crossings have not been run again with it. At tt that change cost about
-2 degrees of loop margin on the drawn core, so the loop figures below read about 2 degrees high.
+5 degrees of loop margin (57.6 degrees on the schematic with 0.51 pF, 52.4 degrees on
+the drawn core with 0.29 pF), so the loop figures below read about 5 degrees high.
 
 ========================  =============  ================  =====================================================================  ===============  ============================
 Block                     Bench          Crossing          Figure                                                                 Value            Limit

@@ -118,7 +118,7 @@ extracted core.
      - The offset row judged only the X network with the spot on column 0.
      - moderate
      - ``offset_mv`` is the signed offset of largest magnitude among the six single-pixel positions, and each position still prints under its own name.
-     - offset row, 30 samples at tt, ss and ff. With the largest of six positions the sigma was 1.97 mV at tt (clean-clone run), 1.91 mV at ss and 2.02 mV at ff, and 2.14 mV at ff on the drawn core with 0.29 pF outputs (``signoff sim``), against the 2 mV limit, so the row stays open in ``signoff/pending``. At ff the part common to the three positions of an axis has a sigma of 1.46 mV (X) and 1.13 mV (Y), and each position's own part about 0.45 mV: the mirror and the amplifier dominate, not the pairs.
+     - offset row, 30 samples at tt, ss and ff. With the largest of six positions the sigma was 1.97 mV at tt (clean-clone run), 1.91 mV at ss and 2.02 mV at ff, and on the drawn core with 0.29 pF outputs 2.09 mV at tt, 2.03 mV at ss and 2.14 mV at ff (clean-clone run D), against the 2 mV limit, so the row stays open in ``signoff/pending``. At ff the part common to the three positions of an axis has a sigma of 1.46 mV (X) and 1.13 mV (Y), and each position's own part about 0.45 mV: the mirror and the amplifier dominate, not the pairs.
    * - R18
      - The power figure did not check that the controller converted.
      - moderate
@@ -200,6 +200,6 @@ one sign-off of ``channel.toml`` and ``core.toml``.
      - 1
      - 1
 
-The total is about 100 to 175 CPU minutes. On two cores that is 50 to 90 minutes of
-machine time, over the 30 minutes aimed; the channel testbench on the extracted core and
-the 90 offset samples are the bulk.
+The clean-clone ``.ci/run`` of this tree took 26.0 minutes (run D in the README): the
+sign-off of ``channel.toml`` took 25.6 minutes, with the power testbench last, and the
+core's sign-off and pytest under a minute.

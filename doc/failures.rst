@@ -139,5 +139,5 @@ Power testbench too long for its rows
 Kit cells set up for 3.5 minutes
    The controller in kit cells took 211 s before its first time point with ngspice's default settings, and 14 s with the kit's own ``set ngbehavior=hsa``. The power testbench's runs use the kit's settings.
 
-CI on two cores
-   The machine's ``nproc`` gives 8, but its kind has two cores: seven offset samples side by side took 170 s each against 42 s for one alone. The testbench times in the design-review table are for one run alone; the CI time follows from their sum over two cores.
+Testbench times under a shared machine
+   The machine's ``nproc`` gives 8, but seven offset samples side by side took 170 s each against 42 s for one alone, and its kind is given two cores. Testbench times measured while other runs share the machine read up to four times their time alone, so the design-review table says which. The clean-clone ``.ci/run`` of this tree took 26.0 minutes, with the power testbench running last.

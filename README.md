@@ -35,44 +35,45 @@ The aggregation core is drawn (`layout/core.py`, picture in `doc/core_layout.png
 written by `layout/picture.py`), and every channel figure below is simulated with the
 core extracted by Magic (capacitance only) and the other blocks as schematics, at the
 corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C), with nominal devices
-except the offset row. The worst corner is named. Each figure names its run:
+except the offset row. The worst corner is named. Unless a row says otherwise, each
+figure comes from run D, a clean-clone `.ci/run` of this tree with an empty HOME on
+2026-12-23, which took 26.0 minutes and ended SIGNOFF OPEN for `channel.toml` and
+SIGNOFF PASS for `core.toml`.
 
-- run A: `.ci/run` in a clean clone with 0.51 pF on each network output, stopped after
-  the channel, settle, stability, startup and the tt and ss offset samples had finished;
-- run B: `signoff sim signoff/channel.toml BENCH --corner C` with the output capacitor
-  at 0.39 pF, as committed;
-- run C: `signoff run signoff/core.toml` with 0.39 pF.
-
-The output capacitor was cut from 0.51 to 0.39 pF after run A, because fast settling
-missed its limit at ff. The channel and start-up testbenches were not run again with
-0.39 pF. The capacitor changes no operating point, so the offset and the DC core figures
-stand, while the channel figures can move slightly.
-
-| Figure | Limit | Result | Testbench, worst corner, run |
+| Figure | Limit | Result | Testbench, worst corner |
 |---|---|---|---|
-| Core DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (45 devices) | core.toml, run C |
-| Core centroid error, DC, 50 and 500 nA | at most 8 % of pitch | 1.39 % | core, ss 500 nA, extracted, run C |
-| Centroid error, 50 and 500 nA | at most 8 % of pitch | 4.62 % | channel, ff 50 nA, extracted, run A |
-| Centroid error at typical | at most 8 % of pitch | 2.67 % | channel, tt 50 nA, extracted, run A |
-| Converter error against the sampled input | at most 1 LSB | 0.57 LSB | channel, ff 500 nA, extracted, run A |
-| Fast settling, 50 nA step to the next pixel | at most 10 us | 10.19 us, missed | settle, ff, extracted, run B (10.8 us in run A) |
-| Slow settling, 2 nA | at most 200 us | 187.9 us | settle, ff, extracted, run B |
-| Centroid loop phase margin, 2 to 500 nA | at least 50 deg | 54.5 deg | stability, tt 500 nA, extracted, run B |
-| Amplifier phase margin, beta 1/16 | at least 50 deg | 74.3 deg | stability, ff, extracted, run B |
-| Fast start-up, 50 nA | at most 100 us | 58.4 us | startup, ff, extracted, run A |
-| Slow start-up, 2 nA | at most 2000 us | 504 us | startup, ss, extracted, run A |
-| Offset sigma before trim, largest of six positions, 30 samples | at most 2 mV | 2.02 mV, missed | offset, ff, extracted, run B (1.91 mV at ss in run B, 1.97 mV at tt in run A) |
-| Fast-mode supply power | below 170 uW | no figure | power, tt: the controller in kit cells loses its count, so no valid conversion (see `doc/failures.rst`) |
+| Core DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (45 devices) | core.toml |
+| Core centroid error, DC, 50 and 500 nA | at most 8 % of pitch | 1.39 % | core, ss 500 nA |
+| Centroid error, 50 and 500 nA | at most 8 % of pitch | 4.62 % | channel, ff 50 nA |
+| Centroid error at typical | at most 8 % of pitch | 2.67 % | channel, tt 50 nA |
+| Converter error against the sampled input | at most 1 LSB | 0.57 LSB | channel, ff 500 nA |
+| Fast settling, 50 nA step to the next pixel | at most 10 us | 9.59 us | settle, ff |
+| Slow settling, 2 nA | at most 200 us | 179.4 us | settle, ff |
+| Centroid loop phase margin, 2 to 500 nA | at least 50 deg | 52.4 deg (55 aimed) | stability, tt 500 nA |
+| Amplifier phase margin, beta 1/16 | at least 50 deg | 74.4 deg | stability, ff |
+| Fast start-up, 50 nA | at most 100 us | 56.3 us | startup, ff |
+| Slow start-up, 2 nA | at most 2000 us | 343 us | startup, ss |
+| Offset sigma before trim, largest of six positions, 30 samples | at most 2 mV | 2.14 mV, missed | offset, ff (2.09 mV at tt, 2.03 mV at ss) |
+| Fast-mode supply power | below 170 uW | 75.4 uW | power, tt: analog channel 71.9 uW, controller and pin buffers 3.5 uW |
 | Slow-mode power (stretch) | below 25 uW | not measured | |
-| Slow-mode centroid error at 2 nA (no limit) | | 2.81 % | stability, ff, schematic core with 0.51 pF |
-| Core saturation margin at 2 nA, 70 C (aimed, no limit) | at least 50 mV | 32.8 mV, missed | core_headroom, ff and the ff crossings, schematic |
+| Slow-mode centroid error at 2 nA (no limit) | | 3.85 % | stability, ff |
+| Core saturation margin at 2 nA, 70 C (aimed, no limit) | at least 50 mV | 32.8 mV, missed | core_headroom, ff and the ff crossings, schematic core, `make crossings` |
 | DNL, SNDR, model agreement | | not measured | model not written yet |
 | Logic bench, flow | | not measured | not built yet |
+
+The power testbench (`benches/power.py`) is two transistor runs side by side: the
+analog channel with the extracted core and the controller co-simulated in Icarus, over
+the first X and Y conversions flagged VALID, and the synthesised controller in kit cells
+with the pin buffers, over reset and one X and one Y slot, with a comparator stand-in
+that gives the same codes. Each run checks the codes it converts, and `fast_uw` is the
+sum of their mean supply powers.
 
 The controller's reset test runs in Icarus under pytest and leaves no output unknown.
 Each open row is listed in `signoff/pending` with its reason and best figure, and the
 design failures (`doc/failures.rst`) record the attempts made on each. Bench times and
-CPU minutes are in the design-review table (`doc/design_review.rst`).
+CPU minutes are in the design-review table (`doc/design_review.rst`). The crossings in
+`doc/crossings.rst` were run with 0.51 pF on each network output and not again with
+the 0.29 pF now drawn.
 
 ## Getting started
 
