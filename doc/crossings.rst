@@ -36,9 +36,10 @@ Results
 The figures below were printed by ``make crossings`` on the schematic of the
 core as first settled for layout (pairs at W/L 12 and a 0.51 pF MIM on each network
 output). The output capacitor has since been cut to 0.29 pF for settling on the drawn
-core, and the crossings have not been run again with it. At tt that change cost about
-5 degrees of loop margin (57.6 degrees on the schematic with 0.51 pF, 52.4 degrees on
-the drawn core with 0.29 pF), so the loop figures below read about 5 degrees high.
+core, and the loop testbench (``stability``) was run again at each crossing with it,
+through ``tools/run_block.sh benches/stability.spice CROSSING`` on the schematic core;
+its rows below are those figures. The block testbenches do not see the capacitor and
+were not run again.
 
 ========================  =============  ================  =====================================================================  ===============  ============================
 Block                     Bench          Crossing          Figure                                                                 Value            Limit
@@ -52,8 +53,8 @@ mux2                      mux_settle     ff_low_supply     slowest settling to 0
 sar_dac                   dac_convert    ff_low_supply     wrong codes of 3                                                       0                0
 comp                      comp_noise     ff_low_supply     wrong decisions at +-0.6 and +-5 mV                                    0                0
 comp                      comp_noise     ff_low_supply     input noise with kT/C (estimate from .noise)                           323 uV rms       <= 500 uV rms
-core with amplifiers      stability      ff_low_supply     worst loop phase margin (16 loops)                                     57.9 deg         >= 50 deg (55 aimed)
-amp16 with mux2, sar_dac  stability      ff_low_supply     worst amplifier phase margin (12 cases)                                74.3 deg         >= 50 deg
+core with amplifiers      stability      ff_low_supply     worst loop phase margin (16 loops)                                     53.7 deg         >= 50 deg (55 aimed)
+amp16 with mux2, sar_dac  stability      ff_low_supply     worst amplifier phase margin (12 cases)                                74.5 deg         >= 50 deg
 core with amplifiers      stability      ff_low_supply     systematic offset                                                      0.008 mV         <= 0.3 mV in magnitude
 core with amplifiers      stability      ff_low_supply     slow-mode error at 2 nA                                                2.13 % of pitch  none set
 core                      core_headroom  ss_high_supply    worst saturation margin, 2 nA and 500 nA, 0 and 70 C, 1.62 and 1.98 V  37.8 mV          >= 50 mV, missed
@@ -65,8 +66,8 @@ mux2                      mux_settle     ss_high_supply    slowest settling to 0
 sar_dac                   dac_convert    ss_high_supply    wrong codes of 3                                                       0                0
 comp                      comp_noise     ss_high_supply    wrong decisions at +-0.6 and +-5 mV                                    0                0
 comp                      comp_noise     ss_high_supply    input noise with kT/C (estimate from .noise)                           115 uV rms       <= 500 uV rms
-core with amplifiers      stability      ss_high_supply    worst loop phase margin (16 loops)                                     57.8 deg         >= 50 deg (55 aimed)
-amp16 with mux2, sar_dac  stability      ss_high_supply    worst amplifier phase margin (12 cases)                                75.4 deg         >= 50 deg
+core with amplifiers      stability      ss_high_supply    worst loop phase margin (16 loops)                                     53.3 deg         >= 50 deg (55 aimed)
+amp16 with mux2, sar_dac  stability      ss_high_supply    worst amplifier phase margin (12 cases)                                75.5 deg         >= 50 deg
 core with amplifiers      stability      ss_high_supply    systematic offset                                                      0.036 mV         <= 0.3 mV in magnitude
 core with amplifiers      stability      ss_high_supply    slow-mode error at 2 nA                                                1.03 % of pitch  none set
 core                      core_headroom  ss_hot            worst saturation margin, 2 nA and 500 nA, 0 and 70 C, 1.62 and 1.98 V  37.8 mV          >= 50 mV, missed
@@ -78,8 +79,8 @@ mux2                      mux_settle     ss_hot            slowest settling to 0
 sar_dac                   dac_convert    ss_hot            wrong codes of 3                                                       0                0
 comp                      comp_noise     ss_hot            wrong decisions at +-0.6 and +-5 mV                                    0                0
 comp                      comp_noise     ss_hot            input noise with kT/C (estimate from .noise)                           181 uV rms       <= 500 uV rms
-core with amplifiers      stability      ss_hot            worst loop phase margin (16 loops)                                     60.2 deg         >= 50 deg (55 aimed)
-amp16 with mux2, sar_dac  stability      ss_hot            worst amplifier phase margin (12 cases)                                75.6 deg         >= 50 deg
+core with amplifiers      stability      ss_hot            worst loop phase margin (16 loops)                                     55.7 deg         >= 50 deg (55 aimed)
+amp16 with mux2, sar_dac  stability      ss_hot            worst amplifier phase margin (12 cases)                                75.7 deg         >= 50 deg
 core with amplifiers      stability      ss_hot            systematic offset                                                      0.003 mV         <= 0.3 mV in magnitude
 core with amplifiers      stability      ss_hot            slow-mode error at 2 nA                                                1.49 % of pitch  none set
 core                      core_headroom  ff_passives_high  worst saturation margin, 2 nA and 500 nA, 0 and 70 C, 1.62 and 1.98 V  32.8 mV          >= 50 mV, missed
@@ -91,8 +92,8 @@ mux2                      mux_settle     ff_passives_high  slowest settling to 0
 sar_dac                   dac_convert    ff_passives_high  wrong codes of 3                                                       0                0
 comp                      comp_noise     ff_passives_high  wrong decisions at +-0.6 and +-5 mV                                    2                0
 comp                      comp_noise     ff_passives_high  input noise with kT/C (estimate from .noise)                           252 uV rms       <= 500 uV rms
-core with amplifiers      stability      ff_passives_high  worst loop phase margin (16 loops)                                     60.2 deg         >= 50 deg (55 aimed)
-amp16 with mux2, sar_dac  stability      ff_passives_high  worst amplifier phase margin (12 cases)                                76.5 deg         >= 50 deg
+core with amplifiers      stability      ff_passives_high  worst loop phase margin (16 loops)                                     55.6 deg         >= 50 deg (55 aimed)
+amp16 with mux2, sar_dac  stability      ff_passives_high  worst amplifier phase margin (12 cases)                                76.6 deg         >= 50 deg
 core with amplifiers      stability      ff_passives_high  systematic offset                                                      0.074 mV         <= 0.3 mV in magnitude
 core with amplifiers      stability      ff_passives_high  slow-mode error at 2 nA                                                2.73 % of pitch  none set
 core                      core_headroom  ss_passives_low   worst saturation margin, 2 nA and 500 nA, 0 and 70 C, 1.62 and 1.98 V  37.8 mV          >= 50 mV, missed
@@ -104,15 +105,18 @@ mux2                      mux_settle     ss_passives_low   slowest settling to 0
 sar_dac                   dac_convert    ss_passives_low   wrong codes of 3                                                       0                0
 comp                      comp_noise     ss_passives_low   wrong decisions at +-0.6 and +-5 mV                                    0                0
 comp                      comp_noise     ss_passives_low   input noise with kT/C (estimate from .noise)                           148 uV rms       <= 500 uV rms
-core with amplifiers      stability      ss_passives_low   worst loop phase margin (16 loops)                                     55.6 deg         >= 50 deg (55 aimed)
-amp16 with mux2, sar_dac  stability      ss_passives_low   worst amplifier phase margin (12 cases)                                72.7 deg         >= 50 deg
+core with amplifiers      stability      ss_passives_low   worst loop phase margin (16 loops)                                     51.6 deg         >= 50 deg (55 aimed)
+amp16 with mux2, sar_dac  stability      ss_passives_low   worst amplifier phase margin (12 cases)                                72.9 deg         >= 50 deg
 core with amplifiers      stability      ss_passives_low   systematic offset                                                      -0.029 mV        <= 0.3 mV in magnitude
 core with amplifiers      stability      ss_passives_low   slow-mode error at 2 nA                                                0.24 % of pitch  none set
 ========================  =============  ================  =====================================================================  ===============  ============================
 
 Every testbench ran to its end at every crossing with no simulator error. The
-phase margins of the centroid loops are lowest at ss_passives_low (55.6 deg),
-where the low MIM corner leaves the least capacitance on each network output.
+phase margins of the centroid loops are lowest at ss_passives_low (51.6 deg with
+0.29 pF), where the low MIM corner leaves the least capacitance on each network
+output. The comparator's block testbench made 2 wrong decisions of its cases at
++-0.6 and +-5 mV at ff_passives_high, against none allowed there; this miss from the
+earlier run stands open and has not been looked into.
 
 Open: core saturation margin
 ----------------------------
