@@ -88,7 +88,7 @@ extracted core.
      - With the real amplifier on CX in place of an ideal 0.2 pF, the loop margin at 500 nA, fast bias, centred spot, was 47.2 degrees at tt, under the 50 degree limit at every corner.
      - serious
      - A cap_mim_m3_1 on each network output. The stability testbench places the whole core, breaks each loop outside it between CX and FBX (CY and FBY), and loads it with the real amplifiers, bias, mux, DAC in track and comparator. 0.51 pF (16 x 16 um) gave 57.6 to 57.9 degrees on the schematic but 10.8 us of fast settling at ff on the drawn core, and 0.39 pF gave 10.19 us, so the capacitor is 0.29 pF (12 x 12 um).
-     - stability on the drawn core with 0.29 pF: 52.4 degrees at tt, 52.5 at ss and 53.0 at ff (``signoff sim``), above the 50 degree limit and under the 55 aimed. Fast settling on the drawn core: 9.59 us at ff (settle, ``signoff sim``). The crossings were last run with 0.51 pF (worst 55.6 degrees, ss_passives_low, ``make crossings``) and not again with 0.29 pF.
+     - stability on the drawn core with 0.29 pF: 52.4 degrees at tt, 52.5 at ss and 53.0 at ff (``signoff sim``), above the 50 degree limit and under the 55 aimed. Fast settling on the drawn core: 9.59 us at ff (settle, ``signoff sim``). At the crossings with 0.29 pF the worst is 51.6 degrees (ss_passives_low, loop testbench on the schematic core through ``tools/run_block.sh``).
    * - R12
      - ``.tran 50n`` with no maximum step let ngspice step across the comparator's 8.5 ns integration window, and the same sampled input gave codes 217, 214 and 211.
      - serious

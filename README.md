@@ -72,8 +72,9 @@ The controller's reset test runs in Icarus under pytest and leaves no output unk
 Each open row is listed in `signoff/pending` with its reason and best figure, and the
 design failures (`doc/failures.rst`) record the attempts made on each. Bench times and
 CPU minutes are in the design-review table (`doc/design_review.rst`). The crossings in
-`doc/crossings.rst` were run with 0.51 pF on each network output and not again with
-the 0.29 pF now drawn.
+`doc/crossings.rst` were run with 0.51 pF on each network output; of them, the loop
+testbench was run again with the 0.29 pF now drawn (worst loop margin 51.6 deg at
+ss_passives_low, schematic core).
 
 ## Getting started
 
