@@ -12,7 +12,7 @@
 
 .model sar_ctrl_cosim d_cosim simulation="ivlng" sim_args=["ROOT/build/sim/sar_ctrl_cosim.vvp"]
 
-* KLU cuts this large netlist's transient time by about a fifth
+* KLU, as in the channel testbench
 .option klu
 
 * supply and references, each through 100 ohm and 100 nF
