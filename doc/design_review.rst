@@ -202,4 +202,6 @@ one sign-off of ``channel.toml`` and ``core.toml``.
 
 The clean-clone ``.ci/run`` of this tree took 26.0 minutes (run D in the README): the
 sign-off of ``channel.toml`` took 25.6 minutes, with the power testbench last, and the
-core's sign-off and pytest under a minute.
+core's sign-off and pytest under a minute. A second clean-clone run, after changes to
+documents and one comment only, took 31.5 minutes with 196 CPU minutes against 157, so
+the machine's load moves CI across the 30 minutes aimed.

@@ -140,4 +140,4 @@ Kit cells set up for 3.5 minutes
    The controller in kit cells took 211 s before its first time point with ngspice's default settings, and 14 s with the kit's own ``set ngbehavior=hsa``. The power testbench's runs use the kit's settings.
 
 Testbench times under a shared machine
-   The machine's ``nproc`` gives 8, but seven offset samples side by side took 170 s each against 42 s for one alone, and its kind is given two cores. Testbench times measured while other runs share the machine read up to four times their time alone, so the design-review table says which. The clean-clone ``.ci/run`` of this tree took 26.0 minutes, with the power testbench running last.
+   The machine's ``nproc`` gives 8, but seven offset samples side by side took 170 s each against 42 s for one alone, and its kind is given two cores. Testbench times measured while other runs share the machine read up to four times their time alone, so the design-review table says which. Two clean-clone ``.ci/run`` runs of the same testbenches took 26.0 and 31.5 minutes, with the power testbench running last in both.
