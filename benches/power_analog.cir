@@ -74,21 +74,10 @@ XANALOG VDD 0 COL0 COL1 COL2 ROW0 ROW1 ROW2 VLADL VLADH VREF VREFP VREFN IBIAS
 + STROBE SPEEDI COMP CX CY AX AY VIN TOP channel_analog
 
 * controller in Icarus, bridged as in the channel's top level
-AIN [CLK RST_N SPEED COMP] [D_CLK D_RST D_SPEED D_COMP] logic_in
-.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
-ACTRL [D_CLK D_RST D_SPEED D_COMP]
-+ [D_SELX D_SELY D_RSTTOP D_TRK D_PARK D_CONV D_BP7 D_BP6 D_BP5 D_BP4 D_BP3 D_BP2 D_BP1 D_BP0
-+  D_BN7 D_BN6 D_BN5 D_BN4 D_BN3 D_BN2 D_BN1 D_BN0 D_STROBE D_SPEEDI
-+  D_CX7 D_CX6 D_CX5 D_CX4 D_CX3 D_CX2 D_CX1 D_CX0 D_CY7 D_CY6 D_CY5 D_CY4 D_CY3 D_CY2 D_CY1 D_CY0
-+  D_VALID] sar_ctrl_cosim
-AOUT [D_SELX D_SELY D_RSTTOP D_TRK D_PARK D_CONV D_BP7 D_BP6 D_BP5 D_BP4 D_BP3 D_BP2 D_BP1 D_BP0
-+ D_BN7 D_BN6 D_BN5 D_BN4 D_BN3 D_BN2 D_BN1 D_BN0 D_STROBE D_SPEEDI
-+ D_CX7 D_CX6 D_CX5 D_CX4 D_CX3 D_CX2 D_CX1 D_CX0 D_CY7 D_CY6 D_CY5 D_CY4 D_CY3 D_CY2 D_CY1 D_CY0
-+ D_VALID]
-+ [SELX SELY RSTTOP TRK PARK CONV BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
-+ STROBE SPEEDI CODE_X7 CODE_X6 CODE_X5 CODE_X4 CODE_X3 CODE_X2 CODE_X1 CODE_X0
-+ CODE_Y7 CODE_Y6 CODE_Y5 CODE_Y4 CODE_Y3 CODE_Y2 CODE_Y1 CODE_Y0 VALID] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+XCTRL CLK RST_N SPEED COMP SELX SELY RSTTOP TRK PARK CONV
++ BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 STROBE SPEEDI
++ CODE_X7 CODE_X6 CODE_X5 CODE_X4 CODE_X3 CODE_X2 CODE_X1 CODE_X0
++ CODE_Y7 CODE_Y6 CODE_Y5 CODE_Y4 CODE_Y3 CODE_Y2 CODE_Y1 CODE_Y0 VALID controller_cosim
 
 .control
 save i(VDD) i(VREF) i(VREFP) i(VREFN) i(VLADL) i(VLADH) VDD VALID

@@ -50,8 +50,19 @@ XBCLK CLK CLK_B VDD VSS pin_buffer
 XBRST RST_N RST_B VDD VSS pin_buffer
 XBSPD SPEED SPEED_B VDD VSS pin_buffer
 
-* logic bridges
-AIN [CLK_B RST_B SPEED_B COMP] [D_CLK D_RST D_SPEED D_COMP] logic_in
+XCTRL CLK_B RST_B SPEED_B COMP SELX SELY RSTTOP TRK PARK CONV
++ BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 STROBE SPEEDI
++ CODE_X7 CODE_X6 CODE_X5 CODE_X4 CODE_X3 CODE_X2 CODE_X1 CODE_X0
++ CODE_Y7 CODE_Y6 CODE_Y5 CODE_Y4 CODE_Y3 CODE_Y2 CODE_Y1 CODE_Y0 VALID controller_cosim
+.ends channel
+
+* controller in Icarus through d_cosim, bridged to and from logic levels
+* The bench defines the model sar_ctrl_cosim with the path of the compiled controller.
+.subckt controller_cosim CLK RST_N SPEED COMP SELX SELY RSTTOP TRK PARK CONV
++ BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 STROBE SPEEDI
++ CODE_X7 CODE_X6 CODE_X5 CODE_X4 CODE_X3 CODE_X2 CODE_X1 CODE_X0
++ CODE_Y7 CODE_Y6 CODE_Y5 CODE_Y4 CODE_Y3 CODE_Y2 CODE_Y1 CODE_Y0 VALID
+AIN [CLK RST_N SPEED COMP] [D_CLK D_RST D_SPEED D_COMP] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 ACTRL [D_CLK D_RST D_SPEED D_COMP]
@@ -68,4 +79,4 @@ AOUT [D_SELX D_SELY D_RSTTOP D_TRK D_PARK D_CONV D_BP7 D_BP6 D_BP5 D_BP4 D_BP3 D
 + STROBE SPEEDI CODE_X7 CODE_X6 CODE_X5 CODE_X4 CODE_X3 CODE_X2 CODE_X1 CODE_X0
 + CODE_Y7 CODE_Y6 CODE_Y5 CODE_Y4 CODE_Y3 CODE_Y2 CODE_Y1 CODE_Y0 VALID] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
-.ends channel
+.ends controller_cosim
