@@ -52,7 +52,10 @@ CLAY AY 0 0.1p
 * TOP floats during each strobe in the converter, and the comparator matches
 * its kickback on INN to that. A 10 Mohm feed keeps TOPN floating for the
 * strobe while the operating point still sets it.
-VSTROBE STROBE_S 0 PULSE(0 {vdd} 0.2u 2n 2n 310.5n 625n)
+* Strobes come every 300 ns rather than every 625 ns as in the converter, to
+* halve each run. The reset half of 148 ns is still many times the latch's
+* precharge time.
+VSTROBE STROBE_S 0 PULSE(0 {vdd} 0.1u 2n 2n 148n 300n)
 RSTROBE STROBE_S STROBE 1k
 VTOP TOP_S 0 0.9
 RTOP TOP_S TOPN 10meg
@@ -62,12 +65,12 @@ XCOMP TOPN VREF STROBE COMPOUT VDD 0 comp
 * step control over each strobe
 * Breakpoints every 2 ns over the first 24 ns after each strobe edge hold the
 * time step inside the comparator's integration window.
-VSTEP0 STEP0 0 PULSE(0 1m 198n 2n 2n 1p 625n)
-VSTEP1 STEP1 0 PULSE(0 1m 202n 2n 2n 1p 625n)
-VSTEP2 STEP2 0 PULSE(0 1m 206n 2n 2n 1p 625n)
-VSTEP3 STEP3 0 PULSE(0 1m 210n 2n 2n 1p 625n)
-VSTEP4 STEP4 0 PULSE(0 1m 214n 2n 2n 1p 625n)
-VSTEP5 STEP5 0 PULSE(0 1m 218n 2n 2n 1p 625n)
+VSTEP0 STEP0 0 PULSE(0 1m 98n 2n 2n 1p 300n)
+VSTEP1 STEP1 0 PULSE(0 1m 102n 2n 2n 1p 300n)
+VSTEP2 STEP2 0 PULSE(0 1m 106n 2n 2n 1p 300n)
+VSTEP3 STEP3 0 PULSE(0 1m 110n 2n 2n 1p 300n)
+VSTEP4 STEP4 0 PULSE(0 1m 114n 2n 2n 1p 300n)
+VSTEP5 STEP5 0 PULSE(0 1m 118n 2n 2n 1p 300n)
 RSTEP0 STEP0 0 1k
 RSTEP1 STEP1 0 1k
 RSTEP2 STEP2 0 1k
@@ -85,39 +88,33 @@ RSTEP5 STEP5 0 1k
 .control
 set noaskquit
 
-* comparator at both ends of the search
-alter VTOP dc = 0.88
-tran 10n 1.2u
-let last = length(v(compout)) - 1
-let flip = v(compout)[last] lt v(vdd)[last] / 2
-set low_end = "$&flip"
-alter VTOP dc = 0.92
-tran 10n 1.2u
-let last = length(v(compout)) - 1
-let flip = v(compout)[last] gt v(vdd)[last] / 2
-set high_end = "$&flip"
-if $low_end = 0 | $high_end = 0
-  echo "offset: the comparator does not flip between -20 and +20 mV, no figure"
-  quit
-end
-
 * comparator trip point, 6 halvings of +-20 mV, each read at the second strobe
 * The last interval is 0.63 mV wide at TOP, 0.04 mV referred to the ladder. Against
 * four strobes a run, two moved the trip point by 0.16 and 0.31 mV at TOP in two
 * samples at ff, 0.02 mV referred to the ladder.
 set low = -0.02
 set high = 0.02
+set low_moved = 0
+set high_moved = 0
 repeat 6
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alter VTOP dc = 0.9 + $middle
-  tran 10n 1.2u
+  tran 10n 0.5u
   let last = length(v(compout)) - 1
   if v(compout)[last] > v(vdd)[last] / 2
     set high = "$middle"
+    set high_moved = 1
   else
     set low = "$middle"
+    set low_moved = 1
   end
+end
+
+* A comparator that never flips moves only one end of the search.
+if $low_moved = 0 | $high_moved = 0
+  echo "offset: the comparator does not flip between -20 and +20 mV, no figure"
+  quit
 end
 let trip_mv = 1000 * ($low + $high) / 2
 echo "comparator trip point $&trip_mv mV (TOP above VREF)"

@@ -108,10 +108,15 @@ XSY VDD 0 COL0SY COL1SY COL2SY ROW0SY ROW1SY ROW2SY VLADL VLADH VREF VREFP VREFN
 
 .control
 save AXFX AYFY AXSX AYSY
-tran 20n 290u
-linearize
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat AXFX AYFY AXSX AYSY
+
+* A maximum step of 200 ns, ten times the output grid, lets the slow channels
+* run at their own pace. The fast steps are still resolved by the truncation
+* error control.
+tran 20n 290u 0 200n
+linearize
+wrdata settle_fast.dat AXFX AYFY
+wrdata settle_slow.dat AXSX AYSY
 .endc
 .end

@@ -13,7 +13,9 @@ CASES = ROOT / "tests" / "cases"
 
 
 def post(tmp_path, script, case, record):
-    shutil.copy(CASES / case, tmp_path / record)
+    cases = case if isinstance(case, dict) else {record: case}
+    for name, source in cases.items():
+        shutil.copy(CASES / source, tmp_path / name)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
     result = subprocess.run([sys.executable, str(ROOT / "benches" / script)],
                             capture_output=True, text=True, env=environment)
@@ -34,19 +36,31 @@ def test_records_are_current(tmp_path):
         assert path.read_bytes() == (tmp_path / path.name).read_bytes(), path.name
 
 
+def settle_cases(case):
+    return {f"settle_{name}.dat": f"settle_{name}_{case}.dat" for name in ("fast", "slow")}
+
+
 def test_settle_known_answer(tmp_path):
-    code, figures = post(tmp_path, "post_settle.py", "settle_good.dat", "settle.dat")
+    code, figures = post(tmp_path, "post_settle.py", settle_cases("good"), None)
     assert code == 0
     # 2 % band of a single pole: tau ln 50
     assert figures["fast_us"] == pytest.approx([3.912] * 2, rel=0.03)
     assert figures["slow_us"] == pytest.approx([78.24] * 2, rel=0.03)
 
 
-@pytest.mark.parametrize("case", ["settle_tiny.dat", "settle_wrong_sign.dat"])
+@pytest.mark.parametrize("case", ["tiny", "wrong_sign"])
 def test_settle_dead_fails(tmp_path, case):
-    code, figures = post(tmp_path, "post_settle.py", case, "settle.dat")
+    code, figures = post(tmp_path, "post_settle.py", settle_cases(case), None)
     assert code != 0
     assert "fast_us" not in figures
+
+
+def test_settle_slow_record_missing_fails(tmp_path):
+    cases = settle_cases("good")
+    del cases["settle_slow.dat"]
+    code, figures = post(tmp_path, "post_settle.py", cases, None)
+    assert code != 0
+    assert "slow_us" not in figures
 
 
 def test_startup_known_answer(tmp_path):

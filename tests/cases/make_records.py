@@ -26,15 +26,16 @@ def write(name, header, rows):
             out.write(" ".join(f"{value:.9g}" for value in row) + "\n")
 
 
-def settle_record(scale=1.0):
+def settle_records(scale=1.0):
     """Single-pole steps of +STEP: fast tau 1 us at 20 us, slow tau 20 us at 30 us."""
-    time = np.arange(0, 290e-6 + 1e-12, 0.25e-6)
-    rows = []
-    for now in time:
-        fast = 0.9 - STEP + scale * STEP * (1 - np.exp(-(now - 20e-6) / 1e-6)) * (now >= 20e-6)
-        slow = 0.9 - STEP + scale * STEP * (1 - np.exp(-(now - 30e-6) / 20e-6)) * (now >= 30e-6)
-        rows.append([now, fast, fast, slow, slow])
-    return ["time", "axfx", "ayfy", "axsx", "aysy"], rows
+    records = {}
+    for name, stop, grid, t_step, tau in (("fast", 45e-6, 0.05e-6, 20e-6, 1e-6),
+                                          ("slow", 290e-6, 0.25e-6, 30e-6, 20e-6)):
+        time = np.arange(0, stop + 1e-12, grid)
+        value = 0.9 - STEP + scale * STEP * (1 - np.exp(-(time - t_step) / tau)) * (time >= t_step)
+        outputs = ["axfx", "ayfy"] if name == "fast" else ["axsx", "aysy"]
+        records[name] = (["time", *outputs], [[now, level, level] for now, level in zip(time, value)])
+    return records
 
 
 def startup_record(final=0.9):
@@ -106,9 +107,9 @@ def channel_record(offset_lsb=0):
 
 
 def main():
-    write("settle_good.dat", *settle_record())
-    write("settle_tiny.dat", *settle_record(scale=1e-5))
-    write("settle_wrong_sign.dat", *settle_record(scale=-1.0))
+    for case, scale in (("good", 1.0), ("tiny", 1e-5), ("wrong_sign", -1.0)):
+        for name, record in settle_records(scale).items():
+            write(f"settle_{name}_{case}.dat", *record)
     write("startup_good.dat", *startup_record())
     write("startup_stuck.dat", *startup_record(final=1.257))
     header, rows = channel_record()
