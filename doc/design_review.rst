@@ -102,7 +102,7 @@ extracted core.
    * - R14
      - The start-up, settling, channel and offset measurements passed records of dead circuits.
      - serious
-     - The settling time needs the expected step and fails on a wrong sign or a size more than 25 % off. The start-up time fails when the final value is more than 50 mV from its target. The channel script fails when a scheduled spot has no valid X or Y code. The offset bench prints no figure unless the comparator flips at -20 and +20 mV. The bit and segment readers are in ``measure/conversion.py``.
+     - The settling time needs the expected step and fails on a wrong sign or a size more than 25 % off. The start-up time fails when the final value is more than 50 mV from its target. The channel script fails when a scheduled spot has no valid X or Y code. The offset bench prints no figure unless its bisection moves both ends of the -20 to +20 mV search, so the comparator decided each way at least once. The bit and segment readers are in ``measure/conversion.py``.
      - pytest: ``tests/test_post.py`` runs each post script on written records in ``tests/cases/`` with a known answer and on dead ones (a 2 uV step, a wrong-sign step, outputs stuck at 1.257 V, a record cut to 2 spots, codes 3 LSB off). ``tests/test_conversion.py`` reads the bits 1000 0000 as 128.
    * - R15
      - ``speed_int`` and its synchroniser had no reset, so SPEEDI was unknown for three clocks after reset and while the clock was stopped.
