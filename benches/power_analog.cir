@@ -7,8 +7,9 @@
 * the mean from the supply pin over the third and fourth slots, the first X
 * and Y conversions flagged valid; the bench's 1 uA bias current is drawn from
 * the supply too. The reference and ladder power is the mean delivered by
-* VREF, VREFP, VREFN, VLADL and VLADH. power.py includes the models, the core
-* and the other cells before this text, and fills in ROOT.
+* VREF, VREFP, VREFN, VLADL and VLADH. The mean in track, without the
+* conversions, is printed for the slow-mode figure. power.py includes the
+* models, the core and the other cells before this text, and fills in ROOT.
 
 .model sar_ctrl_cosim d_cosim simulation="ivlng" sim_args=["ROOT/build/sim/sar_ctrl_cosim.vvp"]
 
@@ -118,5 +119,13 @@ meas tran ladl_current avg i(VLADL) from=22.5u to=42.5u
 meas tran ladh_current avg i(VLADH) from=22.5u to=42.5u
 let ref_uw = -1e6 * (0.9 * ref_current + 1.2 * refp_current + 0.6 * refn_current + 0.885 * ladl_current + 0.915 * ladh_current)
 echo "ref_uw = $&ref_uw"
+
+* mean power in track, clocks 2 to 5 of the third and fourth slots
+* Track holds no strobe and no switching, so what the slots draw above this is
+* the energy of their conversions, which power.py scales to the slow rate.
+meas tran track_x avg i(VDD) from=23.75u to=26.25u
+meas tran track_y avg i(VDD) from=33.75u to=36.25u
+let analog_track_uw = -1e6 * supply * (track_x + track_y) / 2
+echo "analog_track_uw = $&analog_track_uw"
 .endc
 .end
