@@ -31,6 +31,9 @@ reads two codes every 20 us (fast) or 500 us (slow) instead of whole frames.
 
 ## Results
 
+The datasheet (`doc/datasheet.rst`) is the user guide: pins, operating conditions,
+electrical characteristics over the corners, slot timing, offset and plots.
+
 The aggregation core is drawn (`layout/core.py`, picture in `doc/core_layout.png`,
 written by `layout/picture.py`), and every channel figure below is simulated with the
 core extracted by Magic (capacitance only) and the other blocks as schematics, at the
@@ -55,7 +58,7 @@ SIGNOFF PASS for `core.toml`.
 | Slow start-up, 2 nA | at most 2000 us | 343 us | startup, ss |
 | Offset sigma before trim, largest of six positions, 30 samples | at most 2 mV | 2.14 mV, missed | offset, ff (2.09 mV at tt, 2.03 mV at ss) |
 | Fast-mode supply power | below 170 uW | 75.4 uW | power, tt: analog channel 71.9 uW, controller and pin buffers 3.5 uW |
-| Slow-mode power (stretch) | below 25 uW | not measured | |
+| Slow-mode power (stretch) | below 25 uW | 23.2 uW | power, tt, composed from short runs: analog track 20.3 uW, conversions 0.08 uW, controller and pin buffers 2.9 uW; from `signoff sim` of the power testbench, not yet in a clean-clone run |
 | Slow-mode centroid error at 2 nA (no limit) | | 3.85 % | stability, ff |
 | Core saturation margin at 2 nA, 70 C (aimed, no limit) | at least 50 mV | 32.8 mV, missed | core_headroom, ff and the ff crossings, schematic core, `make crossings` |
 | DNL, SNDR, model agreement | | not measured | model not written yet |
@@ -66,7 +69,14 @@ analog channel with the extracted core and the controller co-simulated in Icarus
 the first X and Y conversions flagged VALID, and the synthesised controller in kit cells
 with the pin buffers, over reset and one X and one Y slot, with a comparator stand-in
 that gives the same codes. Each run checks the codes it converts, and `fast_uw` is the
-sum of their mean supply powers.
+sum of their mean supply powers. A slow slot (250 us) is too long for CI, so `slow_uw` is
+composed from short runs. A third run, the analog channel in slow mode from reset over 36
+clocks of track, gives the track power. What the fast slots draw above their own track
+power is the energy of their conversions, which is spread over a slow slot of 400 clocks.
+The kit-cell run goes on into a slow slot and gives the power of a clock in track, which
+counts 389 times, and the fast slots give that of a converting clock, which counts 11
+times. Each part checks its mode, the track phase, the amplifier outputs or the kit
+cells' slot count, and the slow parts add about 45 s of CPU to the testbench.
 
 The controller's reset test runs in Icarus under pytest and leaves no output unknown.
 Each open row is listed in `signoff/pending` with its reason and best figure, and the
