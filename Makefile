@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNERS := tt ss ff
 
-.PHONY: all models logic synth layout clean crossings
+.PHONY: all models logic synth layout clean crossings plots
 
 all: models logic synth layout benches/channel_spots.inc benches/core_spots.inc
 
@@ -54,6 +54,11 @@ layout:
 
 doc/core_layout.png: layout/picture.py layout
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds $@
+
+# datasheet plots from a finished sign-off of channel.toml
+# Name the run for the plots' titles with RUN="run F".
+plots:
+	$(PYTHON) doc/plots.py build/signoff/channel $(if $(RUN),--run "$(RUN)")
 
 # crossings of the ranges, outside CI
 # Each block's shortest testbench runs once at each crossing, and the loop
