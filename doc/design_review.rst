@@ -39,7 +39,7 @@ tt, ss and ff unless a block testbench is named.
      - Each pair's mismatch counts with its current share, so an edge pixel keeps about 0.9 mV after a zero calibration.
      - moderate
      - The offset testbench measures every single-pixel position of both axes in each sample.
-     - offset testbench, 30 samples at tt, ss and ff. The row's figure is X on the edge column (sigma 1.08 mV at ff), and the other five positions print under their own names. The datasheet's 3-sigma residual after calibration is not written yet.
+     - offset testbench, 30 samples at tt, ss and ff. The row's figure is X on the edge column (sigma 1.08 mV at ff), and the other five positions print under their own names. The datasheet gives each position's 3 sigma before and after a zero calibration with the spot centred (worst edge 2.57 mV at tt, run E).
    * - R6
      - The DAC still holds the other axis when the mux closes, so up to 0.6 V kicks CX through the amplifier's input.
      - serious
@@ -123,7 +123,7 @@ extracted core.
      - The power figure did not check that the controller converted.
      - moderate
      - The power bench is two transistor runs side by side (``benches/power.py``): the analog channel with the controller co-simulated, whose VALID must rise after the second slot with codes within 8 codes of the spot's ideal, and the controller in kit cells at reltol 1e-4, which must convert the same codes exactly, X first, both unflagged. It prints ``analog_uw``, ``logic_uw``, their sum ``fast_uw``, and the reference and ladder power as ``ref_uw``.
-     - power at tt (``signoff sim``): 75.4 uW, of which the controller and pin buffers draw 3.5 uW, 7.4 minutes. pytest: ``tests/test_power.py`` (the comparator stand-in's edges, codes in the wrong register, VALID on the first slot, a lost bit, a dead or reversed supply, a missing figure).
+     - power at tt (``signoff sim``): 75.4 uW, of which the controller and pin buffers draw 3.5 uW, 7.4 minutes. With the slow-mode parts (a slow analog run from reset, and the kit-cell run into a slow slot, whose slot count must read 5 at clock 5) the slow figure is 23.2 uW at tt (``signoff sim``, 9.1 minutes with other simulations on the machine). pytest: ``tests/test_power.py`` (the comparator stand-in's edges, codes in the wrong register, VALID on the first slot, a lost bit, a dead or reversed supply, a missing figure, the slow slot's known answer and each part doubled, a bias held fast, a track ended at clock 6, a lost slot count, an unsettled window).
    * - R19
      - ``.ci/run`` installed no apt package and only tested that the tools existed.
      - minor
@@ -192,9 +192,9 @@ one sign-off of ``channel.toml`` and ``core.toml``.
      - 90
      - 40
    * - power
-     - 7.4 (two runs side by side, nothing else running)
+     - 7.4 (two runs side by side, nothing else running); 9.1 with the slow-mode parts, with other simulations on the machine (kit cells 543 s of CPU, fast analog 133 s, slow analog 23 s)
      - 1
-     - 9
+     - 12
    * - core.toml (DRC, LVS, extraction, core bench, faults)
      - 0.3 to 0.6 in all
      - 1
