@@ -76,7 +76,7 @@ power is the energy of their conversions, which is spread over a slow slot of 40
 The kit-cell run goes on into a slow slot and gives the power of a clock in track, which
 counts 389 times, and the fast slots give that of a converting clock, which counts 11
 times. Each part checks its mode, the track phase, the amplifier outputs or the kit
-cells' slot count, and the slow parts add about 45 s of CPU to the testbench.
+cells' slot count, and the slow parts add under 45 s of CPU to the testbench.
 
 The controller's reset test runs in Icarus under pytest and leaves no output unknown.
 Each open row is listed in `signoff/pending` with its reason and best figure, and the
