@@ -312,10 +312,11 @@ figure is composed from three short runs. The analog channel, started from reset
 slow mode, draws 20.28 uW in track once its bias has settled (36 clocks simulated). The
 energy that a fast slot draws above its own track power, which is the conversion, the
 mux kick and the park, adds 0.08 uW when spread over a slow slot. The controller in kit
-cells draws 2.86 uW in slow track and 3.73 uW in the clocks that convert and start a
-slot, which over a slot of 389 and 11 such clocks adds 2.79 and 0.10 uW. The composition leaves out any change of the track power over
-the remaining 354 clocks of a slow track phase, which the run saw flat to within 0.01 %
-over its last 20 clocks.
+cells draws 2.86 uW in a clock of slow track and 3.73 uW in a clock that converts or
+starts a slot. Weighted by their counts in a slow slot (389 and 11), they add 2.79 and
+0.10 uW. The composition leaves out any change of the track power over the remaining
+354 clocks of a slow track phase, which the run saw flat to within 0.01 % over its last
+20 clocks.
 
 Slot timing
 -----------
