@@ -39,6 +39,24 @@ module reset_tb;
     rst_n = 1'b1;
     #2000 check("after release");
     #25000 check("25 us after release");
+
+    // stop the clock high in a strobe, reset and release with it stopped
+    wait (strobe === 1'b1);
+    running = 1'b0;
+    #100 rst_n = 1'b0;
+    #100 check("in reset, clock stopped high");
+    rst_n = 1'b1;
+    #1000 check("released, clock stopped high");
+
+    // restart the clock, then stop it low and reset again
+    running = 1'b1;
+    #5000 check("clock restarted");
+    wait (clk === 1'b0);
+    running = 1'b0;
+    #100 rst_n = 1'b0;
+    #100 check("in reset, clock stopped low");
+    rst_n = 1'b1;
+    #1000 check("released, clock stopped low");
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end
