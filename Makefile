@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNERS := tt ss ff
 
-.PHONY: all models logic synth layout clean crossings
+.PHONY: all models logic synth layout clean crossings flow
 
 all: models logic synth layout benches/channel_spots.inc benches/core_spots.inc
 
@@ -46,6 +46,10 @@ build/logic/sar_ctrl.json: logic/synth.ys rtl/sar_ctrl.sv build/logic/tt.lib
 
 build/logic/sar_ctrl_cells.spice: build/logic/sar_ctrl.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice sar_ctrl $@
+
+# controller through the kit's OpenROAD flow, into build/flow (about 5 minutes)
+flow:
+	$(PYTHON) benches/flow.py
 
 # drawn aggregation core, redrawn on every call
 layout:
