@@ -14,8 +14,11 @@ CONTROLLER = os.path.join(ROOT, "rtl", "sar_ctrl.sv")
 MODEL = os.path.join(ROOT, "model", "channel_model.sv")
 TESTS = os.path.join(ROOT, "tests", "logic")
 
-# comparator and loop silent, so that every code is the ideal quantisation of v_sampled
-MODEL_ARGS = ["+comp_offset_v=0", "+comp_noise_v=0", "+loop_noise_v=0", "+seed=1"]
+# Silence the comparator and the loop, so that every code is the ideal quantisation
+# of v_sampled. The model integrates at half a clock here, which keeps the run near
+# half a minute; its settling is judged by the model bench, not by this one.
+MODEL_ARGS = ["+comp_offset_v=0", "+comp_noise_v=0", "+loop_noise_v=0", "+seed=1",
+              "+step_ns=312.5"]
 
 
 class BenchError(RuntimeError):

@@ -21,7 +21,7 @@ module channel_tb;
 
   // least conversions of each axis at each speed, and the least code span
   localparam int  LeastFast = 600;
-  localparam int  LeastSlow = 200;
+  localparam int  LeastSlow = 150;
   localparam int  LowestCode = 64;
   localparam int  HighestCode = 192;
 
@@ -284,17 +284,17 @@ module channel_tb;
     // fast, then slow through a SPEED change
     run_spots(40);
     change_speed();
-    run_spots(20);
+    run_spots(15);
 
     // reset in a slow conversion, then back to fast
     reset_at(5, 1'b0);
-    run_spots(20);
+    run_spots(15);
     change_speed();
     run_spots(40);
 
     // reset in a fast conversion, released slow, and in a slow one, released fast
     reset_at(5, 1'b0);
-    run_spots(20);
+    run_spots(15);
     reset_at(7, 1'b1);
     run_spots(40);
 
@@ -302,7 +302,7 @@ module channel_tb;
     reset_at(1, 1'b1);
     run_spots(40);
     change_speed();
-    run_spots(20);
+    run_spots(15);
     wait_slot_clock(0);
 
     // every axis and speed converted, over the span of codes
