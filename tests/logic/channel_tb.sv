@@ -198,7 +198,7 @@ module channel_tb;
     // code against the spot, once settled: nearer its own axis's centroid
     own        = axis ? ideal_code(i_row0, i_row1, i_row2) : ideal_code(i_col0, i_col1, i_col2);
     opposite   = axis ? ideal_code(i_col0, i_col1, i_col2) : ideal_code(i_row0, i_row1, i_row2);
-    sampled_at = $realtime - (slot_length(fast) - 6.5) * ClockPeriod;
+    sampled_at = $realtime - 9.5 * ClockPeriod;
     if (sampled_at - quiet_since >= (fast ? FastSettle : SlowSettle) &&
         (own - opposite > 24.0 || opposite - own > 24.0)) begin
       order_checks++;
