@@ -10,7 +10,8 @@ set_propagated_clock [all_clocks]
 
 puts "corner $::env(FLOW_CORNER) $::env(FLOW_LIBERTY)"
 
-# worst paths, the gating checks and the constraints as read
+# worst paths, the gating checks (the SDC lists their pins in gating_enables) and
+# the constraints as read
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded
 foreach enable $gating_enables {
