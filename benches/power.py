@@ -4,10 +4,11 @@
 The analog run (power_analog.cir) is the analog channel, with the extracted core from
 $SIGNOFF_NETLIST, driven by the controller co-simulated in Icarus; it gives the supply
 power over the first X and Y conversions flagged valid, and checks their codes. The
-logic run (power_logic.cir) is the synthesised controller in kit cells with the pin
-buffers; it gives their supply power over one X and one Y slot, and checks that the
-kit cells convert the same codes in the right order. The runs share no node, so they
-run side by side, each on one thread, and fast_uw is the sum of their means.
+fast logic run (power_logic.cir with power_logic_fast.cir) is the synthesised
+controller in kit cells with the pin buffers; it gives their supply power over one X
+and one Y slot, and checks that the kit cells convert the same codes in the right
+order. The runs share no node, so they run side by side, each on one thread, and
+fast_uw is the sum of their means.
 
 A slow slot is 400 clocks (250 us): 390 clocks of track, then the 10 clocks that
 convert and load the code, as in a fast slot. Two slow slots are too long to simulate
@@ -16,9 +17,10 @@ at transistor level, so slow_uw is composed from short runs:
   gives the track power in slow mode once the slow bias has settled;
 - the fast analog run gives the energy of a conversion, what a fast slot draws above
   its own track power, which is spread over 400 clocks in place of 16;
-- the logic run goes on into a slow slot and gives the mean power of a clock in slow
-  track, and the mean power of the fast slots' converting clocks, which the slow slot
-  has 11 of (clocks 390 to 399 and the next slot's clock 0) against 389 in track.
+- the slow logic run, the kit cells with SPEED low from reset, gives the mean power
+  of a clock in slow track, and the fast logic run the mean power of the fast slots'
+  converting clocks, which the slow slot has 11 of (clocks 390 to 399 and the next
+  slot's clock 0) against 389 in track.
 """
 
 import json
@@ -218,10 +220,10 @@ def count_nodes(netlist_json, cells_spice, instance="xlogic"):
     return nodes
 
 
-def deck(title, header, includes, body, replace):
+def deck(title, header, includes, bodies, replace):
     lines = [f"* {title}", f".include {header}"]
     lines += [f".include {path}" for path in includes]
-    text = open(os.path.join(BENCHES, body)).read()
+    text = "".join(open(os.path.join(BENCHES, body)).read() for body in bodies)
     for old, new in replace.items():
         text = text.replace(old, new)
     return "\n".join(lines) + "\n" + text
@@ -242,24 +244,30 @@ def main():
     logic = os.path.join(ROOT, "build", "logic")
     nodes = " ".join(count_nodes(os.path.join(logic, "sar_ctrl.json"),
                                  os.path.join(logic, "sar_ctrl_cells.spice")))
-    # the longest run first; the slow analog run follows the fast one
+    # every run at once, the longest first, so that the command takes no longer than it
+    channel = [os.path.join(ROOT, "cells", "channel.spice")]
+    kit = {"ROOT/": ROOT + "/", "PDK/": pdk + "/", "COUNT_NODES": nodes}
     decks = {
-        "logic": deck("Supply power, logic run", header, [os.path.join(ROOT, "cells", "channel.spice")],
-                      "power_logic.cir", {"ROOT/": ROOT + "/", "PDK/": pdk + "/",
-                                          "COMP_PWL": comparator_wave([CODE_X, CODE_Y], vdd),
-                                          "COUNT_NODES": nodes}),
+        "logic": deck("Supply power, fast logic run", header, channel,
+                      ["power_logic.cir", "power_logic_fast.cir"],
+                      dict(kit, COMP_PWL=comparator_wave([CODE_X, CODE_Y], vdd))),
+        "logic_slow": deck("Supply power, slow logic run", header, channel,
+                           ["power_logic.cir", "power_logic_slow.cir"], dict(kit, COMP_PWL="0 0")),
         "analog": deck("Supply power, analog run", header, [netlist] + cells,
-                       "power_analog.cir", {"ROOT/": ROOT + "/"}),
+                       ["power_analog.cir"], {"ROOT/": ROOT + "/"}),
         "slow": deck("Supply power, slow analog run", header, [netlist] + cells,
-                     "power_slow.cir", {"ROOT/": ROOT + "/"}),
+                     ["power_slow.cir"], {"ROOT/": ROOT + "/"}),
     }
-    status = run_side_by_side(decks, run, 2)
+    status = run_side_by_side(decks, run, len(decks))
     found = {}
     for name in decks:
         text = open(os.path.join(run, f"{name}.log")).read()
         if status[name] != 0 or re.search(r"^Error|simulation\(s\) aborted", text, re.MULTILINE):
             raise PowerError(f"the {name} run failed, see {name}.log")
         found[name] = figures(text)
+    if set(found["logic"]) & set(found["logic_slow"]):
+        raise PowerError("the fast and slow logic runs printed the same figure")
+    found["logic"].update(found.pop("logic_slow"))
     for name, value in combine(found["analog"], found["logic"], found["slow"], vdd).items():
         print(f"{name} = {value:.3f}")
 
