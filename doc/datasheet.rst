@@ -308,7 +308,7 @@ and the controller with its pin buffers 3.5 uW, and the references and ladder en
 deliver a net -0.05 uW.
 
 A slow slot is 250 us, too long to simulate whole at transistor level, so the slow-mode
-figure is composed from three short runs. The analog channel, started from reset in
+figure is composed from short runs. The analog channel, started from reset in
 slow mode, draws 20.28 uW in track once its bias has settled (36 clocks simulated). The
 energy that a fast slot draws above its own track power, which is the conversion, the
 mux kick and the park, adds 0.08 uW when spread over a slow slot. The controller in kit

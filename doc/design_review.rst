@@ -123,7 +123,7 @@ extracted core.
      - The power figure did not check that the controller converted.
      - moderate
      - The power bench is two transistor runs side by side (``benches/power.py``): the analog channel with the controller co-simulated, whose VALID must rise after the second slot with codes within 8 codes of the spot's ideal, and the controller in kit cells at reltol 1e-4, which must convert the same codes exactly, X first, both unflagged. It prints ``analog_uw``, ``logic_uw``, their sum ``fast_uw``, and the reference and ladder power as ``ref_uw``.
-     - power at tt (``signoff sim``): 75.4 uW, of which the controller and pin buffers draw 3.5 uW, 7.4 minutes. With the slow-mode parts (a slow analog run from reset, and the kit-cell run into a slow slot, whose slot count must read 5 at clock 5) the slow figure is 23.2 uW at tt (``signoff sim``, 9.1 minutes with other simulations on the machine). pytest: ``tests/test_power.py`` (the comparator stand-in's edges, codes in the wrong register, VALID on the first slot, a lost bit, a dead or reversed supply, a missing figure, the slow slot's known answer and each part doubled, a bias held fast, a track ended at clock 6, a lost slot count, an unsettled window).
+     - power at tt (``signoff sim``): 75.4 uW, of which the controller and pin buffers draw 3.5 uW, 7.4 minutes. With the slow-mode parts (a slow analog run from reset, and a slow kit-cell run from reset, whose slot count must read 5 at clock 5, beside the fast runs) the slow figure is 23.2 uW at tt (``signoff sim``, 8.5 minutes with other simulations on the machine). pytest: ``tests/test_power.py`` (the comparator stand-in's edges, codes in the wrong register, VALID on the first slot, a lost bit, a dead or reversed supply, a missing figure, the slow slot's known answer and each part doubled, a bias held fast, a track ended at clock 6, a lost slot count, an unsettled window).
    * - R19
      - ``.ci/run`` installed no apt package and only tested that the tools existed.
      - minor

@@ -110,7 +110,7 @@ One offset figure a sample
    signoff computes a sigma from one value a sample, and the offset testbench printed six. The row takes the X network with the spot on the edge column 0, and the other five positions print under their own names.
 
 Slow-mode power too long to simulate
-   The controller in kit cells has 19 156 circuit equations, and 4 us took 51 s (30 s with KLU). Two slow slots (500 us) would take about an hour, so the power testbench composes the slow-mode figure from short runs: the analog channel over 36 clocks of slow track, the energy of the fast slots' conversions, and the kit cells over five clocks of a slow slot after the fast ones. At tt the slow analog run took 23 s of CPU, and the kit-cell run took 520 and 543 s with its slow slot against 522 s without, a difference within the spread of runs on a shared machine.
+   The controller in kit cells has 19 156 circuit equations, and 4 us took 51 s (30 s with KLU). Two slow slots (500 us) would take about an hour, so the power testbench composes the slow-mode figure from short runs: the analog channel over 36 clocks of slow track, the energy of the fast slots' conversions, and the kit cells over the first five clocks of a slow slot after reset. At tt the slow analog run took 23 s of CPU and the slow kit-cell run 124 s, both beside the fast kit-cell run of 505 s (power, ``signoff sim``). A first version ran the kit cells on into a slow slot after the fast ones, which made the longest run of the testbench longer still.
 
 Channel testbench slower than its record implied
    With no step control the channel testbench still averaged about 5 ns a step, which is why steps landed inside the comparator window. A 2 ns maximum step costs about 2.8 times the time points. Breakpoints over each strobe with KLU give the same codes in about 5 minutes (channel, tt, 50 nA).

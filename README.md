@@ -64,19 +64,20 @@ SIGNOFF PASS for `core.toml`.
 | DNL, SNDR, model agreement | | not measured | model not written yet |
 | Logic bench, flow | | not measured | not built yet |
 
-The power testbench (`benches/power.py`) is two transistor runs side by side: the
-analog channel with the extracted core and the controller co-simulated in Icarus, over
-the first X and Y conversions flagged VALID, and the synthesised controller in kit cells
-with the pin buffers, over reset and one X and one Y slot, with a comparator stand-in
-that gives the same codes. Each run checks the codes it converts, and `fast_uw` is the
-sum of their mean supply powers. A slow slot (250 us) is too long for CI, so `slow_uw` is
-composed from short runs. A third run, the analog channel in slow mode from reset over 36
-clocks of track, gives the track power. What the fast slots draw above their own track
-power is the energy of their conversions, which is spread over a slow slot of 400 clocks.
-The kit-cell run goes on into a slow slot and gives the power of a clock in track, which
-counts 389 times, and the fast slots give that of a converting clock, which counts 11
-times. Each part checks its mode, the track phase, the amplifier outputs or the kit
-cells' slot count, and the slow parts add under 45 s of CPU to the testbench.
+The power testbench (`benches/power.py`) is four transistor runs side by side. The fast
+figure is the sum of two: the analog channel with the extracted core and the controller
+co-simulated in Icarus, over the first X and Y conversions flagged VALID, and the
+synthesised controller in kit cells with the pin buffers, over reset and one X and one Y
+slot, with a comparator stand-in that gives the same codes. Each run checks the codes it
+converts. A slow slot (250 us) is too long for CI, so `slow_uw` is composed from short
+runs. The analog channel in slow mode from reset, over 36 clocks of track, gives the
+track power. What the fast slots draw above their own track power is the energy of their
+conversions, which is spread over a slow slot of 400 clocks. The kit cells in slow mode
+from reset give the power of a clock in track over five clocks of their first slot,
+which counts 389 times, and the fast slots give that of a converting clock, which counts
+11 times. Each part checks its mode, the track phase, the amplifier outputs or the kit
+cells' slot count. The fast kit-cell run is the longest, about 8 minutes at reltol 1e-4,
+and the others end within it.
 
 The controller's reset test runs in Icarus under pytest and leaves no output unknown.
 Each open row is listed in `signoff/pending` with its reason and best figure, and the
