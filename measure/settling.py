@@ -84,3 +84,10 @@ def startup_time(time, value, width, target, tolerance, tail=0.1):
     if np.ptp(tail_values) > 0.5 * width:
         raise SimulationOutputError("the output still moves at the end of the record")
     return time_in_band(time, value, time[0], width, final, tail_start)
+
+
+def agreement_pct(model, reference):
+    """Distance of a model's time from the reference time, in % of the reference."""
+    if not (model > 0 and reference > 0):
+        raise ValueError("both times must be positive")
+    return float(100.0 * abs(model - reference) / reference)

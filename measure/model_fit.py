@@ -1,0 +1,204 @@
+"""Parameters of the channel model from AC runs of the blocks."""
+
+import numpy as np
+
+from measure.wrdata import SimulationOutputError
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+GAIN = 16.0
+
+
+def thermal_voltage(temp_c):
+    """kT/q at a temperature in degrees C."""
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def pair_split(kappa, currents, taps, v, ut):
+    """Plus and minus branch currents of each settled pair, as two arrays.
+
+    A pair's tail current splits by exp(kappa (v_n - v) / UT) between the
+    device on its tap (plus) and the device on the output (minus).
+    """
+    currents = np.asarray(currents, dtype=float)
+    weight = np.exp(kappa * (np.asarray(taps, dtype=float) - v) / ut)
+    return currents * weight / (1.0 + weight), currents / (1.0 + weight)
+
+
+def network_conductance(kappa, currents, taps, v, ut):
+    """DC conductance of the closed network at its output, sum of kappa I / 2UT sech^2."""
+    currents = np.asarray(currents, dtype=float)
+    drive = kappa * (np.asarray(taps, dtype=float) - v) / (2.0 * ut)
+    return float(np.sum(kappa * currents / (2.0 * ut) / np.cosh(drive) ** 2))
+
+
+def kappa_from_conductance(conductance, currents, taps, v, ut, low=0.3, high=1.2):
+    """Slope factor that gives the network a measured DC output conductance.
+
+    The conductance rises with kappa over the range searched while every tap
+    lies within 50 mV of the output; a conductance outside what that range
+    gives raises.
+    """
+    lowest = network_conductance(low, currents, taps, v, ut)
+    highest = network_conductance(high, currents, taps, v, ut)
+    if not lowest < conductance < highest:
+        raise SimulationOutputError(
+            f"a network conductance of {conductance * 1e6:.4g} uS needs a slope factor "
+            f"outside {low} to {high}")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if network_conductance(middle, currents, taps, v, ut) < conductance:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def network_response(freq, amp_response, params, currents, taps, v, ut):
+    """Small-signal network of the model at its operating point.
+
+    Returns the output admittance (A/V at CX), the transfer from a current
+    injected into tail 0 to CX (V/A) and tail 0's own impedance (V/A), each
+    an array over freq. params holds kappa, source_slope, c_out, c_input,
+    c_tail, c_gate and c_mirror as in the model; amp_response is the
+    amplifier's closed-loop gain from CX to its output over freq.
+    """
+    s = 2j * np.pi * np.asarray(freq, dtype=float)[:, None]
+    amp = np.asarray(amp_response, dtype=complex)[:, None]
+    currents = np.asarray(currents, dtype=float)
+    kappa, slope = params["kappa"], params["source_slope"]
+    plus, minus = pair_split(kappa, currents, taps, v, ut)
+    mirror_tau = params["c_mirror"] * ut / plus.sum()
+
+    # tail n: (s C_t + I_n / n UT) dv_s = kappa i_minus / UT dv + injection
+    tail = s * params["c_tail"] + currents / (slope * ut)
+    gate = kappa * minus / ut + 0.0 * s
+
+    # output: every tail's change reaches CX through the mirror, the minus device and C_gs
+    through = plus / (slope * ut) / (1.0 + s * mirror_tau) - minus / (slope * ut) - s * params["c_gate"]
+    admittance = (s * params["c_out"] + s * params["c_input"] * (1.0 - amp / GAIN)
+                  + np.sum(kappa * minus / ut) + np.sum(through * gate / tail, axis=1)[:, None])
+    admittance = admittance[:, 0]
+    transfer = -through[:, 0] / tail[:, 0] / admittance
+    impedance = (1.0 + gate[:, 0] * transfer) / tail[:, 0]
+    return admittance, transfer, impedance
+
+
+def tail_capacitance(freq, impedance, low=1e7, high=1e8):
+    """Capacitance of a tail node from its impedance where the capacitance dominates.
+
+    Over low to high the admittance must be at least five times more
+    capacitive than conductive; the median of Im(Y) / omega is returned.
+    """
+    freq = np.asarray(freq, dtype=float)
+    band = (freq >= low) & (freq <= high)
+    if np.count_nonzero(band) < 3:
+        raise SimulationOutputError("the tail record does not cover 10 to 100 MHz")
+    admittance = 1.0 / np.asarray(impedance, dtype=complex)[band]
+    if np.any(admittance.imag <= 5.0 * np.abs(admittance.real)):
+        raise SimulationOutputError("the tail admittance is not capacitive at 10 to 100 MHz")
+    return float(np.median(admittance.imag / (2.0 * np.pi * freq[band])))
+
+
+def source_slope_from_dc(impedance_dc, kappa, currents, taps, v, ut, low=0.7, high=2.0):
+    """Source slope factor n_s (i ~ exp(-v_s / n_s UT)) that gives tail 0 its DC impedance."""
+    def dc_impedance(slope):
+        params = {"kappa": kappa, "source_slope": slope, "c_out": 0.0, "c_input": 0.0,
+                  "c_tail": 0.0, "c_gate": 0.0, "c_mirror": 0.0}
+        return abs(network_response([0.0], [GAIN], params, currents, taps, v, ut)[2][0])
+
+    if not dc_impedance(low) < impedance_dc < dc_impedance(high):
+        raise SimulationOutputError(
+            f"a tail impedance of {impedance_dc / 1e6:.4g} Mohm needs a source slope "
+            f"outside {low} to {high}")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if dc_impedance(middle) < impedance_dc:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def fit_network(freq, out_impedance, amp_response, tail_transfer, fixed, currents, taps, v,
+                ut, band=(1e4, 2e6)):
+    """C_out, C_in, C_mirror and C_gs that fit the model to the transistors' network.
+
+    fixed holds kappa, source_slope and c_tail. Over the band, the output
+    impedance and the tail-to-output transfer are fitted in relative error:
+    C_mirror and C_gs on a grid refined twice, and for each pair C_out and
+    C_in by linear least squares. Returns the parameters and the rms
+    relative error of the fit.
+    """
+    freq = np.asarray(freq, dtype=float)
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(inside) < 10:
+        raise SimulationOutputError("the AC record does not cover the fitting band")
+    freq = freq[inside]
+    target = 1.0 / np.asarray(out_impedance, dtype=complex)[inside]
+    amp = np.asarray(amp_response, dtype=complex)[inside]
+    transfer = np.asarray(tail_transfer, dtype=complex)[inside]
+    s = 2j * np.pi * freq
+    scale = np.abs(target)
+    basis = np.column_stack([s, s * (1.0 - amp / GAIN)]) / scale[:, None]
+    stacked = np.vstack([basis.real, basis.imag])
+
+    def trial(mirror, gate):
+        params = dict(fixed, c_out=0.0, c_input=0.0, c_mirror=mirror, c_gate=gate)
+        rest = network_response(freq, amp, params, currents, taps, v, ut)[0]
+        wanted = (target - rest) / scale
+        solution = np.linalg.lstsq(stacked, np.concatenate([wanted.real, wanted.imag]),
+                                   rcond=None)[0]
+        params.update(c_out=solution[0], c_input=solution[1])
+        admittance, model_transfer, _ = network_response(freq, amp, params, currents, taps, v, ut)
+        error = np.concatenate([(admittance - target) / target,
+                                (model_transfer - transfer) / transfer])
+        return float(np.sqrt(np.mean(np.abs(error) ** 2))), params
+
+    mirrors = np.logspace(-13, -11, 21)
+    gates = np.linspace(0.0, 0.2e-12, 11)
+    for _ in range(3):
+        results = [(trial(mirror, gate), mirror, gate) for mirror in mirrors for gate in gates]
+        (error, params), mirror, gate = min(results, key=lambda item: item[0][0])
+        mirror_step = mirrors[1] / mirrors[0]
+        gate_step = gates[1] - gates[0]
+        mirrors = mirror * mirror_step ** np.linspace(-1.0, 1.0, 11)
+        gates = np.clip(gate + gate_step * np.linspace(-1.0, 1.0, 11), 0.0, None)
+    if not (params["c_out"] > 0 and params["c_input"] >= 0):
+        raise SimulationOutputError("the network fit gave a negative capacitance")
+    return params, error
+
+
+def amplifier_from_response(freq, response, gain=GAIN):
+    """Open-loop DC gain and gain-bandwidth of a one-pole amplifier that fits a closed loop.
+
+    A0 comes from the closed-loop gain at the lowest frequency against the
+    ideal `gain`. The closed-loop pole is taken from the phase well below the
+    -3 dB frequency, so that the one-pole model has the transistors' delay,
+    and the GBW follows as pole / (1/A0 + 1/gain).
+    """
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    magnitude = np.abs(response)
+    low = magnitude[0]
+    if not 0.5 * gain < low < gain:
+        raise SimulationOutputError(
+            f"the amplifier's closed-loop gain is {low:.4g}, not just under {gain:g}")
+    a0 = gain * low / (gain - low)
+    below = np.flatnonzero(magnitude < low / np.sqrt(2.0))
+    if below.size == 0:
+        raise SimulationOutputError("the amplifier's gain never falls by 3 dB")
+    corner = freq[below[0]]
+    band = (freq >= corner / 30.0) & (freq <= corner / 5.0)
+    if np.count_nonzero(band) < 3:
+        raise SimulationOutputError("the amplifier record is too coarse below its corner")
+    phase = -np.unwrap(np.angle(response))[band]
+    if np.any(phase <= 0):
+        raise SimulationOutputError("the amplifier's phase leads below its corner")
+    pole = float(np.median(freq[band] / np.tan(phase)))
+    return a0, pole / (1.0 / a0 + 1.0 / gain)
+
+
+def amplifier_offset(v_in, v_out, vref, a0, gain=GAIN):
+    """Input offset of the gain-of-16 amplifier from its operating point."""
+    return (v_out - vref) * (1.0 + a0 / gain) / a0 - (v_in - vref)
