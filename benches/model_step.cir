@@ -68,30 +68,31 @@ echo "op_v_ref = $&v(vref)"
 
 * network output impedance and the amplifier's closed-loop gain, fast bias
 alter IOUT acmag = 1
-ac dec 20 100 1g
+ac dec 10 100 100meg
 let out_re = real(v(cx))
 let out_im = imag(v(cx))
 let amp_re = real(v(ax))
 let amp_im = imag(v(ax))
-wrdata model_out.dat out_re out_im amp_re amp_im
+let minus_re = real(v(xfx.xampx.inn))
+let minus_im = imag(v(xfx.xampx.inn))
+wrdata model_out.dat out_re out_im amp_re amp_im minus_re minus_im
 
 * the same with the slow amplifier bias
 alter VSPEEDI dc = 0
-op
-echo "op_slow_v_cx = $&v(cx)"
-echo "op_slow_v_ax = $&v(ax)"
-ac dec 20 100 1g
+ac dec 10 100 100meg
 let out_re = real(v(cx))
 let out_im = imag(v(cx))
 let amp_re = real(v(ax))
 let amp_im = imag(v(ax))
-wrdata model_slow.dat out_re out_im amp_re amp_im
+let minus_re = real(v(xfx.xampx.inn))
+let minus_im = imag(v(xfx.xampx.inn))
+wrdata model_slow.dat out_re out_im amp_re amp_im minus_re minus_im
 alter VSPEEDI dc = $supply
 alter IOUT acmag = 0
 
 * tail impedance of the lit column and its transfer to the network output
 alter ITAIL acmag = 1
-ac dec 20 100 1g
+ac dec 10 100 100meg
 let tail_re = real(v(col0))
 let tail_im = imag(v(col0))
 let cx_re = real(v(cx))

@@ -17,6 +17,7 @@ module model_tb;
   real schedule_time[0:MaxRows-1];
   real schedule_current[0:MaxRows-1][0:5];
   integer rows;
+  integer row = 0;
   real stop_ns, record_ns;
   integer record, codes;
   logic axis_y;
@@ -64,12 +65,10 @@ module model_tb;
     apply(0.0);
   end
 
-  // Interpolate the schedule
+  // Interpolate the schedule, which is read forward only
   task automatic apply(input real now);
-    integer row;
     real share;
     real value[0:5];
-    row = 0;
     while (row + 1 < rows && schedule_time[row + 1] <= now) row++;
     for (int k = 0; k < 6; k++) begin
       if (row + 1 < rows && now > schedule_time[row]) begin
@@ -127,7 +126,7 @@ module model_tb;
   // log every code flagged valid, with the instant and the input it sampled
   always @(negedge clk)
     if (valid && codes != 0)
-      $fdisplay(codes, "%.6e %s %0d %.9e", sample_time * 1e-9, axis_y ? "Y" : "X",
+      $fdisplay(codes, "%.9e %s %0d %.17e", sample_time * 1e-9, axis_y ? "Y" : "X",
                 axis_y ? code_y : code_x, v_sampled);
 
 endmodule

@@ -54,17 +54,17 @@ def kappa_from_conductance(conductance, currents, taps, v, ut, low=0.3, high=1.2
     return 0.5 * (low + high)
 
 
-def network_response(freq, amp_response, params, currents, taps, v, ut):
+def network_response(freq, feedback, params, currents, taps, v, ut):
     """Small-signal network of the model at its operating point.
 
     Returns the output admittance (A/V at CX), the transfer from a current
     injected into tail 0 to CX (V/A) and tail 0's own impedance (V/A), each
     an array over freq. params holds kappa, source_slope, c_out, c_input,
-    c_tail, c_gate and c_mirror as in the model; amp_response is the
-    amplifier's closed-loop gain from CX to its output over freq.
+    c_tail, c_gate and c_mirror as in the model; feedback is the amplifier's
+    minus input over CX, which bootstraps C_in.
     """
     s = 2j * np.pi * np.asarray(freq, dtype=float)[:, None]
-    amp = np.asarray(amp_response, dtype=complex)[:, None]
+    feedback = np.asarray(feedback, dtype=complex)[:, None]
     currents = np.asarray(currents, dtype=float)
     kappa, slope = params["kappa"], params["source_slope"]
     plus, minus = pair_split(kappa, currents, taps, v, ut)
@@ -76,7 +76,7 @@ def network_response(freq, amp_response, params, currents, taps, v, ut):
 
     # output: every tail's change reaches CX through the mirror, the minus device and C_gs
     through = plus / (slope * ut) / (1.0 + s * mirror_tau) - minus / (slope * ut) - s * params["c_gate"]
-    admittance = (s * params["c_out"] + s * params["c_input"] * (1.0 - amp / GAIN)
+    admittance = (s * params["c_out"] + s * params["c_input"] * (1.0 - feedback)
                   + np.sum(kappa * minus / ut) + np.sum(through * gate / tail, axis=1)[:, None])
     admittance = admittance[:, 0]
     transfer = -through[:, 0] / tail[:, 0] / admittance
@@ -105,7 +105,7 @@ def source_slope_from_dc(impedance_dc, kappa, currents, taps, v, ut, low=0.7, hi
     def dc_impedance(slope):
         params = {"kappa": kappa, "source_slope": slope, "c_out": 0.0, "c_input": 0.0,
                   "c_tail": 0.0, "c_gate": 0.0, "c_mirror": 0.0}
-        return abs(network_response([0.0], [GAIN], params, currents, taps, v, ut)[2][0])
+        return abs(network_response([0.0], [1.0], params, currents, taps, v, ut)[2][0])
 
     if not dc_impedance(low) < impedance_dc < dc_impedance(high):
         raise SimulationOutputError(
@@ -120,7 +120,7 @@ def source_slope_from_dc(impedance_dc, kappa, currents, taps, v, ut, low=0.7, hi
     return 0.5 * (low + high)
 
 
-def fit_network(freq, out_impedance, amp_response, tail_transfer, fixed, currents, taps, v,
+def fit_network(freq, out_impedance, feedback, tail_transfer, fixed, currents, taps, v,
                 ut, band=(1e4, 2e6)):
     """C_out, C_in, C_mirror and C_gs that fit the model to the transistors' network.
 
@@ -136,21 +136,22 @@ def fit_network(freq, out_impedance, amp_response, tail_transfer, fixed, current
         raise SimulationOutputError("the AC record does not cover the fitting band")
     freq = freq[inside]
     target = 1.0 / np.asarray(out_impedance, dtype=complex)[inside]
-    amp = np.asarray(amp_response, dtype=complex)[inside]
+    feedback = np.asarray(feedback, dtype=complex)[inside]
     transfer = np.asarray(tail_transfer, dtype=complex)[inside]
     s = 2j * np.pi * freq
     scale = np.abs(target)
-    basis = np.column_stack([s, s * (1.0 - amp / GAIN)]) / scale[:, None]
+    basis = np.column_stack([s, s * (1.0 - feedback)]) / scale[:, None]
     stacked = np.vstack([basis.real, basis.imag])
 
     def trial(mirror, gate):
         params = dict(fixed, c_out=0.0, c_input=0.0, c_mirror=mirror, c_gate=gate)
-        rest = network_response(freq, amp, params, currents, taps, v, ut)[0]
+        rest = network_response(freq, feedback, params, currents, taps, v, ut)[0]
         wanted = (target - rest) / scale
         solution = np.linalg.lstsq(stacked, np.concatenate([wanted.real, wanted.imag]),
                                    rcond=None)[0]
         params.update(c_out=solution[0], c_input=solution[1])
-        admittance, model_transfer, _ = network_response(freq, amp, params, currents, taps, v, ut)
+        admittance, model_transfer, _ = network_response(freq, feedback, params, currents, taps,
+                                                         v, ut)
         error = np.concatenate([(admittance - target) / target,
                                 (model_transfer - transfer) / transfer])
         return float(np.sqrt(np.mean(np.abs(error) ** 2))), params
@@ -169,36 +170,65 @@ def fit_network(freq, out_impedance, amp_response, tail_transfer, fixed, current
     return params, error
 
 
-def amplifier_from_response(freq, response, gain=GAIN):
-    """Open-loop DC gain and gain-bandwidth of a one-pole amplifier that fits a closed loop.
+def amplifier_from_response(freq, output, feedback):
+    """Open-loop DC gain, feedback ratio and gain-bandwidth of a one-pole amplifier.
 
-    A0 comes from the closed-loop gain at the lowest frequency against the
-    ideal `gain`. The closed-loop pole is taken from the phase well below the
-    -3 dB frequency, so that the one-pole model has the transistors' delay,
-    and the GBW follows as pole / (1/A0 + 1/gain).
+    output and feedback are the amplifier's output and minus input over its
+    plus input (CX), in closed loop. At the lowest frequency the output over
+    the input difference is the open-loop gain A, whose 1/A has 1/A0 as its
+    real part for a dominant pole anywhere, and the output over the minus
+    input gives the gain network's ratio, so a mismatched network does not
+    pass for gain. The closed-loop pole is taken from the phase well below the -3 dB
+    frequency, so that the one-pole model has the transistors' delay, and
+    the GBW follows as pole / (1/A0 + 1/ratio).
     """
     freq = np.asarray(freq, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    magnitude = np.abs(response)
-    low = magnitude[0]
-    if not 0.5 * gain < low < gain:
+    output = np.asarray(output, dtype=complex)
+    feedback = np.asarray(feedback, dtype=complex)
+    ratio = abs(output[0] / feedback[0])
+    inverse = (1.0 / (output[0] / (1.0 - feedback[0]))).real
+    a0 = 1.0 / inverse if inverse > 0 else -1.0
+    if not (0.8 * GAIN < ratio < 1.2 * GAIN and a0 > 10.0 * ratio):
         raise SimulationOutputError(
-            f"the amplifier's closed-loop gain is {low:.4g}, not just under {gain:g}")
-    a0 = gain * low / (gain - low)
-    below = np.flatnonzero(magnitude < low / np.sqrt(2.0))
+            f"the amplifier shows a gain network of {ratio:.4g} and A0 of {a0:.4g}")
+    magnitude = np.abs(output)
+    below = np.flatnonzero(magnitude < magnitude[0] / np.sqrt(2.0))
     if below.size == 0:
         raise SimulationOutputError("the amplifier's gain never falls by 3 dB")
     corner = freq[below[0]]
     band = (freq >= corner / 30.0) & (freq <= corner / 5.0)
     if np.count_nonzero(band) < 3:
         raise SimulationOutputError("the amplifier record is too coarse below its corner")
-    phase = -np.unwrap(np.angle(response))[band]
+    phase = -np.unwrap(np.angle(output))[band]
     if np.any(phase <= 0):
         raise SimulationOutputError("the amplifier's phase leads below its corner")
     pole = float(np.median(freq[band] / np.tan(phase)))
-    return a0, pole / (1.0 / a0 + 1.0 / gain)
+    return a0, ratio, pole / (1.0 / a0 + 1.0 / ratio)
 
 
-def amplifier_offset(v_in, v_out, vref, a0, gain=GAIN):
-    """Input offset of the gain-of-16 amplifier from its operating point."""
-    return (v_out - vref) * (1.0 + a0 / gain) / a0 - (v_in - vref)
+def amplifier_offset(v_in, v_out, vref, a0, ratio):
+    """Input offset of the amplifier from its operating point."""
+    return (v_out - vref) * (1.0 + a0 / ratio) / a0 - (v_in - vref)
+
+
+def loop_noise_scale(params, amplifier, currents, taps, v, ut):
+    """Factor on loop_noise_v that gives the model's own loop the wanted rms at CX.
+
+    The model sizes its noise current as if CX were a first-order node of
+    conductance g (its minus devices) and capacitance C_out + C_in, whose
+    rms is sqrt(S / 4 g C). Its loop, with the mirror pole and the
+    amplifier, peaks above that, so the rms it holds is S times the integral
+    of |Z_out|^2. amplifier holds a0, ratio and gbw_hz of its one-pole
+    amplifier.
+    """
+    freq = np.logspace(1, 10, 2000)
+    a0, ratio = amplifier["a0"], amplifier["ratio"]
+    pole = 2.0 * np.pi * amplifier["gbw_hz"] / a0
+    feedback = (a0 / ratio) / (1.0 + a0 / ratio + 2j * np.pi * freq / pole)
+    admittance = network_response(freq, feedback, params, currents, taps, v, ut)[0]
+    density = np.abs(1.0 / admittance) ** 2
+    variance = np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(freq))
+    _, minus = pair_split(params["kappa"], currents, taps, v, ut)
+    conductance = params["kappa"] * minus.sum() / ut
+    first_order = 1.0 / (4.0 * conductance * (params["c_out"] + params["c_input"]))
+    return float(np.sqrt(first_order / variance))

@@ -43,14 +43,13 @@ module centroid_axis #(
   localparam real Boltzmann = 1.380649e-23;
   localparam real Charge = 1.602176634e-19;
   localparam real Pi = 3.14159265358979;
-  localparam real Gain = 16.0;
   // current of a pair device at the mid tap with its source at 0 V (scale only)
   localparam real IReference = 1e-9;
 
   real kappa, source_slope, c_out, c_tail, c_gate, c_mirror, vref, ut;
   real tap[0:2];
   real plus_weight[0:2];
-  real a0, gbw_fast, gbw_slow, amp_offset, slew, c_input;
+  real a0, ratio, gbw_fast, gbw_slow, amp_offset, slew, c_input;
   real loop_noise;
   integer seed;
 
@@ -66,7 +65,7 @@ module centroid_axis #(
   assign v_centroid  = v_cx;
   assign v_amplified = v_ax;
 
-  always_comb begin
+  always @* begin
     i_tail[0] = i_tail0;
     i_tail[1] = i_tail1;
     i_tail[2] = i_tail2;
@@ -86,6 +85,7 @@ module centroid_axis #(
     vref       = real_plusarg("vref_v", 0.900);
     ut         = Boltzmann * (real_plusarg("temp_c", 27.0) + 273.15) / Charge;
     a0         = real_plusarg("amp_a0", 5000.0);
+    ratio      = real_plusarg("amp_ratio", 16.0);
     gbw_fast   = real_plusarg("amp_gbw_fast_hz", 10e6);
     gbw_slow   = real_plusarg("amp_gbw_slow_hz", 2e6);
     amp_offset = real_plusarg("amp_offset_v", 0.0);
@@ -129,7 +129,7 @@ module centroid_axis #(
       i_plus += i_tail[n] * plus_weight[n] / (plus_weight[n] + minus_weight);
     end
     i_mirror = i_plus;
-    v_ax = vref + a0 * (v_cx + amp_offset - vref) / (1.0 + a0 / Gain);
+    v_ax = vref + a0 * (v_cx + amp_offset - vref) / (1.0 + a0 / ratio);
     v_ax_change = 0.0;
   endtask
 
@@ -161,7 +161,7 @@ module centroid_axis #(
 
     // Output node: C_out dv/dt = i_mirror - i_minus + noise - C_in de/dt + C_gs sum dv_s/dt
     // C_in is the amplifier's input pair capacitance, driven by the error
-    // e = v - VREF - (v_ax - VREF) / 16, so the amplifier bootstraps it below
+    // e = v - VREF - (v_ax - VREF) / ratio, so the amplifier bootstraps it below
     // its bandwidth. C_gs couples each tail into CX through its minus device,
     // and C_out holds all three. The minus devices' conductance is taken into the step,
     // which keeps it stable at 500 nA, where C_out / g is near the step. The
@@ -175,18 +175,18 @@ module centroid_axis #(
       sigma = loop_noise * g_out / $sqrt($tanh(0.5 * g_out * dt / c_node));
       i_net += sigma * $dist_normal(seed, 0, 1000000) * 1e-6;
     end
-    v_cx += i_net / g_out * (1.0 - decay) + c_input / c_node * v_ax_change / Gain
+    v_cx += i_net / g_out * (1.0 - decay) + c_input / c_node * v_ax_change / ratio
           + c_gate / c_node * tail_change;
   endtask
 
   // Advance the amplifier by dt
-  // One pole at GBW / A0 and a feedback factor of 1/16 to VREF. The linear
+  // One pole at GBW / A0 and the gain network's feedback factor to VREF. The linear
   // step is exact, and the change in one step is then held to the slew rate.
   task automatic amplifier_step(input real dt);
     real pole, rate, target, next;
     pole   = 2.0 * Pi * (fast ? gbw_fast : gbw_slow) / a0;
-    rate   = pole * (1.0 + a0 / Gain);
-    target = vref + a0 * (v_cx + amp_offset - vref) / (1.0 + a0 / Gain);
+    rate   = pole * (1.0 + a0 / ratio);
+    target = vref + a0 * (v_cx + amp_offset - vref) / (1.0 + a0 / ratio);
     next   = target + (v_ax - target) * $exp(-rate * dt);
     if (next - v_ax > slew * dt) next = v_ax + slew * dt;
     if (v_ax - next > slew * dt) next = v_ax - slew * dt;
@@ -260,12 +260,15 @@ module sar_converter (
   // TOP against VREF for the trial on the bottom plates
   // TOP was reset to VREF while the bottoms held VIN, so each unit moved to
   // VREFP adds (VREFP - VREFN) and the whole array subtracts VIN - VREFN.
-  // TOP's own parasitic shares the charge by top_share.
+  // TOP's own parasitic shares the charge by top_share. The input is taken
+  // in units exactly as (VIN - VREFN) / LSB, so that an input on a code edge
+  // converts as the ideal quantiser does.
   function automatic real top_voltage();
-    real charge;
-    charge = -total * (v_held - vrefn);
-    for (int k = 0; k < 8; k++) if (bp[7-k]) charge += weight[k] * (vrefp - vrefn);
-    return top_share * charge / total;
+    real input_units, trial_units;
+    input_units = (v_held - vrefn) / ((vrefp - vrefn) / total);
+    trial_units = 0.0;
+    for (int k = 0; k < 8; k++) if (bp[7-k]) trial_units += weight[k];
+    return top_share * (trial_units - input_units) * (vrefp - vrefn) / total;
   endfunction
 
   // sample VIN as the top-plate reset opens

@@ -105,3 +105,18 @@ def test_startup_still_moving_fails():
         startup_time(time, 1.14 * (1 - np.exp(-time / 50e-6)), 0.012, 1.14, 0.2)
     with pytest.raises(ValueError):
         startup_time(time, time, 0.0, 1.14, 0.05)
+
+
+def test_agreement_is_the_distance_in_percent_of_the_reference():
+    from measure.settling import agreement_pct
+    assert agreement_pct(9.0e-6, 10.0e-6) == pytest.approx(10.0)
+    assert agreement_pct(11.0e-6, 10.0e-6) == pytest.approx(10.0)
+    assert agreement_pct(10.0e-6, 5.0e-6) == pytest.approx(100.0)
+    assert agreement_pct(5.0e-6, 10.0e-6) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("model, reference", [(0.0, 1e-6), (1e-6, 0.0), (-1e-6, 1e-6)])
+def test_agreement_refuses_a_dead_time(model, reference):
+    from measure.settling import agreement_pct
+    with pytest.raises(ValueError):
+        agreement_pct(model, reference)
