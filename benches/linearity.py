@@ -34,13 +34,13 @@ SLOT = 10e-6
 
 # Sine: the spot's own centroid swings over +-0.9 pitch at 1 kHz, and the
 # first 100 X codes flagged valid (2 ms, two periods) are fitted. The step is
-# 100 ns at 50 nA and 40 ns at 500 nA, where C_out / g is near 130 ns.
+# 100 ns at 50 nA and 50 ns at 500 nA, where C_out / g is near 130 ns.
 SINE_FREQUENCY = 1e3
 SINE_AMPLITUDE = 0.9
 SINE_CODES = 100
 SINE_STOP_US = 2040
 SINE_ROW = 0.2e-6
-SINE_CURRENTS = [("50n", 50e-9, 100), ("500n", 500e-9, 40)]
+SINE_CURRENTS = [("50n", 50e-9, 100), ("500n", 500e-9, 50)]
 
 
 def dac_parameters(found):

@@ -1,6 +1,6 @@
 
 * The comparator's input noise, an estimate as in the comp_noise block
-* testbench: one strobe on a +0.6 mV input gives the integration window, and
+* testbench: one strobe on a +20 mV input gives the integration window, and
 * .noise at the balanced point, with P and Q held where they sit while the
 * pair integrates, gives the white floor over that window's bandwidth. The
 * kT/C sampled onto INNI at every strobe is added at 70 C.
@@ -13,7 +13,7 @@ RVREF VREF_SRC VREF 100
 CVREF VREF 0 100n
 
 * input, a 2.16 pF top plate reset to VREF and then floating, its bottom plate stepped
-VDRV DRV_SRC 0 dc 0 ac 1 PWL(0 0 10n 0 12n 0.0006)
+VDRV DRV_SRC 0 dc 0 ac 1 PWL(0 0 10n 0 12n 0.02)
 RDRV DRV_SRC DRV 50 noisy=0
 CINP INP DRV 2.16p
 VRSTI RSTI 0 PWL(0 {vdd} 5n {vdd} 7n 0)
@@ -26,6 +26,11 @@ RSTR STROBE_SRC STROBE 1k
 XCMP INP VREF STROBE OUT VDD 0 comp
 COUT OUT 0 5f
 
+* common level of P and Q, whose fall times the integration window
+* The input is far above any sample's offset, so every sample decides, and
+* the common level hardly moves with the input.
+BPQ PQ 0 V=(v(xcmp.p) + v(xcmp.q)) / 2
+
 * integration-phase hold for .noise, open during the transient
 RHP XCMP.P VDD {rhold} noisy=0
 RHQ XCMP.Q VDD {rhold} noisy=0
@@ -34,12 +39,12 @@ RHI XCMP.INNI VREF {rhold} noisy=0
 .control
 set noaskquit
 
-* integration window, strobe edge until P has fallen by one threshold
+* integration window, strobe edge until P and Q have fallen by one threshold
 tran 0.05n 80n
 meas tran decided find v(out) at=79n
-meas tran window when v(xcmp.p)=1.3 fall=1 from=40n
+meas tran window when v(pq)=1.3 fall=1 from=40n
 if decided < 0.9
-  echo "comparator: a +0.6 mV input read low"
+  echo "comparator: a +20 mV input read low"
   quit 1
 end
 let window_s = window - 41n

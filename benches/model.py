@@ -85,6 +85,9 @@ def main():
               f"{np.interp(time, model['time'], model['v_cx']):.5f}")
     transistor_us = 1e6 * settling_time(transistor["time"], transistor["v(ax)"], STEP_TIME, STEP)
     model_us = 1e6 * settling_time(model["time"], model["v_ax"], STEP_TIME, STEP)
+    slope = np.max(np.abs(np.diff(model["v_ax"]) / np.diff(model["time"])))
+    print(f"model: amplifier output slope at most {slope / 1e6:.3f} V/us in the step, "
+          "against its slew limit of 5 V/us")
     print(f"transistor_fast_us = {transistor_us:.3f}")
     print(f"model_fast_us = {model_us:.3f}")
 

@@ -19,7 +19,7 @@ tt, ss and ff unless a block testbench is named.
      - The mirror pole scales with current like the loop, so C_m / C_out fixes settling at every current. C_m 0.85 pF against C_out 0.9 pF gives 200 to 211 us at 2 nA, 70 C.
      - serious
      - Mirror 102 um2 at W/L 35 with separately biased cascodes. C_m / C_out is 0.66 at 2 nA and 0.75 at 500 nA (block admittance, tt), above the 0.7 target at the top of the range.
-     - settle testbench at every corner: fast 6.62 us, slow 124 us at worst (ff). The model row is not run yet, because the model is not written.
+     - settle testbench at every corner: fast 6.62 us, slow 124 us at worst (ff). The model testbench repeats the fast step on the real-number model and agrees within 4.1 % at tt, ss and ff (``signoff sim``).
    * - R2
      - With the controller running, the mux moves 2.5 pF of another voltage onto the amplifier every 20 us, so a settling band never closes.
      - serious
@@ -53,8 +53,8 @@ tt, ss and ff unless a block testbench is named.
    * - R8
      - The loop's kT/C noise gives about 0.9 LSB rms a sample, so the 44 dB SNDR stretch row is out of reach.
      - moderate
-     - Noise is budgeted. The model will inject the loop noise at CX.
-     - stability testbench prints ``cx_noise_uv``, an estimate from .noise: 162 uV rms at tt and 50 nA, about 1.1 LSB at the converter. The SNDR row waits for the model.
+     - Noise is budgeted. The model injects the loop noise at CX.
+     - stability testbench prints ``cx_noise_uv``, an estimate from .noise: 162 uV rms at tt and 50 nA, about 1.1 LSB at the converter. The linearity testbench injects the .noise figure (145 uV rms from 100 Hz at tt) into the model and gives 33.2 dB SNDR at worst (ff, 50 nA), against the 44 dB stretch row.
    * - R9
      - At ss, 1.62 V, 0 C standard switches barely conduct at mid-rail.
      - serious
@@ -195,6 +195,14 @@ one sign-off of ``channel.toml`` and ``core.toml``.
      - 7.4 (two runs side by side, nothing else running)
      - 1
      - 9
+   * - model
+     - 0.4 (one run alone, tt, ss and ff)
+     - 3
+     - 1.2
+   * - linearity
+     - 0.45 a sample (tt, one run at a time)
+     - 15, and 15 more for the planted DAC fault
+     - 13
    * - core.toml (DRC, LVS, extraction, core bench, faults)
      - 0.3 to 0.6 in all
      - 1

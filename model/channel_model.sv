@@ -73,24 +73,24 @@ module centroid_axis #(
 
   // read the parameters
   initial begin
-    kappa      = real_plusarg("kappa", 0.70);
-    c_out      = real_plusarg("c_out_f", 0.45e-12);
-    c_tail     = real_plusarg("c_tail_f", 0.41e-12);
-    source_slope = real_plusarg("source_slope", 1.0);
-    c_gate     = real_plusarg("c_gate_f", 0.04e-12);
-    c_mirror   = real_plusarg("c_mirror_f", 0.40e-12);
+    kappa      = real_plusarg("kappa", 0.696);
+    c_out      = real_plusarg("c_out_f", 0.741e-12);
+    c_tail     = real_plusarg("c_tail_f", 0.411e-12);
+    source_slope = real_plusarg("source_slope", 1.167);
+    c_gate     = real_plusarg("c_gate_f", 0.044e-12);
+    c_mirror   = real_plusarg("c_mirror_f", 1.213e-12);
     tap[0]     = real_plusarg("tap_low_v", 0.885);
     tap[1]     = real_plusarg("tap_mid_v", 0.900);
     tap[2]     = real_plusarg("tap_high_v", 0.915);
     vref       = real_plusarg("vref_v", 0.900);
     ut         = Boltzmann * (real_plusarg("temp_c", 27.0) + 273.15) / Charge;
-    a0         = real_plusarg("amp_a0", 5000.0);
-    ratio      = real_plusarg("amp_ratio", 16.0);
-    gbw_fast   = real_plusarg("amp_gbw_fast_hz", 10e6);
-    gbw_slow   = real_plusarg("amp_gbw_slow_hz", 2e6);
-    amp_offset = real_plusarg("amp_offset_v", 0.0);
+    a0         = real_plusarg("amp_a0", 43400.0);
+    ratio      = real_plusarg("amp_ratio", 15.99);
+    gbw_fast   = real_plusarg("amp_gbw_fast_hz", 12.2e6);
+    gbw_slow   = real_plusarg("amp_gbw_slow_hz", 2.9e6);
+    amp_offset = real_plusarg("amp_offset_v", 0.03e-3);
     slew       = real_plusarg("amp_slew_v_per_us", 5.0) * 1e6;
-    c_input    = real_plusarg("amp_c_in_f", 0.25e-12);
+    c_input    = real_plusarg("amp_c_in_f", 0.242e-12);
     loop_noise = real_plusarg("loop_noise_v", 0.0);
     seed       = 2 * integer_plusarg("seed", 1) + Stream;
     for (int n = 0; n < 3; n++) plus_weight[n] = $exp(kappa * (tap[n] - vref) / ut);
@@ -229,7 +229,7 @@ module sar_converter (
     vref        = real_plusarg("vref_v", 0.900);
     vrefp       = real_plusarg("vrefp_v", 1.200);
     vrefn       = real_plusarg("vrefn_v", 0.600);
-    top_share   = real_plusarg("top_share", 0.947);
+    top_share   = real_plusarg("top_share", 0.949);
     comp_offset = real_plusarg("comp_offset_v", 0.0);
     comp_noise  = real_plusarg("comp_noise_v", 0.0);
     seed        = 2 * integer_plusarg("seed", 1) + 7919;

@@ -58,8 +58,17 @@ SIGNOFF PASS for `core.toml`.
 | Slow-mode power (stretch) | below 25 uW | not measured | |
 | Slow-mode centroid error at 2 nA (no limit) | | 3.85 % | stability, ff |
 | Core saturation margin at 2 nA, 70 C (aimed, no limit) | at least 50 mV | 32.8 mV, missed | core_headroom, ff and the ff crossings, schematic core, `make crossings` |
-| DNL, SNDR, model agreement | | not measured | model not written yet |
+| Model against the transistors, fast settling time | within 15 % | 4.1 % (model 8.03 us, transistors 8.37 us) | model, ss; 4.0 % at tt, 3.4 % at ff |
+| DNL on the model, 5 mismatch samples a corner | within 0.5 LSB | 0.157 LSB | linearity, ff; 0.125 at tt, 0.109 at ss |
+| SNDR on the model, 50 and 500 nA (stretch) | above 44 dB | 33.2 dB, missed | linearity, ff 50 nA; 37.0 dB at 500 nA |
+| Model's centroid error on the channel testbench's spots (no limit) | | 4.62 % | model, ff 50 nA |
 | Logic bench, flow | | not measured | not built yet |
+
+The model and linearity rows come from `signoff sim` runs of those two testbenches at each
+corner on the drawn core, not from run D. The SNDR misses its stretch row as the design
+review predicted, because the loop noise at CX (145 uV rms at tt and 50 nA, an estimate
+from .noise) is about 1 LSB at the converter. Without that noise the model gives 41 dB at
+tt and 50 nA.
 
 The power testbench (`benches/power.py`) is two transistor runs side by side: the
 analog channel with the extracted core and the controller co-simulated in Icarus, over
@@ -122,6 +131,102 @@ the ideal centroid inward. The first code of each axis after a reset or a change
 is not flagged VALID. While RST_N is low the bias is held in fast mode, and SPEED takes
 effect at the first slot boundary after the reset is released.
 
+## Real-number model
+
+`model/channel_model.sv` models the whole channel with real numbers, for records too long
+for the transistors (the DNL histogram and the SNDR record) and for the logic testbench. It
+runs in Icarus Verilog (`iverilog -g2012`, which carries `real` through module ports) with
+the controller `rtl/sar_ctrl.sv` instanced unchanged, and it reads like the circuit's
+equations:
+
+- Each tail node follows C_t dv_s/dt = i_pair - I_column, where the pair current goes as
+  exp(-v_s / n_s U_T) and splits between the plus and minus devices as
+  exp(kappa (v_n - v) / U_T).
+- The summing mirror's diode node gives the mirror current the pole C_m U_T / (kappa_p i),
+  carried as one capacitance `c_mirror_f` = C_m / kappa_p.
+- The output node follows (C_out + C_in) dv/dt = i_mirror - sum i_minus + (C_in / ratio)
+  dv_AX/dt + C_gs sum dv_s/dt + i_noise. C_in is the amplifier's input pair, which its own
+  loop bootstraps, and C_gs couples each tail into CX through its minus device. With every
+  node settled this is sum I_n tanh(kappa (v_n - v) / 2 U_T) = 0.
+- The amplifier has one pole at GBW / A0, its gain network's ratio, an input offset and
+  a slew limit.
+- The converter samples VIN as the top-plate reset opens, weighs the trial on the DAC's
+  nine groups with TOP's charge share, and decides at each strobe against the
+  comparator's trip point plus a seeded Gaussian draw of its noise.
+- The loop noise enters CX as a white current, sized so that CX, taken as a first-order
+  node, holds `loop_noise_v` rms. The loop's own peaking raises that, so the linearity
+  testbench scales the argument down by the ratio that the model's linearised loop gives
+  (0.77 at 50 nA, 0.84 at 500 nA at tt) to hold the .noise figure.
+
+The model steps at a fixed interval (`+step_ns`, 10 ns unless set). Each tail and the
+mirror obey a logistic equation for a fixed gate drive, which is solved exactly over the
+step, and the output node takes its minus devices' conductance into the step. The step
+can therefore be longer than the fastest node (the lit tail at 520 nA, about 9 ns) and
+stay stable. With the tt parameters a 100 ns step moved the fast settling time by 2 %
+against a 5 ns step (8.19 against 8.36 us). The model testbench steps at 5 ns, the spots
+at 20 ns, and the SNDR records at 100 ns (50 nA) and 50 ns (500 nA), where C_out / g is
+about 130 ns.
+
+| Port | Kind | Use |
+|---|---|---|
+| clk, rst_n, speed | logic inputs | as CLK, RST_N and SPEED |
+| i_col0..2, i_row0..2 | real inputs | the column and row photocurrents (A) |
+| code_x[7:0], code_y[7:0], valid | logic outputs | as CODE_X, CODE_Y and VALID |
+| v_sampled | real output | VIN held on the DAC for the last conversion, updated as TRK falls (V) |
+
+The parameters are plusargs read at time 0, each with its value at tt on nominal devices
+(from the model testbench's extraction) as the default. With the offsets and noise at zero
+and the nominal DAC, every code is the ideal quantisation of `v_sampled`, ties on a code
+edge included.
+
+| Plusarg | Meaning | Default |
+|---|---|---|
+| `kappa`, `source_slope` | the pairs' gate slope factor and source slope n_s | 0.696, 1.167 |
+| `c_out_f`, `amp_c_in_f`, `c_tail_f`, `c_gate_f`, `c_mirror_f` | C_out, C_in, C_t, C_gs, C_m / kappa_p (F) | 741, 242, 411, 44, 1213 fF |
+| `tap_low_v`, `tap_mid_v`, `tap_high_v`, `vref_v` | ladder taps and VREF (V) | 0.885, 0.900, 0.915, 0.900 |
+| `temp_c` | temperature for U_T | 27 |
+| `amp_a0`, `amp_ratio`, `amp_gbw_fast_hz`, `amp_gbw_slow_hz` | amplifier | 43400, 15.99, 12.2 MHz, 2.9 MHz |
+| `amp_offset_v`, `amp_slew_v_per_us` | amplifier input offset, slew rate | 0.03 mV, 5 V/us |
+| `comp_offset_v`, `comp_noise_v` | comparator trip point (TOP above VREF) and input noise rms (V) | 0, 0 |
+| `loop_noise_v` | loop noise at CX, first-order sizing (V rms) | 0 |
+| `dac_weights` | file of nine weights, bits 7..0 and the dummy (units) | nominal 128..1, 1 |
+| `top_share`, `vrefp_v`, `vrefn_v` | the array's share of TOP's capacitance, full scale | 0.949, 1.2, 0.6 |
+| `seed`, `step_ns` | seed of every draw, integration step | 1, 10 |
+
+The model testbench (`benches/model.py`) extracts the parameters at its corner: an AC run of
+the fast X axis of the channel, held in track as in the settle testbench, gives kappa from the
+network's DC output conductance at the 50 nA edge spot, C_t from the lit tail's admittance
+at 10 to 100 MHz, n_s from that tail's DC impedance, and C_out, C_in, C_gs and C_m from a fit
+of the model's linearised network to the output impedance and the tail-to-output transfer
+over 10 kHz to 2 MHz. The amplifier's A0, gain ratio and GBW come from its closed-loop
+response, the GBW from the phase below the corner, so that the one-pole model keeps the
+transistors' delay, and the comparator's trip point from a bisection on a static input.
+The same deck then steps the 50 nA spot from column 0 to column 1, the model repeats the
+step, and `settle_agree_pct` is the distance of the model's 2 % settling time from the
+transistors'. The model then converts the channel testbench's spots at 50 and 500 nA and
+prints its static centroid error.
+
+The linearity testbench (`benches/linearity.py`) takes, at its corner and mismatch sample,
+the DAC's weights from the charge that each group draws from a held top plate, the top
+plate's capacitance, the comparator's input noise and the loop noise at CX (both estimates
+from .noise), and the network's and amplifier's parameters as above. The converter then
+converts a ramp from 4 LSB below to 4 LSB above the range with 64 conversions a code, and
+the DNL of codes 1 to 254 comes from the code histogram (`dnl.csv` in the run folder holds
+it per code). For the SNDR, a spot on the centre row shares its light between the centre
+pixel and a neighbour so that its own centroid swings over +-0.9 pitch (+-0.78 with the
+background) at 1 kHz, and the first 100 X codes flagged VALID (2 ms) are fitted with a sine
+of that frequency, at 50 and 500 nA.
+
+The slew rate is the design's estimate (the first stage's 4.5 uA into the 0.65 pF
+compensation capacitor, the output's 11 uA sink into the 2.5 pF converter load) and is not
+extracted, because no record comes near it: the model's steepest amplifier output in the
+step is 0.11 V/us, as is the transistors'.
+
+The model does not carry the DAC's kick on the amplifier when the mux closes, the drain
+nodes of the network's cascodes or the amplifier's second pole. On the fast step the
+transistors overshoot the final value by about twice what the model does (36 against 14 mV
+at the amplifier output at ff), while the settling times agree within the figures below.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -131,7 +236,8 @@ effect at the first slot boundary after the reset is released.
 | `sim/` | the controller's wrapper for ngspice d_cosim |
 | `logic/` | the controller's Yosys script |
 | `layout/` | the klayout.db script that draws the aggregation core, and its picture script |
-| `benches/` | the sign-off testbenches, with block testbenches in `benches/blocks/` |
+| `model/` | the real-number model of the channel |
+| `benches/` | the sign-off testbenches and the model's testbenches, with block testbenches in `benches/blocks/` |
 | `measure/` | the Python measurements that the testbenches' post scripts use |
 | `tools/` | generators and the block testbench runner |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
