@@ -54,8 +54,8 @@ module centroid_axis #(
   integer seed;
 
   real i_tail[0:2];
-  // Each tail node v_s is carried as exp(-v_s / UT), the pair current per unit
-  // of gate drive, which saves a logarithm and an exponential a step.
+  // Each tail node v_s is carried as exp(-v_s / n_s UT), the pair current per
+  // unit of gate drive, which saves a logarithm and an exponential a step.
   real source_factor[0:2];
   real i_mirror;        // summing mirror output current
   real v_cx;            // network output (CX)
@@ -159,14 +159,15 @@ module centroid_axis #(
     // summing mirror: C_m dv_m/dt = i_mirror - i_plus, at the mirror's own slope
     i_mirror = subthreshold_relax(i_mirror, i_plus, c_mirror * ut, dt);
 
-    // Output node: C_out dv/dt = i_mirror - i_minus + noise - C_in de/dt + C_gs sum dv_s/dt
-    // C_in is the amplifier's input pair capacitance, driven by the error
+    // Output node:
+    //   C_out dv/dt = i_mirror - i_minus + noise - C_in de/dt + C_gs sum dv_s/dt
+    // C_in is the amplifier's input pair, driven by its error
     // e = v - VREF - (v_ax - VREF) / ratio, so the amplifier bootstraps it below
     // its bandwidth. C_gs couples each tail into CX through its minus device,
-    // and C_out holds all three. The minus devices' conductance is taken into the step,
-    // which keeps it stable at 500 nA, where C_out / g is near the step. The
-    // noise current is white over the step and sized so that this node,
-    // taken as first order, holds loop_noise rms.
+    // and C_out holds all three. The minus devices' conductance is taken into
+    // the step, which keeps it stable at 500 nA, where C_out / g is near the
+    // step. The noise current is white over the step and sized so that this
+    // node, taken as first order, holds loop_noise rms.
     c_node = c_out + c_input;
     g_out  = kappa * i_minus / ut;
     decay  = $exp(-g_out * dt / c_node);
