@@ -141,3 +141,12 @@ Kit cells set up for 3.5 minutes
 
 Testbench times under a shared machine
    The machine's ``nproc`` gives 8, but seven offset samples side by side took 170 s each against 42 s for one alone, and its kind is given two cores. Testbench times measured while other runs share the machine read up to four times their time alone, so the design-review table says which. Two clean-clone ``.ci/run`` runs of the same testbenches took 26.0 and 31.5 minutes, with the power testbench running last in both.
+
+CI over its 30 minutes once the model, logic and flow testbenches came
+   The model, linearity, logic and flow testbenches and the slow-mode power add about 20 CPU minutes to a sign-off, on a CI that took 26 to 31.5 minutes without them. Three testbenches were made cheaper first, each checked against its earlier figures:
+
+   1. Settle ran 290 us at a 20 ns maximum step, because ngspice takes the output step as the maximum when none is given. It now runs with a 200 ns maximum step on the same 20 ns output grid: 50 s against about 150 s at ff, with the fast settling time at 9.558 us against 9.586 us (9.531 us with a 100 ns maximum step) and the slow one at 179.29 against 179.37 us (settle, ff, ``signoff sim``).
+   2. Offset spent two of its eight transient runs checking that the comparator flips at -20 and +20 mV. The bisection now fails unless it has moved both ends of its search, and its strobes come every 300 ns over 0.5 us rather than every 625 ns over 1.2 us. Three ff samples gave the same trip points and offsets as before (1.909, 1.672 and 1.197 mV) in 45 s against 82 s (offset, ff, 3 samples, ``signoff sim``).
+   3. The power testbench ran the kit cells on into a slow slot after the fast ones. The slow kit-cell run is now a run of its own from reset, beside the fast one (power, tt: 505 s for the fast kit-cell run, 124 s for the slow one).
+
+   Attempts that were not kept: the fast kit-cell run at reltol 3e-4 and 1e-3 lost the slot count again (Y code 0, and both codes 0), so it stays at 1e-4 and is the longest run of CI. One strobe a decision in the offset testbench moved the trip points by +0.6 to +1.25 mV at TOP, because the kick of the first strobe stays on the floating input, so the second strobe is kept. Removing the channel testbench's strobe breakpoints cut its time points by 16 % (13 568 to 11 356 over 60 us at tt, 500 nA) with no clear change of its time, because most of its steps are spent on the logic edges of every clock.
