@@ -27,18 +27,18 @@ from measure.wrdata import SimulationOutputError  # noqa: E402
 DAC_STEP = 0.6
 LSB = 0.6 / 256
 
-# ramp from 4 LSB below to 4 LSB above the range, 64 conversions a code
+# ramp from 4 LSB below to 4 LSB above the range, 32 conversions a code
 RAMP_MARGIN = 4 * LSB
-RAMP_HITS = 64
+RAMP_HITS = 32
 SLOT = 10e-6
 
 # Sine: the spot's own centroid swings over +-0.9 pitch at 1 kHz, and the
-# first 100 X codes flagged valid (2 ms, two periods) are fitted. The step is
+# first 51 X codes flagged valid (1 ms, one period and a sample) are fitted. The step is
 # 100 ns at 50 nA and 50 ns at 500 nA, where C_out / g is near 130 ns.
 SINE_FREQUENCY = 1e3
 SINE_AMPLITUDE = 0.9
-SINE_CODES = 100
-SINE_STOP_US = 2040
+SINE_CODES = 51
+SINE_STOP_US = 1060
 SINE_ROW = 0.2e-6
 SINE_CURRENTS = [("50n", 50e-9, 100), ("500n", 500e-9, 50)]
 

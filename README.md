@@ -221,11 +221,11 @@ The linearity testbench (`benches/linearity.py`) takes, at its corner and mismat
 the DAC's weights from the charge that each group draws from a held top plate, the top
 plate's capacitance, the comparator's input noise and the loop noise at CX (both estimates
 from .noise), and the network's and amplifier's parameters as above. The converter then
-converts a ramp from 4 LSB below to 4 LSB above the range with 64 conversions a code, and
+converts a ramp from 4 LSB below to 4 LSB above the range with 32 conversions a code, and
 the DNL of codes 1 to 254 comes from the code histogram (`dnl.csv` in the run folder holds
 it per code). For the SNDR, a spot on the centre row shares its light between the centre
 pixel and a neighbour so that its own centroid swings over +-0.9 pitch (+-0.78 with the
-background) at 1 kHz, and the first 100 X codes flagged VALID (2 ms) are fitted with a sine
+background) at 1 kHz, and the first 51 X codes flagged VALID (1 ms) are fitted with a sine
 of that frequency, at 50 and 500 nA.
 
 The slew rate is the design's estimate (the first stage's 4.5 uA into the 0.65 pF
