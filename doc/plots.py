@@ -81,13 +81,15 @@ def plot_settle(build, run, out):
     """Fast and slow step responses at the amplifier outputs, each corner."""
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for corner in CORNERS:
-        path = os.path.join(build, "spec", "settle", corner, "settle.dat")
-        columns = read_wrdata(path, ["time"] + [name for name, _, _ in SETTLE_CASES])
-        time = columns["time"]
         for name, label, step in SETTLE_CASES:
-            axis = axes[0] if label.startswith("fast") else axes[1]
+            fast = label.startswith("fast")
+            record = "settle_fast.dat" if fast else "settle_slow.dat"
+            columns = read_wrdata(os.path.join(build, "spec", "settle", corner, record),
+                                  ["time", name])
+            time = columns["time"]
+            axis = axes[0] if fast else axes[1]
             settle = settling_time(time, columns[name], step, SETTLE_STEP)
-            before, after = (2e-6, 15e-6) if label.startswith("fast") else (20e-6, 250e-6)
+            before, after = (2e-6, 15e-6) if fast else (20e-6, 250e-6)
             shown = (time > step - before) & (time < step + after)
             style = "-" if label.endswith("X") else ":"
             axis.plot((time[shown] - step) * 1e6, columns[name][shown], style,
