@@ -155,8 +155,8 @@ Electrical characteristics
 Each figure is the worst over the testbench's own cases at one corner, and Min, Typ and
 Max are taken over the three sign-off corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 70 C, resistors and capacitors low). Typ
-is the tt figure. Unless a row says otherwise, every figure comes from run E, a
-clean-clone ``.ci/run`` of commit 43c2fb4, with the aggregation core extracted by Magic
+is the tt figure. Unless a row says otherwise, every figure comes from run G, a
+clean-clone ``.ci/run`` of commit 3efeff9, with the aggregation core extracted by Magic
 (capacitance only) and the other blocks simulated from their schematics, all on
 transistors and with nominal devices except the offset rows. The sign-off tool's own
 table calls this netlist "schematic", because not every block is drawn. The testbench is
@@ -179,130 +179,142 @@ named in the last column.
      - 4.62
      - % of pitch
      - at most 8
-     - channel, run E, extracted core
+     - channel, run G, extracted core
    * - Code against the ideal quantisation of the sampled amplifier output
      - 0.49
      - 0.49
      - 0.57
      - LSB
      - at most 1
-     - channel, run E, extracted core
+     - channel, run G, extracted core
    * - Centroid error, slow mode, 2 nA, static
      - 0.52
      - 1.50
      - 3.85
      - % of pitch
      - none set
-     - stability, run E, extracted core
+     - stability, run G, extracted core
    * - Settling to 2 % of a step to the next pixel, fast mode, 50 nA
-     - 8.46
-     - 8.81
-     - 9.59
+     - 8.45
+     - 8.80
+     - 9.56
      - us
      - at most 10
-     - settle, run E, extracted core
+     - settle, run G, extracted core
    * - Settling to 2 %, slow mode, 2 nA
-     - 157.4
+     - 157.3
      - 165.8
-     - 179.4
+     - 179.3
      - us
      - at most 200
-     - settle, run E, extracted core
+     - settle, run G, extracted core
    * - Centroid loop phase margin, 2 to 500 nA, both axes
      - 52.4
      - 52.4
      - 53.0
      - deg
      - at least 50
-     - stability, run E, extracted core
+     - stability, run G, extracted core
    * - Amplifier phase margin at a gain of 16, with and without the converter load
      - 74.4
      - 74.8
      - 75.1
      - deg
      - at least 50
-     - stability, run E, schematic amplifier
+     - stability, run G, schematic amplifier
    * - Start-up from the supply ramp, fast mode, 50 nA
      - 56.1
      - 56.1
      - 56.3
      - us
      - at most 100
-     - startup, run E, extracted core
+     - startup, run G, extracted core
    * - Start-up from the supply ramp, slow mode, 2 nA
      - 301.5
      - 320.7
      - 343.0
      - us
      - at most 2000
-     - startup, run E, extracted core
+     - startup, run G, extracted core
    * - Systematic offset at the ladder, centred spot, 50 nA
      - -0.028
      - 0.024
      - 0.081
      - mV
      - none set
-     - stability, run E, extracted core
+     - stability, run G, extracted core
    * - Loop noise at the network output, 50 nA, 1 Hz to 100 MHz (an estimate from .noise)
      - 130
      - 145
      - 166
      - uV rms
      - none set
-     - stability, run E, extracted core
+     - stability, run G, extracted core
    * - Offset sigma before trim, largest of the six single-pixel positions, 30 samples
      - 2.03
      - 2.09
      - 2.14
      - mV
      - at most 2, missed
-     - offset, run E, extracted core
+     - offset, run G, extracted core
    * - Offset 3 sigma after a zero calibration, worst edge position, 30 samples
      - 2.56
      - 2.57
      - 2.57
      - mV
      - none set
-     - offset, run E, extracted core
+     - offset, run G, extracted core
    * - Supply power, fast mode, logic included
      -
      - 75.4
      -
      - uW
      - below 170
-     - power, run E, extracted core
+     - power, run G, extracted core
    * - Supply power, slow mode, logic included (composed, see the note)
      -
      - 23.2
      -
      - uW
      - below 25 (stretch)
-     - power, run P, extracted core
-   * - DNL on the model
-     -
-     -
-     -
+     - power, run G, extracted core
+   * - DNL, worst of 5 mismatch samples
+     - 0.156
+     - 0.156
+     - 0.188
      - LSB
      - at most 0.5
-     - not measured yet
-   * - SNDR on the model, +-0.9 pitch at 1 kHz (stretch)
-     -
-     -
-     -
+     - linearity, run G, model
+   * - SNDR, +-0.9 pitch at 1 kHz, 50 nA, worst of 5 mismatch samples
+     - 33.5
+     - 35.0
+     - 35.5
      - dB
-     - at least 44
-     - not measured yet
+     - at least 44 (stretch), missed
+     - linearity, run G, model
+   * - SNDR as above, 500 nA
+     - 37.0
+     - 38.3
+     - 39.2
+     - dB
+     - none set
+     - linearity, run G, model
+   * - Comparator input noise (an estimate from .noise), worst sample
+     - 139
+     - 139
+     - 259
+     - uV rms
+     - none set
+     - linearity, run G, schematic comparator
    * - Model against the transistors on fast settling time
-     -
-     -
-     -
-     - percent
+     - 3.4
+     - 4.0
+     - 4.1
+     - %
      - at most 15
-     - not measured yet
+     - model, run G, model and extracted core
 
-Run P is ``signoff sim signoff/channel.toml power --corner tt`` of commit 97bac07, which
-added the slow-mode figure to the power testbench and is not yet part of a clean-clone
-run. It gave the same fast figure as run E within 0.01 uW. Power is given at tt alone,
+Power is given at tt alone,
 as the specification asks. Of the fast-mode power, the analog channel draws 71.9 uW
 and the controller with its pin buffers 3.5 uW, and the references and ladder ends
 deliver a net -0.05 uW.
@@ -312,8 +324,8 @@ figure is composed from short runs. The analog channel, started from reset in
 slow mode, draws 20.28 uW in track once its bias has settled (36 clocks simulated). The
 energy that a fast slot draws above its own track power, which is the conversion, the
 mux kick and the park, adds 0.08 uW when spread over a slow slot. The controller in kit
-cells draws 2.86 uW in a clock of slow track and 3.73 uW in a clock that converts or
-starts a slot. Weighted by their counts in a slow slot (389 and 11), they add 2.79 and
+cells draws 2.85 uW in a clock of slow track and 3.71 uW in a clock that converts or
+starts a slot. Weighted by their counts in a slow slot (389 and 11), they add 2.77 and
 0.10 uW. The composition leaves out any change of the track power over the remaining
 354 clocks of a slow track phase, which the run saw flat to within 0.01 % over its last
 20 clocks.
@@ -410,7 +422,7 @@ networks and both amplifiers with a 50 nA spot on each diagonal pixel and adds t
 comparator's trip point divided by the amplifier gain, so it gives each of the six
 single-pixel positions an offset referred to the ladder (15 mV a pitch, so 1 mV is
 6.7 % of pitch). The table gives 3 sigma of each position over the 30 mismatch samples
-of run E, before any calibration and after a zero calibration.
+of run G, before any calibration and after a zero calibration.
 
 The zero calibration that the table assumes is the usual one at the system level. With
 the spot on the centre pixel, you store each axis's reading as its zero and subtract it
@@ -429,26 +441,26 @@ the edge positions keep what differs between their offset and the centre's.
      - Y row 1
      - Y row 2
    * - before trim, tt
-     - 4.15
-     - 4.71
+     - 4.16
+     - 4.72
      - 4.40
-     - 3.44
+     - 3.43
      - 3.41
-     - 3.74
+     - 3.75
    * - before trim, ss
-     - 4.03
-     - 4.58
-     - 4.27
+     - 4.04
+     - 4.60
+     - 4.28
      - 3.32
      - 3.31
      - 3.65
    * - before trim, ff
      - 4.32
-     - 4.88
-     - 4.56
+     - 4.89
+     - 4.57
      - 3.57
      - 3.52
-     - 3.86
+     - 3.87
    * - after the zero calibration, tt
      - 2.10
      - 0
@@ -472,8 +484,8 @@ the edge positions keep what differs between their offset and the centre's.
      - 2.00
 
 Before trim, the sign-off figure is the signed offset of largest magnitude among the six
-positions of each sample, and its 3 sigma is 6.26 mV at tt, 6.09 mV at ss and 6.41 mV at
-ff (sigma 2.09, 2.03 and 2.14 mV, above the 2 mV limit, so the row stays open). Most
+positions of each sample, and its 3 sigma is 6.26 mV at tt, 6.11 mV at ss and 6.42 mV at
+ff (sigma 2.09, 2.04 and 2.14 mV, above the 2 mV limit, so the row stays open). Most
 of the offset is common to the three positions of an axis, from the summing mirror and
 the amplifier, which is why the zero calibration removes about half of it. What remains
 at an edge, 2.57 mV (17 % of pitch) at 3 sigma, is each pair's own mismatch weighted by
@@ -486,7 +498,7 @@ Plots
 -----
 
 Every plot below was written by ``doc/plots.py`` from the finished build folder of run
-E (``python3 doc/plots.py build/signoff/channel --run "run E"``), and each names its run
+G (``python3 doc/plots.py build/signoff/channel --run "run G"``), and each names its run
 in its title. The PNG files are generated and committed with that script.
 
 .. figure:: plot_codes.png
@@ -494,14 +506,14 @@ in its title. The PNG files are generated and committed with that script.
 
    Code against the intensity-weighted spot position for the eleven spots of the channel
    testbench, both axes, 50 nA, at tt, ss and ff, and the distance of each code from the
-   ideal in % of pitch (run E, extracted core).
+   ideal in % of pitch (run G, extracted core).
 
 .. figure:: plot_settle.png
    :alt: fast and slow settling waveforms
 
    Amplifier output after the spot steps from an edge pixel to the centre, fast mode at
    50 nA and slow mode at 2 nA, with the converter held in track on the axis, at each
-   corner. The legend gives each 2 % settling time (settle testbench, run E, extracted
+   corner. The legend gives each 2 % settling time (settle testbench, run G, extracted
    core).
 
 .. figure:: plot_loop_margin.png
@@ -510,19 +522,20 @@ in its title. The PNG files are generated and committed with that script.
    Worst phase margin of the two centroid loops at each end of each range, with the
    spot on an edge or the centre pixel, fast bias (filled) and slow bias (open). Each
    loop is loaded by its amplifier, and the X loop also by the converter in track
-   (stability testbench, run E, extracted core).
+   (stability testbench, run G, extracted core).
 
 .. figure:: plot_offset.png
    :alt: offset histograms before and after a zero calibration
 
    Offsets of the six single-pixel positions over 30 mismatch samples at each corner,
    before trim, and of the four edge positions after a zero calibration with the spot
-   centred (offset testbench, run E, extracted core).
+   centred (offset testbench, run G, extracted core).
 
-The DNL plot (``plot_dnl.png``, from the linearity testbench's ``dnl.csv`` of each
-mismatch sample, on the model) is not written yet, because run E has no linearity
-testbench. ``doc/plots.py`` stops with an error naming the missing file until a run
-has one.
+.. figure:: plot_dnl.png
+   :alt: DNL against code on the model
+
+   DNL of codes 1 to 254 on the model, with the DAC weights and comparator noise of each
+   of the 5 mismatch samples at each corner (linearity testbench, run G, model).
 
 Layout of the core
 ------------------

@@ -158,58 +158,81 @@ extracted core.
 Testbench times
 ---------------
 
-One run of each testbench at one corner on one thread, on the drawn core with 0.29 pF
-outputs, from ``signoff sim`` runs of the last changes. Most ran while other simulations
-shared the machine, whose kind has two cores (``nproc`` reports 8), so a run read up to
-four times its time alone; the column says which. CPU minutes are runs times minutes for
-one sign-off of ``channel.toml`` and ``core.toml``.
+Each testbench's time alone is one run at one corner on one thread (``signoff sim`` or
+ngspice on the sign-off's own deck, with little else on the machine), and its time in
+run G is the median wall time of its runs in that clean-clone ``.ci/run``, where the
+sign-off ran sixteen runs at once. CPU minutes are runs times the time alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
-     - Minutes a run
+     - Minutes a run alone
+     - Minutes a run in run G
      - Runs
      - CPU minutes
    * - channel
-     - 14.2 (tt, 50 nA, with up to seven other runs); 4.1 to 4.9 on the schematic core alone
+     - 8.2 (tt, 500 nA, beside one other run)
+     - 18.6
      - 6
-     - 30 to 85
+     - 49
    * - stability
-     - 2.7 (tt, with seven other runs); 1.0 alone
+     - 1.0
+     - 5.2
      - 3
-     - 3 to 8
+     - 3
    * - settle
-     - 9.2 (ff, with seven other runs); 4.8 on the schematic core
+     - 0.8 (ff, 200 ns maximum step, beside other runs)
+     - 3.1
      - 3
-     - 15 to 28
+     - 2.5
    * - startup
-     - 1.4 (tt, with two other runs)
+     - 1.4 (tt, beside two other runs)
+     - 3.3
      - 3
-     - 4
+     - at most 4
    * - offset
-     - 0.45 a sample (ff, with two other runs; two strobes a decision, six halvings)
+     - 0.35 a sample (ff)
+     - 0.8
      - 90
-     - 40
+     - 32
+   * - linearity
+     - 0.35 a sample (tt)
+     - 0.7
+     - 15, and 15 more for the planted DAC fault
+     - 11
    * - power
-     - 7.4 (two runs side by side, nothing else running); 9.1 with the slow-mode parts, with other simulations on the machine (kit cells 543 s of CPU, fast analog 133 s, slow analog 23 s)
+     - 8.5 (four runs side by side; the fast kit-cell run is the longest, 505 s of CPU)
+     - 9.5
      - 1
-     - 12
+     - 13
    * - model
-     - 0.4 (one run alone, tt, ss and ff)
+     - 0.4
+     - 0.8
      - 3
      - 1.2
-   * - linearity
-     - 0.45 a sample (tt, one run at a time)
-     - 15, and 15 more for the planted DAC fault
-     - 13
+   * - logic
+     - 0.7
+     - 1.0
+     - 1, and 1 more for the planted logic fault
+     - 1.4
+   * - flow
+     - 4.7
+     - 5.4
+     - 1
+     - 4.7
    * - core.toml (DRC, LVS, extraction, core bench, faults)
-     - 0.3 to 0.6 in all
+     - 0.5 in all
+     - 0.5
      - 1
-     - 1
+     - 0.5
 
-The clean-clone ``.ci/run`` of this tree took 26.0 minutes (run D in the README): the
-sign-off of ``channel.toml`` took 25.6 minutes, with the power testbench last, and the
-core's sign-off and pytest under a minute. A second clean-clone run, after changes to
-documents and one comment only, took 31.5 minutes with 196 CPU minutes against 157, so
-the machine's load moves CI across the 30 minutes aimed.
+Run G, the clean-clone ``.ci/run`` of commit 3efeff9, took 22.8 minutes: 21.5 for the
+specification rows of ``channel.toml``, 0.8 for its two faults, and under a minute for
+the build, ``core.toml`` and pytest. The run before it (run F, the same testbenches with
+the linearity testbench twice as long, eight runs at once) took 28.5 minutes, because the
+six channel runs held six of the eight slots for 13 minutes and the power testbench, whose
+kit-cell run is the longest serial run of CI, started only at 16.8 minutes. With sixteen
+runs at once it started at 12.2 minutes. On this machine, whose kind is given two cores
+but whose ``nproc`` gives 8, eight copies of one offset sample side by side gave 4.6 times
+the work of one alone, and twelve gave 5.2 times.

@@ -38,10 +38,11 @@ The aggregation core is drawn (`layout/core.py`, picture in `doc/core_layout.png
 written by `layout/picture.py`), and every channel figure below is simulated with the
 core extracted by Magic (capacitance only) and the other blocks as schematics, at the
 corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C), with nominal devices
-except the offset row. The worst corner is named. Unless a row says otherwise, each
-figure comes from run D, a clean-clone `.ci/run` of this tree with an empty HOME on
-2026-12-23, which took 26.0 minutes and ended SIGNOFF OPEN for `channel.toml` and
-SIGNOFF PASS for `core.toml`.
+except the offset and linearity rows. The worst corner is named. Each figure comes from
+run G, a clean-clone `.ci/run` of commit 3efeff9 with an empty HOME on 2026-12-23, which
+took 22.8 minutes and ended SIGNOFF OPEN for `channel.toml` (16 of 17 specification
+items, faults 2 and 4 caught) and SIGNOFF PASS for `core.toml` (faults 1 and 3 caught).
+Later commits changed documents and plots only.
 
 | Figure | Limit | Result | Testbench, worst corner |
 |---|---|---|---|
@@ -50,28 +51,29 @@ SIGNOFF PASS for `core.toml`.
 | Centroid error, 50 and 500 nA | at most 8 % of pitch | 4.62 % | channel, ff 50 nA |
 | Centroid error at typical | at most 8 % of pitch | 2.67 % | channel, tt 50 nA |
 | Converter error against the sampled input | at most 1 LSB | 0.57 LSB | channel, ff 500 nA |
-| Fast settling, 50 nA step to the next pixel | at most 10 us | 9.59 us | settle, ff |
-| Slow settling, 2 nA | at most 200 us | 179.4 us | settle, ff |
+| Fast settling, 50 nA step to the next pixel | at most 10 us | 9.56 us | settle, ff |
+| Slow settling, 2 nA | at most 200 us | 179.3 us | settle, ff |
 | Centroid loop phase margin, 2 to 500 nA | at least 50 deg | 52.4 deg (55 aimed) | stability, tt 500 nA |
 | Amplifier phase margin, beta 1/16 | at least 50 deg | 74.4 deg | stability, ff |
 | Fast start-up, 50 nA | at most 100 us | 56.3 us | startup, ff |
 | Slow start-up, 2 nA | at most 2000 us | 343 us | startup, ss |
-| Offset sigma before trim, largest of six positions, 30 samples | at most 2 mV | 2.14 mV, missed | offset, ff (2.09 mV at tt, 2.03 mV at ss) |
+| Offset sigma before trim, largest of six positions, 30 samples | at most 2 mV | 2.14 mV, missed | offset, ff (2.09 mV at tt, 2.04 mV at ss) |
 | Fast-mode supply power | below 170 uW | 75.4 uW | power, tt: analog channel 71.9 uW, controller and pin buffers 3.5 uW |
-| Slow-mode power (stretch) | below 25 uW | 23.2 uW | power, tt, composed from short runs: analog track 20.3 uW, conversions 0.08 uW, controller and pin buffers 2.9 uW; from `signoff sim` of the power testbench, not yet in a clean-clone run |
-| Slow-mode centroid error at 2 nA (no limit) | | 3.85 % | stability, ff |
-| Core saturation margin at 2 nA, 70 C (aimed, no limit) | at least 50 mV | 32.8 mV, missed | core_headroom, ff and the ff crossings, schematic core, `make crossings` |
+| Slow-mode power (stretch) | below 25 uW | 23.2 uW | power, tt, composed from short runs: analog track 20.3 uW, conversions 0.08 uW, controller and pin buffers 2.9 uW |
 | Model against the transistors, fast settling time | within 15 % | 4.1 % (model 8.03 us, transistors 8.37 us) | model, ss; 4.0 % at tt, 3.4 % at ff |
-| DNL on the model, 5 mismatch samples a corner | within 0.5 LSB | 0.157 LSB | linearity, ff; 0.125 at tt, 0.109 at ss |
-| SNDR on the model, 50 and 500 nA (stretch) | above 44 dB | 33.2 dB, missed | linearity, ff 50 nA; 37.0 dB at 500 nA |
+| DNL on the model, 5 mismatch samples a corner | within 0.5 LSB | 0.19 LSB | linearity, ff; 0.16 at tt and ss |
+| SNDR on the model, 50 and 500 nA (stretch) | above 44 dB | 33.5 dB, missed | linearity, ff 50 nA; 37.0 dB at 500 nA |
+| Logic testbench: codes, order, VALID, reset and SPEED | 0 failures, at least 1000 conversions | 0 failures in 1957 conversions | logic |
+| Outputs unknown after reset (Icarus) | 0 | 0 | logic |
+| Controller through the OpenROAD flow: violations | 0 | 0 | flow |
+| Controller: worst setup and hold slack, 5 % derate | at least 0 ns | setup 183.7 ns, hold 0.56 ns (slow); setup 185.5 ns, hold 0.20 ns (fast) | flow |
+| Slow-mode centroid error at 2 nA (no limit) | | 3.85 % | stability, ff |
 | Model's centroid error on the channel testbench's spots (no limit) | | 4.62 % | model, ff 50 nA |
-| Logic bench, flow | | not measured | not built yet |
+| Core saturation margin at 2 nA, 70 C (aimed, no limit) | at least 50 mV | 32.8 mV, missed | core_headroom, ff and the ff crossings, schematic core, `make crossings` |
 
-The model and linearity rows come from `signoff sim` runs of those two testbenches at each
-corner on the drawn core, not from run D. The SNDR misses its stretch row as the design
-review predicted, because the loop noise at CX (145 uV rms at tt and 50 nA, an estimate
-from .noise) is about 1 LSB at the converter. Without that noise the model gives 41 dB at
-tt and 50 nA.
+The SNDR misses its stretch row as the design review predicted, because the loop noise at
+CX (145 uV rms at tt and 50 nA, an estimate from .noise) is about 1 LSB at the converter.
+Without that noise the model gives 41 dB at tt and 50 nA.
 
 The power testbench (`benches/power.py`) is four transistor runs side by side. The fast
 figure is the sum of two: the analog channel with the extracted core and the controller
@@ -88,7 +90,6 @@ which counts 389 times, and the fast slots give that of a converting clock, whic
 cells' slot count. The fast kit-cell run is the longest, about 8 minutes at reltol 1e-4,
 and the others end within it.
 
-The controller's reset test runs in Icarus under pytest and leaves no output unknown.
 Each open row is listed in `signoff/pending` with its reason and best figure, and the
 design failures (`doc/failures.rst`) record the attempts made on each. Bench times and
 CPU minutes are in the design-review table (`doc/design_review.rst`). The crossings in
@@ -238,6 +239,32 @@ nodes of the network's cascodes or the amplifier's second pole. On the fast step
 transistors overshoot the final value by about twice what the model does (36 against 14 mV
 at the amplifier output at ff), while the settling times agree within the figures below.
 
+## Controller, its testbench and its flow
+
+`rtl/sar_ctrl.sv` is the converter's control: slot counting with X and Y in turn, the
+successive approximation on the falling clock edge, the code registers and VALID, the
+SPEED synchroniser and the reset state. The channel testbenches run it in Icarus through
+ngspice's d_cosim, and the power testbench runs its Yosys netlist in kit cells.
+
+The logic testbench (`benches/logic.py`, `tests/logic/channel_tb.sv`) runs the controller
+inside the real-number model in Icarus. It compares every code with the quantisation of the
+model's sampled input and checks the X and Y order, VALID (one clock, only for a flagged
+code), the first unflagged code of each axis after each reset and each change of SPEED,
+and resets in the middle of a conversion, over random spots from 2 to 500 nA at both
+speeds. It prints `failures` and `checked`. The reset testbench (`tests/logic/reset_tb.sv`)
+counts the outputs still unknown after a reset, with the clock running and stopped high
+and low, and prints `unknown_outputs`. Both take about 40 s.
+
+The flow testbench (`benches/flow.py`) runs the stock OpenROAD-flow-scripts flow for
+sky130hd on the controller, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners, a 5 % derate and a 625 ns clock (`logic/flow.mk`, `logic/sar_ctrl.sdc`).
+The gated strobe and park clocks are generated clocks, and their AND gates carry the
+gating checks as data checks. The routed block is then timed alone at each corner
+(`logic/flow_timing.tcl`), and the script prints the routing, antenna and DRC violations
+and the worst setup and hold slack at each corner. Start it with `make flow` (or
+`signoff sim signoff/channel.toml flow`). It runs on one thread in about 5 minutes (323 s and 273 CPU s in run G, beside
+the other testbenches).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -245,14 +272,14 @@ at the amplifier output at ff), while the settling times agree within the figure
 | `cells/` | one subcircuit a block, and the top level `channel.spice` |
 | `rtl/` | the SAR controller in SystemVerilog |
 | `sim/` | the controller's wrapper for ngspice d_cosim |
-| `logic/` | the controller's Yosys script |
+| `logic/` | the controller's Yosys script, and its OpenROAD flow configuration, constraints and timing script |
 | `layout/` | the klayout.db script that draws the aggregation core, and its picture script |
 | `model/` | the real-number model of the channel |
 | `benches/` | the sign-off testbenches and the model's testbenches, with block testbenches in `benches/blocks/` |
 | `measure/` | the Python measurements that the testbenches' post scripts use |
 | `tools/` | generators and the block testbench runner |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
-| `doc/` | the design-review table, the design failures, the crossings and the layout picture |
+| `doc/` | the datasheet and its plot script, the design-review table, the design failures, the crossings and the layout picture |
 
 To run a block testbench outside signoff, use `tools/run_block.sh benches/blocks/NAME.spice tt`.
 `make crossings` runs each block's shortest testbench at the five crossings of the
