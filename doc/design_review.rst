@@ -113,7 +113,7 @@ extracted core.
      - At 2 nA and 70 C the dark pair's minus-side cascode kept 3.4 mV over its 50 mV saturation margin at ff.
      - moderate
      - Pairs at W/L 12 (the least that keeps the lit pair below IC 0.1), a wider mirror-cascode diode and a rebalanced pair replica. The worst margin is now 32.8 mV, still under 50 mV. The limit is set by a 40 pA dark pair whose device and cascode share about 0.19 V at 70 C, against the plus-side device at 0 C. Two further attempts (split cascode gates, long lvt cascodes) lost the offset or the loop margin and are recorded in the design failures.
-     - ``core_headroom`` at every corner and crossing (``make crossings``, ``doc/crossings.rst``). Open in ``signoff/pending`` with its best figure. The slow-mode error at 2 nA is printed as ``slow_error_pct`` by the stability testbench: 0.88 % at tt, 2.81 % at ff (schematic).
+     - ``core_headroom`` at every corner and crossing (``make crossings``, ``doc/crossings.rst``). An aim of the architecture rather than a row of the specification, so it is kept open in the README's results table and the design failures with its best figure, not in ``signoff/pending``. The slow-mode error at 2 nA is printed as ``slow_error_pct`` by the stability testbench: 0.88 % at tt, 2.81 % at ff (schematic).
    * - R17
      - The offset row judged only the X network with the spot on column 0.
      - moderate

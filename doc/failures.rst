@@ -28,7 +28,7 @@ Dark-pair headroom at 70 C still short
    2. Separate cascode gates for the plus and minus sides: the plus side reached 53 mV, but the minus side peaked at 34.7 mV, because its two worst cases (spot on column 2 at 0 C, spot on column 0 at 70 C) want opposite gate voltages. The drain difference raised the systematic offset to 0.6 mV against 0.3 mV. Rejected.
    3. Long lvt drain cascodes (W/L 10 at L 4) with an lvt replica: 41.4 mV at worst with the offset held, but the loop margin fell to 45 degrees at 500 nA from the slow pole at the pair drains. A shorter variant (20/2) kept 53.8 degrees at tt and reached 38.2 mV at ff. Rejected.
 
-   Keeping the drains equal and all three devices 50 mV over saturation needs about 210 mV of Vgs on the dark minus device, which has 196 mV. A minus-cascode gate that follows OUT through a level shift would remove the spot-position conflict and has not been tried. The margin stays open in ``signoff/pending`` with its best figure.
+   Keeping the drains equal and all three devices 50 mV over saturation needs about 210 mV of Vgs on the dark minus device, which has 196 mV. A minus-cascode gate that follows OUT through a level shift would remove the spot-position conflict and has not been tried. The margin stays open with its best figure in the README's results table. It is an aim of the architecture, not a row of the specification, so it is not in ``signoff/pending``.
 
 Mirror node wiring
    The extracted mirror node carries about 83 fF (23 fF to VDD and 12 fF to the other network's mirror node) against the old 10 fF estimate. On the drawn core with 0.51 pF outputs the loop margin is 56.6 degrees at tt against 57.6 degrees on the schematic (stability). Quiet routes for the mirror and mirror-cascode nodes, with their spines nearest the array and a free pitch beside each track and spine, brought the mirror node to 69 fF and its cascode nodes from about 50 to 38 fF, and raised the margin by 0.4 degrees (stability, tt and ff, ``signoff sim``); they slowed fast settling (next entry) and were not kept.
