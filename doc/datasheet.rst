@@ -549,9 +549,9 @@ Layout of the core
 Open items
 ----------
 
-The offset sigma before trim misses its 2 mV limit by up to 0.14 mV, and the core's
-devices keep 32.8 mV over saturation at 2 nA and 70 C against the 50 mV aimed (block
-testbench core_headroom, schematic core, ``make crossings``). DNL, SNDR and the model's
-agreement wait for the real-number model and the linearity testbench, and the
-controller's self-checking bench and OpenROAD flow are not built yet. Each open item is
-listed with its reason in ``signoff/pending``.
+The offset sigma before trim misses its 2 mV limit by up to 0.14 mV, and the row is
+listed with its reason in ``signoff/pending``. The SNDR on the model misses its stretch
+target of 44 dB (33.5 dB at ff and 50 nA), because the loop noise at the network output
+is about 1 LSB at the converter. The core's devices keep 32.8 mV over saturation at 2 nA
+and 70 C against the 50 mV aimed (block testbench core_headroom, schematic core,
+``make crossings``).
