@@ -11,9 +11,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure import model_fit  # noqa: E402
+from measure.figures import figures, needed as needed_figures  # noqa: E402,F401
 from measure.wrdata import SimulationOutputError, read_wrdata  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # the operating point of the extraction: the 50 nA spot on column 0, as the step starts
 EXTRACTION_CURRENTS = [52e-9, 3e-9, 3e-9]
@@ -51,21 +51,8 @@ def ngspice(run, name):
     return text
 
 
-def figures(text):
-    """Every 'name = number' line of a log, as a dict."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
 def needed(found, names, run):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"the {run} run printed no {', '.join(missing)}")
-    return [found[name] for name in names]
+    return needed_figures(found, names, run, BenchError)
 
 
 def complex_columns(path, pairs):

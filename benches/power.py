@@ -35,6 +35,7 @@ BENCHES = os.path.join(ROOT, "benches")
 sys.path.insert(0, ROOT)
 
 from measure.conversion import ideal_code  # noqa: E402
+from measure.figures import figures, needed as needed_figures  # noqa: E402,F401
 
 # the analog blocks besides the core, which $SIGNOFF_NETLIST gives
 CELLS = ["amp16", "bias", "mux2", "sar_dac", "comp", "channel"]
@@ -53,28 +54,13 @@ SLOW_COUNT = 5
 # the slow run's two halves must agree to within this share
 SETTLED = 0.01
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-
 
 class PowerError(Exception):
     pass
 
 
-def figures(text):
-    """Every 'name = number' line of a log, as a dict."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
 def needed(found, names, run):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PowerError(f"the {run} run printed no {', '.join(missing)}")
-    return [found[name] for name in names]
+    return needed_figures(found, names, run, PowerError)
 
 
 def combine(analog, logic, slow, vdd):
