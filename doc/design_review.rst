@@ -227,7 +227,8 @@ sign-off ran sixteen runs at once. CPU minutes are runs times the time alone.
      - 1
      - 0.5
 
-Run G, the clean-clone ``.ci/run`` of commit 3efeff9, took 22.8 minutes: 21.5 for the
+Run G, the clean-clone ``.ci/run`` of commit 3efeff9, took 22.8 minutes, and run H, of
+commit 6a509f8 with the same testbenches, 20.8 minutes. Run G spent 21.5 minutes on the
 specification rows of ``channel.toml``, 0.8 for its two faults, and under a minute for
 the build, ``core.toml`` and pytest. The run before it (run F, the same testbenches with
 the linearity testbench twice as long, eight runs at once) took 28.5 minutes, because the

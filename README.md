@@ -42,7 +42,8 @@ except the offset and linearity rows. The worst corner is named. Each figure com
 run G, a clean-clone `.ci/run` of commit 3efeff9 with an empty HOME on 2026-12-23, which
 took 22.8 minutes and ended SIGNOFF OPEN for `channel.toml` (16 of 17 specification
 items, faults 2 and 4 caught) and SIGNOFF PASS for `core.toml` (faults 1 and 3 caught).
-Later commits changed documents and plots only.
+Later commits changed documents, plots, the pending list and a shared figure reader;
+run H, a clean-clone `.ci/run` of commit 6a509f8, gave the same figures in 20.8 minutes.
 
 | Figure | Limit | Result | Testbench, worst corner |
 |---|---|---|---|
