@@ -149,4 +149,4 @@ CI over its 30 minutes once the model, logic and flow testbenches came
    2. Offset spent two of its eight transient runs checking that the comparator flips at -20 and +20 mV. The bisection now fails unless it has moved both ends of its search, and its strobes come every 300 ns over 0.5 us rather than every 625 ns over 1.2 us. Three ff samples gave the same trip points and offsets as before (1.909, 1.672 and 1.197 mV) in 45 s against 82 s (offset, ff, 3 samples, ``signoff sim``).
    3. The power testbench ran the kit cells on into a slow slot after the fast ones. The slow kit-cell run is now a run of its own from reset, beside the fast one (power, tt: 505 s for the fast kit-cell run, 124 s for the slow one).
 
-   Attempts that were not kept: the fast kit-cell run at reltol 3e-4 and 1e-3 lost the slot count again (Y code 0, and both codes 0), so it stays at 1e-4 and is the longest run of CI. One strobe a decision in the offset testbench moved the trip points by +0.6 to +1.25 mV at TOP, because the kick of the first strobe stays on the floating input, so the second strobe is kept. Removing the channel testbench's strobe breakpoints cut its time points by 16 % (13 568 to 11 356 over 60 us at tt, 500 nA) with no clear change of its time, because most of its steps are spent on the logic edges of every clock. Breakpoints over the first 12 ns of each strobe in place of 24 ns saved 5 % of the run but moved many codes by 1 LSB (conv_error_lsb 0.93 against 0.49 at tt, 500 nA), so the 24 ns window is kept. The fast kit-cell run at reltol 1e-3 with trtol 1 kept its codes (logic_uw 3.42 against 3.45 uW) but saved little time (437 s against about 500 s on a shared machine), so it was not taken.
+   Attempts that were not kept: the fast kit-cell run at reltol 3e-4 and 1e-3 lost the slot count again (Y code 0, and both codes 0), so it stays at 1e-4 and is the longest run of CI. One strobe a decision in the offset testbench moved the trip points by +0.6 to +1.25 mV at TOP, because the kick of the first strobe stays on the floating input, so the second strobe is kept. Removing the channel testbench's strobe breakpoints cut its time points by 16 % (13 568 to 11 356 over 60 us at tt, 500 nA) with no clear change of its time, because most of its steps are spent on the logic edges of every clock. Breakpoints over the first 12 ns of each strobe in place of 24 ns saved 5 % of the run but moved many codes by 1 LSB (conv_error_lsb 0.93 against 0.49 at tt, 500 nA), so the 24 ns window is kept. The fast kit-cell run at reltol 1e-3 with trtol 1 kept its codes (logic_uw 3.42 against 3.45 uW) but saved little time (437 s against about 500 s on a shared machine), so it was not taken, and reltol 1e-3 with chgtol 1e-16 lost the count again.
