@@ -52,8 +52,8 @@ CROW1 ROW1 0 0.15p
 CROW2 ROW2 0 0.15p
 
 * core, bias, amplifiers and converter as in the channel
-XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX FBX CY FBY IBC VDD 0 core
-XBIAS IBIAS SPEED IBX IBY IBC VDD 0 bias
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX FBX CY FBY IBC IBD VDD 0 core
+XBIAS IBIAS SPEED IBX IBY IBC IBD VDD 0 bias
 XAMPXC CX INNG AX VREF IBX VDD 0 amp16_core
 XAMPXG AX INNF VREF 0 amp16_gain
 XAMPY CY AY VREF IBY VDD 0 amp16

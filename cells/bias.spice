@@ -1,6 +1,6 @@
 * Amplifier and core bias
 
-.subckt bias IBIAS SPEED IBX IBY IBC VDD VSS
+.subckt bias IBIAS SPEED IBX IBY IBC IBD VDD VSS
 
 * input diode
 * two 0.5 uA nfet units, long L for matching at low current
@@ -58,9 +58,17 @@ XPYFE IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 XPYFF IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPYFG IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* active diode bias sink
+* The slow unit, about 0.06 uA, is always on. The fast unit adds 0.94 uA through a source
+* switch on SPEED, so each buffer's tail carries about 12 uA fast and 0.7 uA slow.
+XND IBD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNDF IBD IBIAS SFD VSS sky130_fd_pr__nfet_01v8 w=3.76 l=4 ad=1.09 as=1.09 pd=8.1 ps=8.1
+XSD SFD SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * wire estimates
 CWX IBX VSS 50f
 CWY IBY VSS 50f
 CWC IBC VSS 50f
+CWD IBD VSS 50f
 CWP PB VSS 20f
 .ends bias

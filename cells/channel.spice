@@ -16,8 +16,8 @@ XP2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9
 + SELX SELY RSTTOP TRK PARK CONV BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 + STROBE SPEEDI COMP CX CY AX AY VIN TOP
 
-XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC VDD VSS core
-XBIAS IBIAS SPEEDI IBX IBY IBC VDD VSS bias
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC IBD VDD VSS core
+XBIAS IBIAS SPEEDI IBX IBY IBC IBD VDD VSS bias
 
 XAMPX CX AX VREF IBX VDD VSS amp16
 XAMPY CY AY VREF IBY VDD VSS amp16

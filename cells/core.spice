@@ -1,16 +1,20 @@
 * Aggregation core: ladder, X and Y networks, cascode bias
 
-.subckt core VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX FBX CY FBY IBC VDD VSS
+.subckt core VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX FBX CY FBY IBC IBD VDD VSS
 
 * tap ladder
 XLAD VLADL VMID VLADH VSS ladder
 
 * X and Y networks
-XAGX VLADL VMID VLADH COL0 COL1 COL2 CX FBX VCN IBC VDD VSS agg3
-XAGY VLADL VMID VLADH ROW0 ROW1 ROW2 CY FBY VCN IBC VDD VSS agg3
+XAGX VLADL VMID VLADH COL0 COL1 COL2 CX FBX GX GX VCN IBC IBD VDD VSS agg3
+XAGY VLADL VMID VLADH ROW0 ROW1 ROW2 CY FBY GY GY VCN IBC IBD VDD VSS agg3
 
 * cascode bias, shared by both networks
 XBIAS VLADL VCN IBC VDD VSS cascode_bias
+
+* active diode bias
+* one twelfth of each buffer's tail
+XDB IBD IBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends core
 

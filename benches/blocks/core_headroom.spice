@@ -1,5 +1,5 @@
 Aggregation core saturation margins over current, supply and temperature
-* cells: ladder agg3 core
+* cells: ladder agg3 core bias amp16 mux2 sar_dac comp
 
 * supply
 VDD VDD 0 {vdd}
@@ -11,9 +11,6 @@ CLL VLADL 0 100n
 VLH LH 0 0.915
 RLH LH VLADH 100
 CLH VLADH 0 100n
-
-* cascode bias current
-IBC IBC 0 0.5u
 
 * photocurrents
 ICOL0 COL0 0 0
@@ -29,16 +26,16 @@ CROW0 ROW0 0 0.15p
 CROW1 ROW1 0 0.15p
 CROW2 ROW2 0 0.15p
 
-* amplifier input loads
-CLX CX 0 0.25p
-CLY CY 0 0.25p
+* amplifiers, bias and converter as in the channel
+.include benches/blocks/core_load.inc
 
-XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC VDD 0 core
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC IBD VDD 0 core
 
 .control
 set noaskquit
 * margin is |Vds| - |Vdsat| of each device in the X network, checked against 50 mV
-* device_index counts xp0 xm0 xp1 xm1 xp2 xm2 xcp0 xcm0 xcp1 xcm1 xcp2 xcm2 xma xmb xca xcb from 0
+* device_index counts xp0 xm0 xp1 xm1 xp2 xm2 xcp0 xcm0 xcp1 xcm1 xcp2 xcm2 xma xmb xca xcb,
+* then the active diode's xdp1 xdp2a xdn1 xdn2 xdt1, from 0
 let supplies = vector(2)
 let supplies[0] = 1.62
 let supplies[1] = 1.98
@@ -49,9 +46,11 @@ let spots = vector(2)
 let spots[0] = 2e-9
 let spots[1] = 500e-9
 let worst = 10
-let device_worst = vector(16)
+let device_worst = vector(21)
 let device_worst = device_worst + 10
 let failures = 0
+let window_low = 1000
+let window_high = -1000
 let s = 0
 while s < 2
   let supply = supplies[s]
@@ -63,6 +62,12 @@ while s < 2
     let k = 0
     while k < 2
       let ispot = spots[k]
+      * slow bias below the fast range
+      if ispot < 10e-9
+        alter VSPEED dc = 0
+      else
+        alter VSPEED dc = $&supply
+      end
       let c = 0
       while c < 3
         let lit = 1.04 * ispot
@@ -84,7 +89,7 @@ while s < 2
         alter ICOL2 dc = i2
         op
         * collect the margins of the X network
-        let margins = vector(16)
+        let margins = vector(21)
         let margins[0] = @m.xcore.xagx.xp0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xp0.msky130_fd_pr__nfet_01v8[vdsat]
         let margins[1] = @m.xcore.xagx.xm0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xm0.msky130_fd_pr__nfet_01v8[vdsat]
         let margins[2] = @m.xcore.xagx.xp1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xp1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -101,8 +106,13 @@ while s < 2
         let margins[13] = abs(@m.xcore.xagx.xmb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xmb.msky130_fd_pr__pfet_01v8[vdsat])
         let margins[14] = abs(@m.xcore.xagx.xca.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xca.msky130_fd_pr__pfet_01v8[vdsat])
         let margins[15] = abs(@m.xcore.xagx.xcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xcb.msky130_fd_pr__pfet_01v8[vdsat])
+        let margins[16] = abs(@m.xcore.xagx.xdp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xagx.xdp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+        let margins[17] = abs(@m.xcore.xagx.xdp2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xagx.xdp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+        let margins[18] = @m.xcore.xagx.xdn1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xdn1.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[19] = @m.xcore.xagx.xdn2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xdn2.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[20] = abs(@m.xcore.xagx.xdt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xdt1.msky130_fd_pr__pfet_01v8[vdsat])
         let j = 0
-        while j < 16
+        while j < 21
           if margins[j] < device_worst[j]
             let device_worst[j] = margins[j]
           end
@@ -117,8 +127,15 @@ while s < 2
           end
           let j = j + 1
         end
+        let window_mv = 1000 * (v(xcore.xagx.mir) - v(xcore.gx))
+        if window_mv < window_low
+          let window_low = window_mv
+        end
+        if window_mv > window_high
+          let window_high = window_mv
+        end
         let low_mv = low * 1000
-        echo "headroom vdd=$&supply temp=$&temperature ispot=$&ispot column=$&c cx=$&v(cx) min_margin_mv=$&low_mv device_index=$&lowest"
+        echo "headroom vdd=$&supply temp=$&temperature ispot=$&ispot column=$&c cx=$&v(cx) gate=$&v(xcore.gx) window_mv=$&window_mv min_margin_mv=$&low_mv device_index=$&lowest"
         if low < worst
           let worst = low
         end
@@ -138,6 +155,8 @@ let device_worst_mv = device_worst * 1000
 print device_worst_mv
 let worst_mv = worst * 1000
 echo "worst_margin_mv=$&worst_mv below_50mv=$&failures"
+* MIR against the mirror gate, which the cascodes allow from -80 to +30 mV
+echo "diode_window_mv low=$&window_low high=$&window_high"
 .endc
 
 .end

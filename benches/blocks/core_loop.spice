@@ -1,5 +1,5 @@
 Aggregation loop gain of the X network
-* cells: ladder agg3 core
+* cells: ladder agg3 core bias amp16 mux2 sar_dac comp
 
 * supply
 VDD VDD 0 {vdd}
@@ -11,9 +11,6 @@ CLL VLADL 0 100n
 VLH LH 0 0.915
 RLH LH VLADH 100
 CLH VLADH 0 100n
-
-* cascode bias current
-IBC IBC 0 0.5u
 
 * photocurrents
 ICOL0 COL0 0 0
@@ -29,15 +26,11 @@ CROW0 ROW0 0 0.15p
 CROW1 ROW1 0 0.15p
 CROW2 ROW2 0 0.15p
 
-* amplifier input loads
-CLX CX 0 0.25p
-CLY CY 0 0.25p
+* amplifiers, bias and converter as in the channel
+.include benches/blocks/core_load.inc
 
-* core, drawn out so that the X loop can be broken between OUT and FB
-XLAD VLADL VMID VLADH 0 ladder
-XBIAS VLADL VCN IBC VDD 0 cascode_bias
-XAGX VLADL VMID VLADH COL0 COL1 COL2 CX FBX VCN IBC VDD 0 agg3
-XAGY VLADL VMID VLADH ROW0 ROW1 ROW2 CY CY VCN IBC VDD 0 agg3
+* core, the X loop broken between OUT and FB
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX FBX CY CY IBC IBD VDD 0 core
 
 * Tian double injection at the break
 VPROBE CX FBX dc 0 ac 0
@@ -45,6 +38,10 @@ IPROBE 0 CX dc 0 ac 0
 
 .control
 set noaskquit
+op
+let supply_v = v(vdd)
+set supply = "$&supply_v"
+setplot const
 let spots = vector(3)
 let spots[0] = 2e-9
 let spots[1] = 50e-9
@@ -53,6 +50,12 @@ let worst = 180
 let k = 0
 while k < 3
   let ispot = spots[k]
+  * slow bias below the fast range
+  if ispot < 10e-9
+    alter VSPEED dc = 0
+  else
+    alter VSPEED dc = $supply
+  end
   let c = 0
   while c < 2
     * c = 0 puts the spot on the edge column, c = 1 on the centre column

@@ -1,5 +1,5 @@
 Aggregation core output noise estimate at CX
-* cells: ladder agg3 core
+* cells: ladder agg3 core bias amp16 mux2 sar_dac comp
 
 .param ispot=50n
 
@@ -13,9 +13,6 @@ CLL VLADL 0 100n
 VLH LH 0 0.915
 RLH LH VLADH 100
 CLH VLADH 0 100n
-
-* cascode bias current
-IBC IBC 0 0.5u
 
 * photocurrents, spot on the centre pixel
 ICOL0 COL0 0 {0.06*ispot}
@@ -31,11 +28,10 @@ CROW0 ROW0 0 0.15p
 CROW1 ROW1 0 0.15p
 CROW2 ROW2 0 0.15p
 
-* amplifier input loads
-CLX CX 0 0.25p
-CLY CY 0 0.25p
+* amplifiers, bias and converter as in the channel
+.include benches/blocks/core_load.inc
 
-XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC VDD 0 core
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC IBD VDD 0 core
 
 .control
 set noaskquit

@@ -1,5 +1,5 @@
 Aggregation core settling for a spot moving across one pixel
-* cells: ladder agg3 core
+* cells: ladder agg3 core bias amp16 mux2 sar_dac comp
 
 .param ispot=50n tstep=2u tedge=20n
 
@@ -13,9 +13,6 @@ CLL VLADL 0 100n
 VLH LH 0 0.915
 RLH LH VLADH 100
 CLH VLADH 0 100n
-
-* cascode bias current
-IBC IBC 0 0.5u
 
 * photocurrents: the spot leaves column 0 for column 1 on row 1
 ICOL0 COL0 0 PWL(0 {1.04*ispot} {tstep} {1.04*ispot} {tstep+tedge} {0.06*ispot})
@@ -31,14 +28,17 @@ CROW0 ROW0 0 0.15p
 CROW1 ROW1 0 0.15p
 CROW2 ROW2 0 0.15p
 
-* amplifier input loads
-CLX CX 0 0.25p
-CLY CY 0 0.25p
+* amplifiers, bias and converter as in the channel
+.include benches/blocks/core_load.inc
 
-XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC VDD 0 core
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC IBD VDD 0 core
 
 .control
 set noaskquit
+op
+let supply_v = v(vdd)
+set supply = "$&supply_v"
+setplot const
 let spots = vector(2)
 let spots[0] = 50e-9
 let spots[1] = 2e-9
@@ -50,6 +50,12 @@ let worst_slow = -1
 let k = 0
 while k < 2
   let ispot = spots[k]
+  * slow bias below the fast range
+  if ispot < 10e-9
+    alter VSPEED dc = 0
+  else
+    alter VSPEED dc = $supply
+  end
   let tstop = stops[k]
   let tmax = tstop / 3000
   alterparam ispot = $&ispot

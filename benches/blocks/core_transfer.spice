@@ -1,5 +1,5 @@
 Aggregation core transfer at single-pixel spots
-* cells: ladder agg3 core
+* cells: ladder agg3 core bias amp16 mux2 sar_dac comp
 
 * supply
 VDD VDD 0 {vdd}
@@ -11,9 +11,6 @@ CLL VLADL 0 100n
 VLH LH 0 0.915
 RLH LH VLADH 100
 CLH VLADH 0 100n
-
-* cascode bias current
-IBC IBC 0 0.5u
 
 * photocurrents
 ICOL0 COL0 0 0
@@ -29,14 +26,17 @@ CROW0 ROW0 0 0.15p
 CROW1 ROW1 0 0.15p
 CROW2 ROW2 0 0.15p
 
-* amplifier input loads
-CLX CX 0 0.25p
-CLY CY 0 0.25p
+* amplifiers, bias and converter as in the channel
+.include benches/blocks/core_load.inc
 
-XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC VDD 0 core
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC IBD VDD 0 core
 
 .control
 set noaskquit
+op
+let supply_v = v(vdd)
+set supply = "$&supply_v"
+setplot const
 let spots = vector(3)
 let spots[0] = 2e-9
 let spots[1] = 50e-9
@@ -45,6 +45,12 @@ let worst = 0
 let k = 0
 while k < 3
   let ispot = spots[k]
+  * slow bias below the fast range
+  if ispot < 10e-9
+    alter VSPEED dc = 0
+  else
+    alter VSPEED dc = $supply
+  end
   let c = 0
   while c < 3
     * the lit column (and row) gets I plus two background diodes, the others three background diodes
