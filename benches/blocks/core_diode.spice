@@ -1,7 +1,6 @@
 Active diode loop of the X summing mirror
 * cells: ladder agg3 core bias amp16 mux2 sar_dac comp
 
-
 * supply and ladder ends, each through 100 ohm and 100 nF
 VDD VDD 0 {vdd}
 VLL LL 0 0.885
