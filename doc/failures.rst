@@ -150,3 +150,9 @@ CI over its 30 minutes once the model, logic and flow testbenches came
    3. The power testbench ran the kit cells on into a slow slot after the fast ones. The slow kit-cell run is now a run of its own from reset, beside the fast one (power, tt: 505 s for the fast kit-cell run, 124 s for the slow one).
 
    Attempts that were not kept: the fast kit-cell run at reltol 3e-4 and 1e-3 lost the slot count again (Y code 0, and both codes 0), so it stays at 1e-4 and is the longest run of CI. One strobe a decision in the offset testbench moved the trip points by +0.6 to +1.25 mV at TOP, because the kick of the first strobe stays on the floating input, so the second strobe is kept. Removing the channel testbench's strobe breakpoints cut its time points by 16 % (13 568 to 11 356 over 60 us at tt, 500 nA) with no clear change of its time, because most of its steps are spent on the logic edges of every clock. Breakpoints over the first 12 ns of each strobe in place of 24 ns saved 5 % of the run but moved many codes by 1 LSB (conv_error_lsb 0.93 against 0.49 at tt, 500 nA), so the 24 ns window is kept. The fast kit-cell run at reltol 1e-3 with trtol 1 kept its codes (logic_uw 3.42 against 3.45 uW) but saved little time (437 s against about 500 s on a shared machine), so it was not taken, and reltol 1e-3 with chgtol 1e-16 lost the count again.
+
+Start-up testbench passed a dead channel
+   Both spots sat on the centre pixel, so every output's target was VREF, where the gain string holds a dead amplifier. With IBIAS at 0 the testbench read 49.8 us (fast) and 44.7 us (slow) at ff and met both rows (startup, ``signoff sim``, schematic core, a local copy of the deck). The fast spot is now on pixel (0,0) and the slow one on pixel (2,2), and ``post_startup.py`` computes each output's target from its spot (0.6972 V and 1.1028 V), checks the deck's currents against the spot and allows 10 mV. With IBIAS at 0 the outputs now end at 0.9043 V at ff (0.8999 V at tt), 0.2 V from their targets, and the post script fails. Alive, the channel starts up in 53.3 us (fast) and 265.4 us (slow) at ff, and 53.2 and 269.5 us at tt.
+
+Repeated time point in a written start-up record
+   The test records' time grid, joined from ``np.arange`` pieces in seconds, held one time twice, and ``post_startup.py`` refused the record because its time did not increase. The generator builds the grid in whole steps of microseconds.

@@ -5,6 +5,8 @@ import numpy as np
 BACKGROUND = 0.02
 LSB_PER_PITCH = 102.4
 MID_CODE = 128
+VREF = 0.9
+VOLTS_PER_PITCH = 0.24
 
 
 def pixel_map(lit, ispot):
@@ -41,6 +43,26 @@ def ideal_position(sums):
     if not total > 0:
         raise ValueError("an axis needs a positive total current")
     return float((sums[2] - sums[0]) / total)
+
+
+def ideal_output(sums):
+    """Amplifier output of an ideal channel for three sums (V).
+
+    The ladder taps lie 15 mV apart and the amplifier's gain to VREF is 16,
+    so the output moves 0.24 V a pitch from VREF.
+    """
+    return VREF + VOLTS_PER_PITCH * ideal_position(sums)
+
+
+def sums_agree(applied, planned, tolerance=0.01):
+    """Whether every applied sum lies within tolerance x the planned total of its plan."""
+    applied = np.asarray(applied, dtype=float)
+    planned = np.asarray(planned, dtype=float)
+    if applied.shape[-1:] != planned.shape or planned.ndim != 1:
+        raise ValueError("the applied and planned sums differ in number")
+    if not planned.sum() > 0:
+        raise ValueError("the plan needs a positive total current")
+    return bool(np.all(np.abs(applied - planned) <= tolerance * planned.sum()))
 
 
 def code_position(code):

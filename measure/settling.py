@@ -63,6 +63,13 @@ def time_in_band(time, value, t_start, width, final, tail_start):
     return float(crossing - t_start)
 
 
+def final_value(time, value, tail=0.1):
+    """Mean of value over the last `tail` share of the record."""
+    time, value = checked_record(time, value)
+    tail_start = time[-1] - tail * (time[-1] - time[0])
+    return float(value[time >= tail_start].mean())
+
+
 def startup_time(time, value, width, target, tolerance, tail=0.1):
     """Time from the record's start until value stays within width of its final value.
 
@@ -76,7 +83,7 @@ def startup_time(time, value, width, target, tolerance, tail=0.1):
 
     tail_start = time[-1] - tail * (time[-1] - time[0])
     tail_values = value[time >= tail_start]
-    final = tail_values.mean()
+    final = final_value(time, value, tail)
     if abs(final - target) > tolerance:
         raise SimulationOutputError(
             f"the output ends at {final:.4f} V, more than {tolerance * 1e3:.0f} mV "

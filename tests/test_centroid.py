@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from measure.centroid import (axis_sums, code_position, error_pct, ideal_position,
-                              pixel_map, worst)
+from measure.centroid import (axis_sums, code_position, error_pct, ideal_output,
+                              ideal_position, pixel_map, sums_agree, worst)
 
 
 def test_edge_pixel_reads_inward():
@@ -63,3 +63,28 @@ def test_bad_spots_fail():
         ideal_position(np.zeros(3))
     with pytest.raises(ValueError):
         ideal_position([1.0, 2.0])
+
+
+def test_corner_spots_sit_0_2_volts_from_vref():
+    columns, rows = axis_sums(pixel_map([(0, 0)], 50e-9))
+    assert ideal_output(columns) == pytest.approx(0.9 - 0.24 * 0.98 / 1.16, abs=1e-12)
+    assert ideal_output(rows) == pytest.approx(0.6972, abs=1e-4)
+    columns, rows = axis_sums(pixel_map([(2, 2)], 2e-9))
+    assert ideal_output(columns) == pytest.approx(1.1028, abs=1e-4)
+    assert ideal_output(axis_sums(pixel_map([(1, 1)], 1.0))[0]) == pytest.approx(0.9)
+
+
+def test_sums_agree_within_the_tolerance():
+    planned = [52e-9, 3e-9, 3e-9]
+    assert sums_agree(planned, planned)
+    assert sums_agree([[52.5e-9, 3e-9, 3e-9]] * 4, planned)
+    assert not sums_agree([52e-9, 3e-9, 3.7e-9], planned)
+    assert not sums_agree([3e-9, 52e-9, 3e-9], planned)
+    assert not sums_agree([3e-9, 3e-9, 52e-9], planned)
+
+
+def test_sums_agree_refuses_a_bad_plan():
+    with pytest.raises(ValueError):
+        sums_agree([1.0, 1.0], [1.0, 1.0, 1.0])
+    with pytest.raises(ValueError):
+        sums_agree([0.0, 0.0, 0.0], [0.0, 0.0, 0.0])

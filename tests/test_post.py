@@ -1,5 +1,6 @@
 """Post scripts on short written records, good and dead."""
 
+import math
 import os
 import shutil
 import subprocess
@@ -66,13 +67,28 @@ def test_settle_slow_record_missing_fails(tmp_path):
 def test_startup_known_answer(tmp_path):
     code, figures = post(tmp_path, "post_startup.py", "startup_good.dat", "startup.dat")
     assert code == 0
-    # 12 mV band around 0.9 V: tau ln 75
-    assert figures["fast_us"] == pytest.approx([21.59] * 2, rel=0.03)
-    assert figures["slow_us"] == pytest.approx([129.5] * 2, rel=0.03)
+    # 12 mV band around the corner spots' outputs: tau ln(final / 12 mV)
+    assert figures["fast_us"] == pytest.approx([5 * math.log(0.69724 / 0.012)] * 2, rel=0.03)
+    assert figures["slow_us"] == pytest.approx([30 * math.log(1.10276 / 0.012)] * 2, rel=0.03)
 
 
-def test_startup_stuck_fails(tmp_path):
-    code, figures = post(tmp_path, "post_startup.py", "startup_stuck.dat", "startup.dat")
+@pytest.mark.parametrize("case", ["startup_dead.dat", "startup_stuck.dat",
+                                  "startup_mirrored.dat", "startup_centred.dat",
+                                  "startup_garbled.dat"])
+def test_startup_dead_fails(tmp_path, case):
+    code, figures = post(tmp_path, "post_startup.py", case, "startup.dat")
+    assert code != 0
+    assert not figures
+
+
+def test_startup_slow_channel_dead_fails(tmp_path):
+    code, figures = post(tmp_path, "post_startup.py", "startup_slow_dead.dat", "startup.dat")
+    assert code != 0
+    assert "slow_us" not in figures
+
+
+def test_startup_missing_record_fails(tmp_path):
+    code, figures = post(tmp_path, "post_startup.py", {}, None)
     assert code != 0
     assert not figures
 

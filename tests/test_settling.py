@@ -88,6 +88,26 @@ def test_startup_known_answer():
     assert startup_time(time, value, 0.024, 1.14, 0.05) < startup_time(time, value, 0.012, 1.14, 0.05)
 
 
+def test_final_value_is_the_mean_of_the_tail():
+    from measure.settling import final_value
+    time = np.linspace(0, 100e-6, 1001)
+    value = np.where(time < 90e-6, 0.0, 1.0)
+    assert final_value(time, value) == pytest.approx(1.0)
+    assert final_value(time, value, tail=0.2) == pytest.approx(0.5, abs=0.01)
+    with pytest.raises(SimulationOutputError):
+        final_value(time[:5], value[:5])
+
+
+def test_startup_at_vref_fails_against_a_corner_target():
+    from measure.settling import startup_time
+    time = np.linspace(0, 100e-6, 10001)
+    dead = 0.9 * np.minimum(time / 10e-6, 1.0)
+    with pytest.raises(SimulationOutputError):
+        startup_time(time, dead, 0.012, 0.6972, 0.01)
+    with pytest.raises(SimulationOutputError):
+        startup_time(time, dead, 0.012, 1.1028, 0.01)
+
+
 def test_startup_away_from_target_fails():
     from measure.settling import startup_time
     time = np.linspace(0, 100e-6, 10001)

@@ -9,7 +9,8 @@ import numpy as np
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
 sys.path.insert(0, ROOT)
 
-from measure.centroid import ideal_position  # noqa: E402
+from measure.centroid import (VREF, axis_sums, ideal_output,  # noqa: E402
+                              ideal_position, pixel_map)
 from measure.conversion import ideal_code  # noqa: E402
 from tools.channel_spots import (CLOCK, EDGE, FIRST_SLOT, SLOT,  # noqa: E402
                                  schedule)
@@ -38,15 +39,40 @@ def settle_records(scale=1.0):
     return records
 
 
-def startup_record(final=0.9):
-    """Single-pole rises to `final`: fast tau 5 us, slow tau 30 us."""
-    time = np.arange(0, 1000e-6 + 1e-12, 0.5e-6)
+def startup_record(fast_final=None, slow_final=None, lit=((0, 0), (2, 2)), dead=()):
+    """Start-up of the two channels, fast at 50 nA and slow at 2 nA.
+
+    Each output rises as a single pole to the ideal output of its spot, fast
+    with tau 5 us and slow with 30 us, unless a final value is given. The
+    outputs of a channel named in `dead` follow VREF as it ramps over 10 us.
+    The grid is finer where the outputs move.
+    """
+    microseconds = np.concatenate([np.arange(0, 120) * 0.5, np.arange(30, 150) * 2.0,
+                                   np.arange(15, 51) * 20.0])
+    time = microseconds * 1e-6
+    channels = []
+    for name, pixel, ispot, final, tau in (("fast", lit[0], 50e-9, fast_final, 5e-6),
+                                           ("slow", lit[1], 2e-9, slow_final, 30e-6)):
+        columns, rows = axis_sums(pixel_map([pixel], ispot))
+        finals = [ideal_output(columns), ideal_output(rows)] if final is None else [final] * 2
+        if name in dead:
+            outputs = [VREF * np.minimum(time / 10e-6, 1.0)] * 2
+        else:
+            outputs = [level * (1 - np.exp(-time / tau)) for level in finals]
+        channels.append((outputs, list(columns) + list(rows)))
     rows = []
-    for now in time:
-        fast = final * (1 - np.exp(-now / 5e-6))
-        slow = final * (1 - np.exp(-now / 30e-6))
-        rows.append([now, fast, fast, slow, slow])
-    return ["time", "axf", "ayf", "axs", "ays"], rows
+    for index, now in enumerate(time):
+        row = [now]
+        for outputs, _ in channels:
+            row += [output[index] for output in outputs]
+        for _, currents in channels:
+            row += currents
+        rows.append(row)
+    header = ["time", "AXF", "AYF", "AXS", "AYS"]
+    for suffix in ("F", "S"):
+        header += [f"@ICOL{index}{suffix}[current]" for index in range(3)]
+        header += [f"@IROW{index}{suffix}[current]" for index in range(3)]
+    return header, rows
 
 
 def channel_record(offset_lsb=0):
@@ -111,7 +137,14 @@ def main():
         for name, record in settle_records(scale).items():
             write(f"settle_{name}_{case}.dat", *record)
     write("startup_good.dat", *startup_record())
-    write("startup_stuck.dat", *startup_record(final=1.257))
+    write("startup_dead.dat", *startup_record(dead=("fast", "slow")))
+    write("startup_slow_dead.dat", *startup_record(dead=("slow",)))
+    write("startup_stuck.dat", *startup_record(fast_final=1.257, slow_final=1.257))
+    mirrored = 2 * VREF - ideal_output(axis_sums(pixel_map([(0, 0)], 1.0))[0])
+    write("startup_mirrored.dat", *startup_record(fast_final=mirrored))
+    write("startup_centred.dat", *startup_record(lit=((1, 1), (1, 1))))
+    header, rows = startup_record()
+    write("startup_garbled.dat", header, rows[:40] + [rows[40][:9]] + rows[41:])
     header, rows = channel_record()
     write("channel_good.dat", header, rows)
     write("channel_two_spots.dat", header, [row for row in rows if row[0] < 80e-6])
