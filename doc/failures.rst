@@ -154,5 +154,11 @@ CI over its 30 minutes once the model, logic and flow testbenches came
 Start-up testbench passed a dead channel
    Both spots sat on the centre pixel, so every output's target was VREF, where the gain string holds a dead amplifier. With IBIAS at 0 the testbench read 49.8 us (fast) and 44.7 us (slow) at ff and met both rows (startup, ``signoff sim``, schematic core, a local copy of the deck). The fast spot is now on pixel (0,0) and the slow one on pixel (2,2), and ``post_startup.py`` computes each output's target from its spot (0.6972 V and 1.1028 V), checks the deck's currents against the spot and allows 10 mV. With IBIAS at 0 the outputs now end at 0.9043 V at ff (0.8999 V at tt), 0.2 V from their targets, and the post script fails. Alive, the channel starts up in 53.3 us (fast) and 265.4 us (slow) at ff, and 53.2 and 269.5 us at tt.
 
+Logic testbench blind to four controller outputs
+   The model reads only BP, so BN held at 0, PARK never asserted, CONV never asserted and a strobe on every clock each passed 1957 conversions with 0 failures. The testbench now checks every control output in the middle of each clock phase against the controller's slot timing, BN against the complement of BP while CONV is high, eight strobes inside each CONV window, PARK against BP, BN and TRK, and the instant at which the top-plate reset opens. Each of those controller faults now gives thousands of failures, and the clean controller none (logic, ``python3 benches/logic.py`` on copies).
+
+Padded phase names in the logic testbench's messages
+   A conditional between the string literals "high" and "low" is a bit vector as wide as the longer one, so Icarus printed "low" with a leading space. The phase name is assigned to a string in an if statement instead.
+
 Repeated time point in a written start-up record
    The test records' time grid, joined from ``np.arange`` pieces in seconds, held one time twice, and ``post_startup.py`` refused the record because its time did not increase. The generator builds the grid in whole steps of microseconds.

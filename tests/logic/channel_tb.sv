@@ -219,6 +219,133 @@ module channel_tb;
     last_y = code_y;
   end
 
+  // the controller's outputs inside the model
+  wire       trk       = channel.converter.trk;
+  wire       sel_x     = channel.converter.sel_x;
+  wire       sel_y     = channel.converter.sel_y;
+  wire       rst_top   = channel.converter.rst_top;
+  wire       park      = channel.converter.park;
+  wire       conv      = channel.converter.conv;
+  wire       strobe    = channel.converter.strobe;
+  wire [7:0] bp        = channel.converter.bp;
+  wire [7:0] bn        = channel.converter.bn;
+  wire       speed_int = channel.converter.speed_int;
+
+  int phases_checked = 0;
+  int windows_checked = 0;
+  int strobes = 0;
+
+  task automatic expect_level(input string name, input logic actual, input logic expected,
+                              input logic high);
+    string phase, place;
+    if (actual === expected) return;
+    if (high) phase = "high";
+    else phase = "low";
+    if (rst_n && running) place = $sformatf("clock %0d of slot %0d", slot_clock, slot);
+    else place = "reset";
+    fail($sformatf("%s is %b in a %s phase of %s, expected %b", name, actual, phase, place,
+                   expected));
+  endtask
+
+  // Check every control output in the middle of each clock phase, against the
+  // slot timing of the controller: track in clocks 0 to L-10, the top-plate
+  // reset open from the fall of clock L-10 to the fall of clock L-1, CONV one
+  // clock later, strobes on the high phases of clocks L-8 to L-1, and the park
+  // pulse on the high phase of clock L, where L is the slot's last clock.
+  task automatic check_controls(input logic high);
+    int   last;
+    logic tracking, reset_open, converting;
+
+    phases_checked++;
+    if (conv === 1'b1) begin
+      if (bn !== ~bp)
+        fail($sformatf("BN %h is not the complement of BP %h in clock %0d of slot %0d", bn, bp,
+                       slot_clock, slot));
+    end else if (bp !== 8'd0 || bn !== 8'd0) begin
+      fail($sformatf("BP %h and BN %h with CONV %b in clock %0d of slot %0d", bp, bn, conv,
+                     slot_clock, slot));
+    end
+
+    // reset levels, with the park held until the release is synchronised
+    if (!rst_n || !running) begin
+      expect_level("TRK", trk, 1'b0, high);
+      expect_level("SELX", sel_x, 1'b0, high);
+      expect_level("SELY", sel_y, 1'b0, high);
+      expect_level("RSTTOP", rst_top, 1'b1, high);
+      expect_level("CONV", conv, 1'b0, high);
+      expect_level("STROBE", strobe, 1'b0, high);
+      expect_level("PARK", park, !(rst_n && release_edges == 2 && !high), high);
+      strobes = 0;
+      return;
+    end
+
+    last       = slot_length(slot_fast) - 1;
+    tracking   = slot_clock <= last - 10;
+    reset_open = (slot_clock == last - 10 && !high) ||
+                 (slot_clock >= last - 9 && slot_clock <= last - 2) ||
+                 (slot_clock == last - 1 && high);
+    converting = (slot_clock == last - 9 && !high) ||
+                 (slot_clock >= last - 8 && slot_clock <= last - 2) ||
+                 (slot_clock == last - 1 && high);
+    expect_level("TRK", trk, tracking, high);
+    expect_level("SELX", sel_x, tracking && !slot_y, high);
+    expect_level("SELY", sel_y, tracking && slot_y, high);
+    expect_level("RSTTOP", rst_top, !reset_open, high);
+    expect_level("CONV", conv, converting, high);
+    expect_level("STROBE", strobe, high && slot_clock >= last - 8 && slot_clock <= last - 1,
+                 high);
+    expect_level("PARK", park, high && slot_clock == last, high);
+    expect_level("SPEEDI", speed_int, slot_fast, high);
+
+    // eight strobes in the window of each whole slot
+    if (slot_clock == last && !high) begin
+      windows_checked++;
+      if (strobes != 8)
+        fail($sformatf("%0d strobe pulses in slot %0d, expected 8", strobes, slot));
+      strobes = 0;
+    end
+  endtask
+
+  always begin
+    @(clk);
+    #(ClockPeriod / 4.0);
+    check_controls(clk);
+  end
+
+  // every strobe inside CONV
+  always @(posedge strobe) begin
+    strobes++;
+    if (conv !== 1'b1 || clk !== 1'b1)
+      fail($sformatf("STROBE rose with CONV %b and CLK %b in clock %0d of slot %0d", conv, clk,
+                     slot_clock, slot));
+  end
+
+  // the park only after the trial is removed, and released before each track
+  always @(posedge park) begin
+    if (rst_n && running && (bp !== 8'd0 || bn !== 8'd0 || conv !== 1'b0))
+      fail($sformatf("PARK rose with BP %h, BN %h and CONV %b in slot %0d", bp, bn, conv, slot));
+  end
+
+  always @(posedge trk) begin
+    if (park !== 1'b0)
+      fail($sformatf("TRK rose with PARK %b in slot %0d", park, slot));
+  end
+
+  // Sample as the top-plate reset opens: in the low phase of clock L-10, half
+  // a clock before the track ends, with the slot's own axis on the mux.
+  always @(negedge rst_top) begin
+    if (rst_n && running &&
+        (slot_clock != slot_length(slot_fast) - 11 || clk !== 1'b0 || trk !== 1'b1 ||
+         sel_x !== !slot_y || sel_y !== slot_y))
+      fail($sformatf("RSTTOP opened in clock %0d of slot %0d with CLK %b, TRK %b, SELX %b, SELY %b",
+                     slot_clock, slot, clk, trk, sel_x, sel_y));
+  end
+
+  always @(negedge trk) begin
+    if (rst_n && running && rst_top !== 1'b0)
+      fail($sformatf("TRK fell with RSTTOP %b in slot %0d", rst_top, slot));
+  end
+
   // stimulus
   int seed = 1;
 
@@ -321,6 +448,9 @@ module channel_tb;
                      resets, speed_changes));
     if (order_checks < 100)
       fail($sformatf("only %0d codes were settled enough to compare with the spot", order_checks));
+    if (windows_checked < checked - resets)
+      fail($sformatf("only %0d strobe windows checked for %0d conversions", windows_checked,
+                     checked));
 
     $display("channel_tb: conversions fast X %0d, fast Y %0d, slow X %0d, slow Y %0d",
              conversions[1][0], conversions[1][1], conversions[0][0], conversions[0][1]);
@@ -329,6 +459,8 @@ module channel_tb;
     $display("channel_tb: %0d resets, %0d mode changes, %0d first codes unflagged", resets,
              speed_changes, unflagged);
     $display("channel_tb: %0d settled codes compared with the spot", order_checks);
+    $display("channel_tb: control outputs checked in %0d clock phases, %0d strobe windows",
+             phases_checked, windows_checked);
     $display("failures = %0d", failures);
     $display("checked = %0d", checked);
     $finish;
