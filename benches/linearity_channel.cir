@@ -2,8 +2,8 @@
 * The fast X axis of the channel, held in its track phase as in the settle
 * testbench, so its amplifier carries the DAC as a static load. The AC runs
 * give the model its parameters as in the model testbench, and .noise gives
-* the loop noise at CX for a centred spot at 50 and 500 nA, an estimate: the
-* sampled noise of the clocked channel is not simulated.
+* the noise at CX and at the amplifier output AX for a centred spot at 50 and
+* 500 nA, an estimate: the sampled noise of the clocked channel is not simulated.
 
 * supply and references, each through 100 ohm and 100 nF
 VDD VDD 0 {vdd}
@@ -65,6 +65,8 @@ echo "op_v_ax = $&v(ax)"
 echo "op_v_ladl = $&v(vladl)"
 echo "op_v_ladh = $&v(vladh)"
 echo "op_v_ref = $&v(vref)"
+echo "op_v_refp = $&v(vrefp)"
+echo "op_v_refn = $&v(vrefn)"
 
 * network output impedance and the amplifier's closed-loop gain, fast bias
 alter IOUT acmag = 1
@@ -77,6 +79,17 @@ let minus_re = real(v(xfx.xampx.inn))
 let minus_im = imag(v(xfx.xampx.inn))
 wrdata model_out.dat out_re out_im amp_re amp_im minus_re minus_im
 
+* the same with the slow amplifier bias
+alter VSPEEDI dc = 0
+ac dec 10 100 100meg
+let out_re = real(v(cx))
+let out_im = imag(v(cx))
+let amp_re = real(v(ax))
+let amp_im = imag(v(ax))
+let minus_re = real(v(xfx.xampx.inn))
+let minus_im = imag(v(xfx.xampx.inn))
+wrdata model_slow.dat out_re out_im amp_re amp_im minus_re minus_im
+alter VSPEEDI dc = $supply
 alter IOUT acmag = 0
 
 * tail impedance of the lit column and its transfer to the network output
@@ -89,18 +102,24 @@ let cx_im = imag(v(cx))
 wrdata model_tail.dat tail_re tail_im cx_re cx_im
 alter ITAIL acmag = 0
 
-* loop noise at CX, centred spot, 100 Hz to 100 MHz
+* noise at CX and at the amplifier output AX, centred spot, 100 Hz to 100 MHz
 * Each noise run leaves its integrated noise as the current plot.
 alter ICOL0 dc = 3n
 alter ICOL1 dc = 52n
 noise v(cx) VLADL dec 10 100 100meg
 let loop_noise_50n_v = onoise_total
 print loop_noise_50n_v
+noise v(ax) VLADL dec 10 100 100meg
+let amp_noise_50n_v = onoise_total
+print amp_noise_50n_v
 alter ICOL0 dc = 30n
 alter ICOL1 dc = 520n
 alter ICOL2 dc = 30n
 noise v(cx) VLADL dec 10 100 100meg
 let loop_noise_500n_v = onoise_total
 print loop_noise_500n_v
+noise v(ax) VLADL dec 10 100 100meg
+let amp_noise_500n_v = onoise_total
+print amp_noise_500n_v
 .endc
 .end

@@ -7,7 +7,9 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import model_runs  # noqa: E402
 from measure.counts import CountError, read_counts  # noqa: E402
 
 CONTROLLER = os.path.join(ROOT, "rtl", "sar_ctrl.sv")
@@ -17,8 +19,15 @@ TESTS = os.path.join(ROOT, "tests", "logic")
 # Silence the comparator and the loop, so that every code is the ideal quantisation
 # of v_sampled. The model integrates at half a clock here, which keeps the run near
 # half a minute; its settling is judged by the model bench, not by this one.
-MODEL_ARGS = ["+comp_offset_v=0", "+comp_noise_v=0", "+loop_noise_v=0", "+seed=1",
-              "+step_ns=312.5"]
+QUIET = {"comp_offset_v": 0.0, "comp_noise_v": 0.0, "loop_noise_v": 0.0, "seed": 1,
+         "step_ns": 312.5}
+
+
+def model_arguments(folder):
+    """Plusargs of the model at tt with the nominal DAC, whose weights go into folder."""
+    weights = os.path.join(folder, "dac_weights_nominal.txt")
+    model_runs.write_weights(weights, model_runs.NOMINAL_WEIGHTS)
+    return model_runs.plusargs(dict(model_runs.TYPICAL, **QUIET)) + [f"+dac_weights={weights}"]
 
 
 class BenchError(RuntimeError):
@@ -60,7 +69,7 @@ def main():
     try:
         channel = simulate("channel_tb",
                            [os.path.join(TESTS, "channel_tb.sv"), MODEL, CONTROLLER],
-                           MODEL_ARGS, folder)
+                           model_arguments(folder), folder)
         echo(channel, ["failures", "checked"])
         channel_counts = read_counts(channel, ["failures", "checked"])
 

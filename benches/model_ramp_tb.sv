@@ -23,9 +23,9 @@ module model_ramp_tb;
   // read the ramp
   initial begin
     string path;
-    start_v = real_plusarg("start_v", 0.59);
-    stop_v  = real_plusarg("stop_v", 1.21);
-    span_ns = real_plusarg("span_us", 1000.0) * 1e3;
+    start_v = real_plusarg("start_v");
+    stop_v  = real_plusarg("stop_v");
+    span_ns = real_plusarg("span_us") * 1e3;
     v_ramp  = start_v;
     if (!$value$plusargs("codes=%s", path)) begin
       $display("model_ramp_tb: no +codes= file");

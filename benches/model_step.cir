@@ -65,6 +65,8 @@ echo "op_v_ax = $&v(ax)"
 echo "op_v_ladl = $&v(vladl)"
 echo "op_v_ladh = $&v(vladh)"
 echo "op_v_ref = $&v(vref)"
+echo "op_v_refp = $&v(vrefp)"
+echo "op_v_refn = $&v(vrefn)"
 
 * network output impedance and the amplifier's closed-loop gain, fast bias
 alter IOUT acmag = 1

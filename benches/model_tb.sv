@@ -59,9 +59,8 @@ module model_tb;
       $display("model_tb: %s holds no rows", path);
       $fatal(1);
     end
-    stop_ns   = real_plusarg("stop_us", 100.0) * 1e3;
-    record_ns = real_plusarg("record_ns", 20.0);
-    speed     = integer_plusarg("speed", 1);
+    stop_ns   = real_plusarg("stop_us") * 1e3;
+    record_ns = real_plusarg("record_ns");
     apply(0.0);
   end
 

@@ -100,3 +100,23 @@ def swinging_spot(position, ispot, background=0.02):
     columns += [max(-position, 0.0), 1.0 - abs(position), max(position, 0.0)]
     rows = np.array([3 * background, 1.0 + 2 * background, 3 * background])
     return list(ispot * columns) + list(ispot * rows)
+
+
+def sampled_noise_rms(clean, noisy, least=100):
+    """Rms difference between the held inputs of a noisy run and a noiseless one.
+
+    Each record is a sequence of (sample time, held input) of one axis. Both
+    must hold the same sample times, at least least of them; a record that
+    differs in length or timing, or holds a value that is not finite, raises.
+    """
+    clean = np.asarray(clean, dtype=float)
+    noisy = np.asarray(noisy, dtype=float)
+    if clean.ndim != 2 or clean.shape != noisy.shape or clean.shape[1] != 2:
+        raise SimulationOutputError("the noisy and noiseless runs differ in their samples")
+    if clean.shape[0] < least:
+        raise SimulationOutputError(f"{clean.shape[0]} samples, fewer than {least}")
+    if not (np.all(np.isfinite(clean)) and np.all(np.isfinite(noisy))):
+        raise SimulationOutputError("a held input is not finite")
+    if np.any(np.abs(clean[:, 0] - noisy[:, 0]) > 1e-9):
+        raise SimulationOutputError("the noisy and noiseless runs sampled at different times")
+    return float(np.sqrt(np.mean((noisy[:, 1] - clean[:, 1]) ** 2)))

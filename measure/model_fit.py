@@ -60,8 +60,8 @@ def network_response(freq, feedback, params, currents, taps, v, ut):
     Returns the output admittance (A/V at CX), the transfer from a current
     injected into tail 0 to CX (V/A) and tail 0's own impedance (V/A), each
     an array over freq. params holds kappa, source_slope, c_out, c_input,
-    c_tail, c_gate and c_mirror as in the model; feedback is the amplifier's
-    minus input over CX, which bootstraps C_in.
+    c_tail, c_gate, c_mirror and c_drain as in the model; feedback is the
+    amplifier's minus input over CX, which bootstraps C_in.
     """
     s = 2j * np.pi * np.asarray(freq, dtype=float)[:, None]
     feedback = np.asarray(feedback, dtype=complex)[:, None]
@@ -70,18 +70,41 @@ def network_response(freq, feedback, params, currents, taps, v, ut):
     plus, minus = pair_split(kappa, currents, taps, v, ut)
     mirror_tau = params["c_mirror"] * ut / plus.sum()
 
+    # each device current passes its cascode, whose source node lags it by C_d UT / i
+    plus_lag = 1.0 / (1.0 + s * params["c_drain"] * ut / plus)
+    minus_lag = 1.0 / (1.0 + s * params["c_drain"] * ut / minus)
+
     # tail n: (s C_t + I_n / n UT) dv_s = kappa i_minus / UT dv + injection
     tail = s * params["c_tail"] + currents / (slope * ut)
     gate = kappa * minus / ut + 0.0 * s
 
     # output: every tail's change reaches CX through the mirror, the minus device and C_gs
-    through = plus / (slope * ut) / (1.0 + s * mirror_tau) - minus / (slope * ut) - s * params["c_gate"]
+    through = (plus / (slope * ut) / (1.0 + s * mirror_tau) * plus_lag
+               - minus / (slope * ut) * minus_lag - s * params["c_gate"])
     admittance = (s * params["c_out"] + s * params["c_input"] * (1.0 - feedback)
-                  + np.sum(kappa * minus / ut) + np.sum(through * gate / tail, axis=1)[:, None])
+                  + np.sum(kappa * minus / ut * minus_lag, axis=1)[:, None]
+                  + np.sum(through * gate / tail, axis=1)[:, None])
     admittance = admittance[:, 0]
     transfer = -through[:, 0] / tail[:, 0] / admittance
     impedance = (1.0 + gate[:, 0] * transfer) / tail[:, 0]
     return admittance, transfer, impedance
+
+
+def relative_rms_pct(model, measured):
+    """Rms over every point of |model - measured| / |measured|, in %.
+
+    Both are complex arrays of one shape. An empty, misshapen or non-finite
+    record, or a measured point at zero, raises.
+    """
+    model = np.asarray(model, dtype=complex)
+    measured = np.asarray(measured, dtype=complex)
+    if model.shape != measured.shape or model.size == 0:
+        raise SimulationOutputError("the model and the measured response differ in length")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
+        raise SimulationOutputError("a response holds a value that is not finite")
+    if np.any(measured == 0):
+        raise SimulationOutputError("a measured response passes through zero")
+    return float(100.0 * np.sqrt(np.mean(np.abs((model - measured) / measured) ** 2)))
 
 
 def tail_capacitance(freq, impedance, low=1e7, high=1e8):
@@ -104,7 +127,7 @@ def source_slope_from_dc(impedance_dc, kappa, currents, taps, v, ut, low=0.7, hi
     """Source slope factor n_s (i ~ exp(-v_s / n_s UT)) that gives tail 0 its DC impedance."""
     def dc_impedance(slope):
         params = {"kappa": kappa, "source_slope": slope, "c_out": 0.0, "c_input": 0.0,
-                  "c_tail": 0.0, "c_gate": 0.0, "c_mirror": 0.0}
+                  "c_tail": 0.0, "c_gate": 0.0, "c_mirror": 0.0, "c_drain": 0.0}
         return abs(network_response([0.0], [1.0], params, currents, taps, v, ut)[2][0])
 
     if not dc_impedance(low) < impedance_dc < dc_impedance(high):
@@ -122,13 +145,13 @@ def source_slope_from_dc(impedance_dc, kappa, currents, taps, v, ut, low=0.7, hi
 
 def fit_network(freq, out_impedance, feedback, tail_transfer, fixed, currents, taps, v,
                 ut, band=(1e4, 2e6)):
-    """C_out, C_in, C_mirror and C_gs that fit the model to the transistors' network.
+    """C_out, C_in, C_mirror, C_gs and C_d that fit the model to the transistors' network.
 
     fixed holds kappa, source_slope and c_tail. Over the band, the output
     impedance and the tail-to-output transfer are fitted in relative error:
-    C_mirror and C_gs on a grid refined twice, and for each pair C_out and
-    C_in by linear least squares. Returns the parameters and the rms
-    relative error of the fit.
+    C_mirror, C_gs and C_d on a grid refined three times, and for each trio
+    C_out and C_in by linear least squares. Returns the parameters and the
+    fit's rms relative error in %.
     """
     freq = np.asarray(freq, dtype=float)
     inside = (freq >= band[0]) & (freq <= band[1])
@@ -138,13 +161,14 @@ def fit_network(freq, out_impedance, feedback, tail_transfer, fixed, currents, t
     target = 1.0 / np.asarray(out_impedance, dtype=complex)[inside]
     feedback = np.asarray(feedback, dtype=complex)[inside]
     transfer = np.asarray(tail_transfer, dtype=complex)[inside]
+    measured = np.concatenate([target, transfer])
     s = 2j * np.pi * freq
     scale = np.abs(target)
     basis = np.column_stack([s, s * (1.0 - feedback)]) / scale[:, None]
     stacked = np.vstack([basis.real, basis.imag])
 
-    def trial(mirror, gate):
-        params = dict(fixed, c_out=0.0, c_input=0.0, c_mirror=mirror, c_gate=gate)
+    def trial(mirror, gate, drain):
+        params = dict(fixed, c_out=0.0, c_input=0.0, c_mirror=mirror, c_gate=gate, c_drain=drain)
         rest = network_response(freq, feedback, params, currents, taps, v, ut)[0]
         wanted = (target - rest) / scale
         solution = np.linalg.lstsq(stacked, np.concatenate([wanted.real, wanted.imag]),
@@ -152,19 +176,21 @@ def fit_network(freq, out_impedance, feedback, tail_transfer, fixed, currents, t
         params.update(c_out=solution[0], c_input=solution[1])
         admittance, model_transfer, _ = network_response(freq, feedback, params, currents, taps,
                                                          v, ut)
-        error = np.concatenate([(admittance - target) / target,
-                                (model_transfer - transfer) / transfer])
-        return float(np.sqrt(np.mean(np.abs(error) ** 2))), params
+        return relative_rms_pct(np.concatenate([admittance, model_transfer]), measured), params
 
     mirrors = np.logspace(-13, -11, 21)
     gates = np.linspace(0.0, 0.2e-12, 11)
-    for _ in range(3):
-        results = [(trial(mirror, gate), mirror, gate) for mirror in mirrors for gate in gates]
-        (error, params), mirror, gate = min(results, key=lambda item: item[0][0])
+    drains = np.linspace(0.0, 0.3e-12, 16)
+    for _ in range(4):
+        results = [(trial(mirror, gate, drain), mirror, gate, drain)
+                   for mirror in mirrors for gate in gates for drain in drains]
+        (error, params), mirror, gate, drain = min(results, key=lambda item: item[0][0])
         mirror_step = mirrors[1] / mirrors[0]
         gate_step = gates[1] - gates[0]
-        mirrors = mirror * mirror_step ** np.linspace(-1.0, 1.0, 11)
-        gates = np.clip(gate + gate_step * np.linspace(-1.0, 1.0, 11), 0.0, None)
+        drain_step = drains[1] - drains[0]
+        mirrors = mirror * mirror_step ** np.linspace(-1.0, 1.0, 7)
+        gates = np.clip(gate + gate_step * np.linspace(-1.0, 1.0, 7), 0.0, None)
+        drains = np.clip(drain + drain_step * np.linspace(-1.0, 1.0, 7), 0.0, None)
     if not (params["c_out"] > 0 and params["c_input"] >= 0):
         raise SimulationOutputError("the network fit gave a negative capacitance")
     return params, error
@@ -209,26 +235,3 @@ def amplifier_from_response(freq, output, feedback):
 def amplifier_offset(v_in, v_out, vref, a0, ratio):
     """Input offset of the amplifier from its operating point."""
     return (v_out - vref) * (1.0 + a0 / ratio) / a0 - (v_in - vref)
-
-
-def loop_noise_scale(params, amplifier, currents, taps, v, ut):
-    """Factor on loop_noise_v that gives the model's own loop the wanted rms at CX.
-
-    The model sizes its noise current as if CX were a first-order node of
-    conductance g (its minus devices) and capacitance C_out + C_in, whose
-    rms is sqrt(S / 4 g C). Its loop, with the mirror pole and the
-    amplifier, peaks above that, so the rms it holds is S times the integral
-    of |Z_out|^2. amplifier holds a0, ratio and gbw_hz of its one-pole
-    amplifier.
-    """
-    freq = np.logspace(1, 10, 2000)
-    a0, ratio = amplifier["a0"], amplifier["ratio"]
-    pole = 2.0 * np.pi * amplifier["gbw_hz"] / a0
-    feedback = (a0 / ratio) / (1.0 + a0 / ratio + 2j * np.pi * freq / pole)
-    admittance = network_response(freq, feedback, params, currents, taps, v, ut)[0]
-    density = np.abs(1.0 / admittance) ** 2
-    variance = np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(freq))
-    _, minus = pair_split(params["kappa"], currents, taps, v, ut)
-    conductance = params["kappa"] * minus.sum() / ut
-    first_order = 1.0 / (4.0 * conductance * (params["c_out"] + params["c_input"]))
-    return float(np.sqrt(first_order / variance))

@@ -16,35 +16,58 @@ def checked_record(time, value):
     return time, value
 
 
-def settling_time(time, value, t_step, expected, band=0.02, tail=0.1, tolerance=0.25):
-    """Time from t_step until value stays within band x step of its final value.
+def step_levels(time, value, t_step, expected, tail=0.1, tolerance=0.25):
+    """Level before t_step, final level and the tail's start of a checked step.
 
     The final value is the mean over the last `tail` share of the record after
     t_step, and the step is measured from the value just before t_step. A step
     whose sign differs from `expected` or whose size is more than `tolerance`
-    of it away, a record that is still outside the band within that tail, or
-    one that does not reach past t_step is undecided and raises.
+    of it away, a record that still moves in that tail, or one that does not
+    reach past t_step raises.
     """
     time, value = checked_record(time, value)
     if not time[0] < t_step < time[-1]:
         raise SimulationOutputError("the step lies outside the record")
-
-    before = np.interp(t_step, time, value)
-    after = time >= t_step
-    tail_start = time[-1] - tail * (time[-1] - t_step)
-    final = value[time >= tail_start].mean()
-    step = final - before
     if not expected:
         raise ValueError("the expected step must not be zero")
+
+    before = np.interp(t_step, time, value)
+    tail_start = time[-1] - tail * (time[-1] - t_step)
+    tail_values = value[time >= tail_start]
+    final = tail_values.mean()
+    step = final - before
     if step * expected <= 0 or abs(step - expected) > tolerance * abs(expected):
         raise SimulationOutputError(
             f"the output stepped by {step * 1e3:+.3f} mV, expected {expected * 1e3:+.1f} mV")
-
-    tail_values = value[time >= tail_start]
-    if np.ptp(tail_values) > 0.5 * band * abs(step):
+    if np.ptp(tail_values) > 0.01 * abs(step):
         raise SimulationOutputError("the output still moves at the end of the record")
+    return before, final, tail_start
 
-    return time_in_band(time, value, t_step, band * abs(step), final, tail_start)
+
+def settling_time(time, value, t_step, expected, band=0.02, tail=0.1, tolerance=0.25):
+    """Time from t_step until value stays within band x step of its final value.
+
+    The step is checked as step_levels does, and a record still outside the
+    band within its tail raises.
+    """
+    time, value = checked_record(time, value)
+    before, final, tail_start = step_levels(time, value, t_step, expected, tail, tolerance)
+    if np.ptp(value[time >= tail_start]) > 0.5 * band * abs(final - before):
+        raise SimulationOutputError("the output still moves at the end of the record")
+    return time_in_band(time, value, t_step, band * abs(final - before), final, tail_start)
+
+
+def overshoot(time, value, t_step, expected, tail=0.1, tolerance=0.25):
+    """How far value passes its final level after t_step, in the step's direction.
+
+    The step is checked as step_levels does. A response that never passes
+    its final level gives zero; a falling step's undershoot counts as
+    positive.
+    """
+    time, value = checked_record(time, value)
+    _, final, _ = step_levels(time, value, t_step, expected, tail, tolerance)
+    after = value[time > t_step]
+    return float(max(0.0, np.max(np.sign(expected) * (after - final))))
 
 
 def time_in_band(time, value, t_start, width, final, tail_start):

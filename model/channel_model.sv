@@ -2,17 +2,19 @@
 
 `timescale 1ns / 1ps
 
-// Plusargs with a default
-function automatic real real_plusarg(input string name, input real fallback);
+// Required plusargs
+// Every parameter must be given. A missing one stops the run, so that no
+// caller converts with a value that it did not choose.
+function automatic real real_plusarg(input string name);
   real value;
-  if ($value$plusargs({name, "=%f"}, value)) return value;
-  return fallback;
+  if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "channel_model: no +%s= given", name);
+  return value;
 endfunction
 
-function automatic integer integer_plusarg(input string name, input integer fallback);
+function automatic integer integer_plusarg(input string name);
   integer value;
-  if ($value$plusargs({name, "=%d"}, value)) return value;
-  return fallback;
+  if (!$value$plusargs({name, "=%d"}, value)) $fatal(1, "channel_model: no +%s= given", name);
+  return value;
 endfunction
 
 // Relaxation of a subthreshold node
@@ -46,7 +48,7 @@ module centroid_axis #(
   // current of a pair device at the mid tap with its source at 0 V (scale only)
   localparam real IReference = 1e-9;
 
-  real kappa, source_slope, c_out, c_tail, c_gate, c_mirror, vref, ut;
+  real kappa, source_slope, c_out, c_tail, c_gate, c_mirror, c_drain, vref, ut;
   real tap[0:2];
   real plus_weight[0:2];
   real a0, ratio, gbw_fast, gbw_slow, amp_offset, slew, c_input;
@@ -57,6 +59,8 @@ module centroid_axis #(
   // Each tail node v_s is carried as exp(-v_s / n_s UT), the pair current per
   // unit of gate drive, which saves a logarithm and an exponential a step.
   real source_factor[0:2];
+  real i_drain_plus[0:2];   // plus cascode currents into the mirror
+  real i_drain_minus[0:2];  // minus cascode currents out of CX
   real i_mirror;        // summing mirror output current
   real v_cx;            // network output (CX)
   real v_ax;            // amplifier output (AX)
@@ -73,26 +77,27 @@ module centroid_axis #(
 
   // read the parameters
   initial begin
-    kappa      = real_plusarg("kappa", 0.696);
-    c_out      = real_plusarg("c_out_f", 0.741e-12);
-    c_tail     = real_plusarg("c_tail_f", 0.411e-12);
-    source_slope = real_plusarg("source_slope", 1.167);
-    c_gate     = real_plusarg("c_gate_f", 0.044e-12);
-    c_mirror   = real_plusarg("c_mirror_f", 1.213e-12);
-    tap[0]     = real_plusarg("tap_low_v", 0.885);
-    tap[1]     = real_plusarg("tap_mid_v", 0.900);
-    tap[2]     = real_plusarg("tap_high_v", 0.915);
-    vref       = real_plusarg("vref_v", 0.900);
-    ut         = Boltzmann * (real_plusarg("temp_c", 27.0) + 273.15) / Charge;
-    a0         = real_plusarg("amp_a0", 43400.0);
-    ratio      = real_plusarg("amp_ratio", 15.99);
-    gbw_fast   = real_plusarg("amp_gbw_fast_hz", 12.2e6);
-    gbw_slow   = real_plusarg("amp_gbw_slow_hz", 2.9e6);
-    amp_offset = real_plusarg("amp_offset_v", 0.03e-3);
-    slew       = real_plusarg("amp_slew_v_per_us", 5.0) * 1e6;
-    c_input    = real_plusarg("amp_c_in_f", 0.242e-12);
-    loop_noise = real_plusarg("loop_noise_v", 0.0);
-    seed       = 2 * integer_plusarg("seed", 1) + Stream;
+    kappa      = real_plusarg("kappa");
+    c_out      = real_plusarg("c_out_f");
+    c_tail     = real_plusarg("c_tail_f");
+    source_slope = real_plusarg("source_slope");
+    c_gate     = real_plusarg("c_gate_f");
+    c_mirror   = real_plusarg("c_mirror_f");
+    c_drain    = real_plusarg("c_drain_f");
+    tap[0]     = real_plusarg("tap_low_v");
+    tap[1]     = real_plusarg("tap_mid_v");
+    tap[2]     = real_plusarg("tap_high_v");
+    vref       = real_plusarg("vref_v");
+    ut         = Boltzmann * (real_plusarg("temp_c") + 273.15) / Charge;
+    a0         = real_plusarg("amp_a0");
+    ratio      = real_plusarg("amp_ratio");
+    gbw_fast   = real_plusarg("amp_gbw_fast_hz");
+    gbw_slow   = real_plusarg("amp_gbw_slow_hz");
+    amp_offset = real_plusarg("amp_offset_v");
+    slew       = real_plusarg("amp_slew_v_per_us") * 1e6;
+    c_input    = real_plusarg("amp_c_in_f");
+    loop_noise = real_plusarg("loop_noise_v");
+    seed       = 2 * integer_plusarg("seed") + Stream;
     for (int n = 0; n < 3; n++) plus_weight[n] = $exp(kappa * (tap[n] - vref) / ut);
   end
 
@@ -126,7 +131,9 @@ module centroid_axis #(
     for (int n = 0; n < 3; n++) begin
       source_factor[n] = ((i_tail[n] > 1e-18) ? i_tail[n] : 1e-18)
                        / (IReference * (plus_weight[n] + minus_weight));
-      i_plus += i_tail[n] * plus_weight[n] / (plus_weight[n] + minus_weight);
+      i_drain_plus[n]  = i_tail[n] * plus_weight[n] / (plus_weight[n] + minus_weight);
+      i_drain_minus[n] = i_tail[n] * minus_weight / (plus_weight[n] + minus_weight);
+      i_plus += i_drain_plus[n];
     end
     i_mirror = i_plus;
     v_ax = vref + a0 * (v_cx + amp_offset - vref) / (1.0 + a0 / ratio);
@@ -135,12 +142,13 @@ module centroid_axis #(
 
   // Advance the network by dt
   // Each node is stepped with the newest values of the nodes before it (tails,
-  // mirror, output), which keeps the loop's delay within the step small.
+  // drains, mirror, output), which keeps the loop's delay within the step small.
   task automatic network_step(input real dt);
     real minus_weight, drive, i_pair, i_plus, i_minus, c_node, g_out, i_net, decay, sigma;
-    real tail_change;
+    real tail_change, device_plus, device_minus, device_minus_sum;
     i_plus  = 0.0;
     i_minus = 0.0;
+    device_minus_sum = 0.0;
     tail_change = 0.0;
     minus_weight = $exp(kappa * (v_cx - vref) / ut);
     for (int n = 0; n < 3; n++) begin
@@ -152,8 +160,20 @@ module centroid_axis #(
       source_factor[n] = i_pair / drive;
 
       // pair currents: the tail sum splits by tanh(kappa (v_n - v) / 2 UT)
-      i_plus  += i_pair * plus_weight[n] / (plus_weight[n] + minus_weight);
-      i_minus += i_pair * minus_weight / (plus_weight[n] + minus_weight);
+      device_plus  = i_pair * plus_weight[n] / (plus_weight[n] + minus_weight);
+      device_minus = i_pair * minus_weight / (plus_weight[n] + minus_weight);
+      device_minus_sum += device_minus;
+
+      // drain nodes: C_d dv_d/dt = i_cascode - i_device, at the cascode's source slope
+      if (c_drain > 0.0) begin
+        i_drain_plus[n]  = subthreshold_relax(i_drain_plus[n], device_plus, c_drain * ut, dt);
+        i_drain_minus[n] = subthreshold_relax(i_drain_minus[n], device_minus, c_drain * ut, dt);
+      end else begin
+        i_drain_plus[n]  = device_plus;
+        i_drain_minus[n] = device_minus;
+      end
+      i_plus  += i_drain_plus[n];
+      i_minus += i_drain_minus[n];
     end
 
     // summing mirror: C_m dv_m/dt = i_mirror - i_plus, at the mirror's own slope
@@ -161,6 +181,8 @@ module centroid_axis #(
 
     // Output node:
     //   C_out dv/dt = i_mirror - i_minus + noise - C_in de/dt + C_gs sum dv_s/dt
+    // i_minus is what the minus cascodes deliver, and g the minus devices' own
+    // conductance.
     // C_in is the amplifier's input pair, driven by its error
     // e = v - VREF - (v_ax - VREF) / ratio, so the amplifier bootstraps it below
     // its bandwidth. C_gs couples each tail into CX through its minus device,
@@ -169,7 +191,7 @@ module centroid_axis #(
     // step. The noise current is white over the step and sized so that this
     // node, taken as first order, holds loop_noise rms.
     c_node = c_out + c_input;
-    g_out  = kappa * i_minus / ut;
+    g_out  = kappa * device_minus_sum / ut;
     decay  = $exp(-g_out * dt / c_node);
     i_net  = i_mirror - i_minus;
     if (loop_noise > 0.0) begin
@@ -227,30 +249,27 @@ module sar_converter (
   initial begin
     string path;
     integer file, count;
-    vref        = real_plusarg("vref_v", 0.900);
-    vrefp       = real_plusarg("vrefp_v", 1.200);
-    vrefn       = real_plusarg("vrefn_v", 0.600);
-    top_share   = real_plusarg("top_share", 0.949);
-    comp_offset = real_plusarg("comp_offset_v", 0.0);
-    comp_noise  = real_plusarg("comp_noise_v", 0.0);
-    seed        = 2 * integer_plusarg("seed", 1) + 7919;
-    for (int k = 0; k < 8; k++) weight[k] = 2.0 ** (7 - k);
-    weight[8] = 1.0;
-    if ($value$plusargs("dac_weights=%s", path)) begin
-      file = $fopen(path, "r");
-      if (file == 0) begin
-        $display("channel_model: cannot open DAC weights %s", path);
+    vref        = real_plusarg("vref_v");
+    vrefp       = real_plusarg("vrefp_v");
+    vrefn       = real_plusarg("vrefn_v");
+    top_share   = real_plusarg("top_share");
+    comp_offset = real_plusarg("comp_offset_v");
+    comp_noise  = real_plusarg("comp_noise_v");
+    seed        = 2 * integer_plusarg("seed") + 7919;
+    if (!$value$plusargs("dac_weights=%s", path)) $fatal(1, "channel_model: no +dac_weights= given");
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("channel_model: cannot open DAC weights %s", path);
+      $fatal(1);
+    end
+    for (int k = 0; k < 9; k++) begin
+      count = $fscanf(file, "%f", weight[k]);
+      if (count != 1 || !(weight[k] > 0.0)) begin
+        $display("channel_model: %s holds no positive weight %0d", path, k);
         $fatal(1);
       end
-      for (int k = 0; k < 9; k++) begin
-        count = $fscanf(file, "%f", weight[k]);
-        if (count != 1 || !(weight[k] > 0.0)) begin
-          $display("channel_model: %s holds no positive weight %0d", path, k);
-          $fatal(1);
-        end
-      end
-      $fclose(file);
     end
+    $fclose(file);
     total = 0.0;
     for (int k = 0; k < 9; k++) total += weight[k];
     v_held    = vref;
@@ -326,7 +345,7 @@ module channel_model (
   // The inputs are read after every time-0 assignment of the testbench, and
   // both axes start at their DC point.
   initial begin
-    step_ns = real_plusarg("step_ns", 10.0);
+    step_ns = real_plusarg("step_ns");
     #0;
     axis_x.settle();
     axis_y.settle();

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from measure.centroid import ideal_position
-from measure.linearity import (dac_weights, dnl_from_codes, sndr_db, swinging_spot,
-                               worst_dnl)
+from measure.linearity import (dac_weights, dnl_from_codes, sampled_noise_rms, sndr_db,
+                               swinging_spot, worst_dnl)
 from measure.wrdata import SimulationOutputError
 
 NOMINAL = [128, 64, 32, 16, 8, 4, 2, 1, 1]
@@ -103,3 +103,29 @@ def test_swinging_spot_has_its_centroid_with_background(position):
 def test_swinging_spot_stays_within_a_pitch():
     with pytest.raises(ValueError):
         swinging_spot(1.2, 50e-9)
+
+
+def held_inputs(count=200):
+    times = 20e-6 * np.arange(count)
+    return np.column_stack([times, 0.9 + 0.1 * np.sin(2e3 * np.pi * times)])
+
+
+def test_sampled_noise_of_a_known_difference():
+    clean = held_inputs()
+    noisy = clean.copy()
+    noisy[:, 1] += 2e-3 * np.where(np.arange(200) % 2 == 0, 1.0, -1.0)
+    assert sampled_noise_rms(clean, noisy) == pytest.approx(2e-3, rel=1e-9)
+    assert sampled_noise_rms(clean, clean) == 0.0
+
+
+def test_sampled_noise_refuses_garbled_runs():
+    clean = held_inputs()
+    shifted = clean.copy()
+    shifted[:, 0] += 1e-6
+    broken = clean.copy()
+    broken[5, 1] = np.nan
+    for noisy in (clean[:-1], shifted, broken):
+        with pytest.raises(SimulationOutputError):
+            sampled_noise_rms(clean, noisy)
+    with pytest.raises(SimulationOutputError):
+        sampled_noise_rms(clean[:50], clean[:50])

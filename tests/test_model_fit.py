@@ -11,7 +11,7 @@ TAPS = [0.885, 0.900, 0.915]
 EDGE = [52e-9, 3e-9, 3e-9]
 V_EDGE = 0.88738
 PARAMS = {"kappa": 0.70, "source_slope": 1.15, "c_out": 0.75e-12, "c_input": 0.25e-12,
-          "c_tail": 0.41e-12, "c_gate": 0.04e-12, "c_mirror": 1.2e-12}
+          "c_tail": 0.41e-12, "c_gate": 0.04e-12, "c_mirror": 1.2e-12, "c_drain": 0.1e-12}
 FREQ = np.logspace(2, 8, 61)
 
 
@@ -92,10 +92,38 @@ def test_fit_finds_the_capacitances_of_a_known_network():
     fixed = {name: PARAMS[name] for name in ("kappa", "source_slope", "c_tail")}
     found, error = model_fit.fit_network(FREQ, 1.0 / admittance, feedback, transfer, fixed,
                                          EDGE, TAPS, V_EDGE, UT)
-    assert error < 0.01
-    for name in ("c_out", "c_input", "c_mirror"):
+    assert error < 1.0
+    for name in ("c_out", "c_input", "c_mirror", "c_drain"):
         assert found[name] == pytest.approx(PARAMS[name], rel=0.03)
     assert found["c_gate"] == pytest.approx(PARAMS["c_gate"], abs=3e-15)
+
+
+def test_drain_nodes_delay_the_tail_transfer():
+    _, feedback = one_pole(FREQ, 20000.0, 16.0, 12e6)
+    slow = model_fit.network_response(FREQ, feedback, PARAMS, EDGE, TAPS, V_EDGE, UT)[1]
+    fast = model_fit.network_response(FREQ, feedback, dict(PARAMS, c_drain=0.0), EDGE, TAPS,
+                                      V_EDGE, UT)[1]
+    assert abs(slow[0]) == pytest.approx(abs(fast[0]), rel=1e-3)
+    assert np.max(np.abs(slow / fast - 1.0)) > 0.1
+
+
+def test_relative_rms_of_a_known_error():
+    measured = np.array([1.0, 2j, -4.0])
+    model = np.array([1.1, 1.6j, -4.0])
+    # errors of 10 %, 20 % and none
+    assert model_fit.relative_rms_pct(model, measured) == pytest.approx(np.sqrt(5.0 / 3.0) * 10.0)
+    assert model_fit.relative_rms_pct(measured, measured) == 0.0
+
+
+@pytest.mark.parametrize("model, measured", [
+    (np.ones(3), np.ones(4)),
+    (np.ones(0), np.ones(0)),
+    (np.array([1.0, np.nan]), np.ones(2)),
+    (np.ones(2), np.array([1.0, 0.0])),
+])
+def test_relative_rms_refuses_a_garbled_record(model, measured):
+    with pytest.raises(SimulationOutputError):
+        model_fit.relative_rms_pct(model, measured)
 
 
 def test_fit_needs_its_band():
@@ -130,16 +158,3 @@ def test_amplifier_offset_keeps_its_sign(offset):
     a0, ratio, vref, v_in = 20000.0, 16.0, 0.9, 0.89
     v_out = vref + a0 * (v_in + offset - vref) / (1.0 + a0 / ratio)
     assert model_fit.amplifier_offset(v_in, v_out, vref, a0, ratio) == pytest.approx(offset, rel=1e-6)
-
-
-def test_noise_scale_of_a_first_order_node_is_one():
-    params = dict(PARAMS, c_input=0.0, c_gate=0.0, c_tail=1e-18, c_mirror=1e-18)
-    amplifier = {"a0": 20000.0, "ratio": 16.0, "gbw_hz": 12e6}
-    scale = model_fit.loop_noise_scale(params, amplifier, [3e-9, 52e-9, 3e-9], TAPS, 0.9, UT)
-    assert scale == pytest.approx(1.0, rel=0.03)
-
-
-def test_noise_scale_corrects_a_peaking_loop_downward():
-    amplifier = {"a0": 20000.0, "ratio": 16.0, "gbw_hz": 12e6}
-    scale = model_fit.loop_noise_scale(PARAMS, amplifier, [3e-9, 52e-9, 3e-9], TAPS, 0.9, UT)
-    assert 0.5 < scale < 0.95

@@ -120,3 +120,42 @@ def test_agreement_refuses_a_dead_time(model, reference):
     from measure.settling import agreement_pct
     with pytest.raises(ValueError):
         agreement_pct(model, reference)
+
+
+def ringing(sign=1.0, t_step=5e-6, stop=60e-6):
+    """A step of 0.2 V whose first peak, at 4 us, passes the final value by 0.2 / e = 73.6 mV."""
+    time = np.linspace(0, stop, 60001)
+    shifted = np.clip(time - t_step, 0, None)
+    envelope = np.exp(-shifted / 4e-6)
+    response = 1 - envelope * (np.cos(np.pi * shifted / 4e-6) + np.sin(np.pi * shifted / 4e-6) / np.pi)
+    return time, 0.9 + sign * 0.2 * np.where(time < t_step, 0.0, response), t_step
+
+
+def test_overshoot_of_a_ringing_step():
+    from measure.settling import overshoot
+    time, value, t_step = ringing()
+    assert overshoot(time, value, t_step, 0.2) == pytest.approx(0.2 / np.e, rel=1e-3)
+
+
+def test_overshoot_of_a_falling_step_is_its_undershoot():
+    from measure.settling import overshoot
+    time, value, t_step = ringing(sign=-1.0)
+    assert overshoot(time, value, t_step, -0.2) == pytest.approx(0.2 / np.e, rel=1e-3)
+    with pytest.raises(SimulationOutputError):
+        overshoot(time, value, t_step, 0.2)
+
+
+def test_first_order_step_has_no_overshoot():
+    from measure.settling import overshoot
+    for sign in (1.0, -1.0):
+        time, value, t_step = first_order(2e-6, sign=sign)
+        assert overshoot(time, value, t_step, sign * 0.2) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_overshoot_needs_a_settled_step():
+    from measure.settling import overshoot
+    time, value, t_step = first_order(20e-6, stop=40e-6)
+    with pytest.raises(SimulationOutputError):
+        overshoot(time, value, t_step, 0.2)
+    with pytest.raises(SimulationOutputError):
+        overshoot(time, np.full_like(time, 0.9), t_step, 0.2)
