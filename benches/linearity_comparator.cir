@@ -12,12 +12,17 @@ VVREF VREF_SRC 0 0.9
 RVREF VREF_SRC VREF 100
 CVREF VREF 0 100n
 
-* input, a 2.16 pF top plate reset to VREF and then floating, its bottom plate stepped
+* input, the DAC's top plate reset to VREF and then floating, its bottom plate stepped
+* The top plate is built as in sar_dac (256 units of 1.85 um MIM, 100 fF of wiring and its lvt
+* transmission gate), so that it follows the MIM corner as the array does.
 VDRV DRV_SRC 0 dc 0 ac 1 PWL(0 0 10n 0 12n 0.02)
 RDRV DRV_SRC DRV 50 noisy=0
-CINP INP DRV 2.16p
+XCINP INP DRV sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=256
+CWINP INP 0 100f
 VRSTI RSTI 0 PWL(0 {vdd} 5n {vdd} 7n 0)
-XRSTI INP RSTI VREF 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+VRSTB RSTB 0 PWL(0 0 5n 0 7n {vdd})
+XRSTN INP RSTI VREF 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSTP INP RSTB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * one strobe at 40 ns, 1 kohm source
 VSTR STROBE_SRC 0 dc 0 PWL(0 0 40n 0 42n {vdd})

@@ -1,7 +1,9 @@
 
 * The comparator's trip point, as in the offset testbench: TOPN floats on
 * the DAC's top-plate capacitance during each strobe, and a bisection on its
-* static level finds where the decision flips.
+* static level finds where the decision flips. The top plate is built as in
+* sar_dac (256 units of 1.85 um MIM to its stiff bottom plates and 100 fF of
+* wiring), so that the kick on it follows the MIM corner as the array's does.
 
 VDD VDD 0 {vdd}
 VREF REF_S 0 0.9
@@ -12,7 +14,8 @@ VSTROBE STROBE_S 0 PULSE(0 {vdd} 0.2u 2n 2n 310.5n 625n)
 RSTROBE STROBE_S STROBE 1k
 VTOP TOP_S 0 0.9
 RTOP TOP_S TOPN 10meg
-CTOP TOPN 0 2.1p
+XCTOP TOPN 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=256
+CWTOP TOPN 0 100f
 XCOMP TOPN VREF STROBE COMPOUT VDD 0 comp
 
 * breakpoints every 2 ns over the first 24 ns after each strobe edge

@@ -11,17 +11,25 @@ VVREF VREF_SRC 0 0.9
 RVREF VREF_SRC VREF 100
 CVREF VREF 0 100n
 
-* input, a 2.16 pF top plate reset to VREF and then floating, with its bottom plate stepped
-* The steps alternate in sign, +-0.6 mV (1/4 LSB) first, so that OUT toggles on every strobe.
-VDRV DRV_SRC 0 dc 0 ac 1 PWL(0 0 10n {vdiff} 1u {vdiff} 1.01u 0.0006 1.6u 0.0006 1.61u -0.0006
+* input, the DAC's top plate reset to VREF and then floating, with its bottom plate stepped
+* The steps alternate in sign, so that OUT toggles on every strobe: -5 mV first, which sets the
+* latch whatever state the operating point left it in, then +-0.6 mV (1/4 LSB) and +-5 mV.
+* The top plate is built as in sar_dac: 256 units of 1.85 um MIM, its 100 fF wiring estimate and
+* its lvt transmission gate, so that its capacitance follows the MIM corner as the array does and
+* its reset injects what the DAC's does. The units share one instance, as a nominal bench allows.
+VDRV DRV_SRC 0 dc 0 ac 1 PWL(0 0 10n {vdiff} 0.51u {vdiff} 0.52u -0.005 1u -0.005 1.01u 0.0006
++ 1.6u 0.0006 1.61u -0.0006
 + 2.225u -0.0006 2.235u 0.0006 2.85u 0.0006 2.86u -0.0006 3.475u -0.0006 3.485u 0.005 4.1u 0.005 4.11u -0.005)
 RDRV DRV_SRC DRV 50 noisy=0
-CINP INP DRV 2.16p
+XCINP INP DRV sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=256
+CWINP INP 0 100f
 VRSTI RSTI 0 PWL(0 {vdd} 0.5u {vdd} 0.502u 0)
-XRSTI INP RSTI VREF 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+VRSTB RSTB 0 PWL(0 0 0.5u 0 0.502u {vdd})
+XRSTN INP RSTI VREF 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSTP INP RSTB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * strobe, 1 kohm source
-VSTR STROBE_SRC 0 PULSE(0 {vdd} 1.2875u 2n 2n 310.5n 625n 6)
+VSTR STROBE_SRC 0 PULSE(0 {vdd} 0.6625u 2n 2n 310.5n 625n 7)
 RSTR STROBE_SRC STROBE 1k
 
 XCMP INP VREF STROBE OUT VDD 0 comp
@@ -42,8 +50,8 @@ tran 0.05n 5.2u
 let k = 0
 let fails = 0
 let tdmax = 0
-while k < 6
-  let tup = 1.2875u + 1n + k * 625n
+while k < 7
+  let tup = 0.6625u + 1n + k * 625n
   let tread = tup + 311n
   meas tran vin find v(inp) at=$&tup
   meas tran vrf find v(vref) at=$&tup
@@ -51,22 +59,33 @@ while k < 6
   let dmv = (vin - vrf) * 1000
   let want = vin gt vrf
   let got = vout gt 0.9
-  if want eq 1
-    meas tran tdec when v(out)=0.9 rise=1 from=$&tup
-  else
-    meas tran tdec when v(out)=0.9 fall=1 from=$&tup
-  end
-  let tdns = (tdec - tup) * 1e9
-  if tdns gt tdmax
-    let tdmax = tdns
-  end
-  echo "  strobe $&k: input $&dmv mV, OUT $&got, expected $&want, OUT valid $&tdns ns after STROBE"
   if got ne want
     let fails = fails + 1
   end
+  * From the second strobe on, OUT must cross within the strobe's high phase: a
+  * measure that finds no edge keeps its old value, and a later strobe's edge lies
+  * beyond the high phase. The first strobe may find OUT already low.
+  if k gt 0
+    let tdec = 0
+    if want eq 1
+      meas tran tdec when v(out)=0.9 rise=1 from=$&tup
+    else
+      meas tran tdec when v(out)=0.9 fall=1 from=$&tup
+    end
+    let tdns = (tdec - tup) * 1e9
+    if tdns gt tdmax
+      let tdmax = tdns
+    end
+    echo "  strobe $&k: input $&dmv mV, OUT $&got, expected $&want, OUT valid $&tdns ns after STROBE"
+    if got eq want & (tdns lt 0 | tdns gt 310)
+      let fails = fails + 1
+    end
+  else
+    echo "  strobe $&k: input $&dmv mV, OUT $&got, expected $&want"
+  end
   let k = k + 1
 end
-echo "comp_noise: $&fails wrong decisions, slowest OUT $&tdmax ns after STROBE"
+echo "comp_noise: $&fails wrong decisions of 7, slowest OUT $&tdmax ns after STROBE"
 
 * integration window, strobe edge until P has fallen by one threshold
 meas tran tint when v(xcmp.p)=1.3 fall=1 from=1.2875u
