@@ -39,7 +39,9 @@ output). The output capacitor has since been cut to 0.29 pF for settling on the 
 core, and the loop testbench (``stability``) was run again at each crossing with it,
 through ``tools/run_block.sh benches/stability.spice CROSSING`` on the schematic core;
 its rows below are those figures. The block testbenches do not see the capacitor and
-were not run again.
+were not run again, except comp_noise: its input was rebuilt as the DAC's top plate
+after its wrong decisions at ff_passives_high, and its rows below are from
+``tools/run_block.sh benches/blocks/comp_noise.spice CROSSING`` with that input.
 
 ========================  =============  ================  =====================================================================  ===============  ============================
 Block                     Bench          Crossing          Figure                                                                 Value            Limit
@@ -51,8 +53,8 @@ bias                      bias_currents  ff_low_supply     fast IBX             
 bias                      bias_currents  ff_low_supply     IBC                                                                    0.51 uA          none set (0.5 uA by design)
 mux2                      mux_settle     ff_low_supply     slowest settling to 0.1 LSB                                            83 ns            <= 500 ns
 sar_dac                   dac_convert    ff_low_supply     wrong codes of 3                                                       0                0
-comp                      comp_noise     ff_low_supply     wrong decisions at +-0.6 and +-5 mV                                    0                0
-comp                      comp_noise     ff_low_supply     input noise with kT/C (estimate from .noise)                           323 uV rms       <= 500 uV rms
+comp                      comp_noise     ff_low_supply     wrong decisions of 7 (+-0.6, +-5 mV)                                   0                0
+comp                      comp_noise     ff_low_supply     input noise with kT/C (estimate from .noise)                           345 uV rms       <= 500 uV rms
 core with amplifiers      stability      ff_low_supply     worst loop phase margin (16 loops)                                     53.7 deg         >= 50 deg (55 aimed)
 amp16 with mux2, sar_dac  stability      ff_low_supply     worst amplifier phase margin (12 cases)                                74.5 deg         >= 50 deg
 core with amplifiers      stability      ff_low_supply     systematic offset                                                      0.008 mV         <= 0.3 mV in magnitude
@@ -64,8 +66,8 @@ bias                      bias_currents  ss_high_supply    fast IBX             
 bias                      bias_currents  ss_high_supply    IBC                                                                    0.51 uA          none set (0.5 uA by design)
 mux2                      mux_settle     ss_high_supply    slowest settling to 0.1 LSB                                            85 ns            <= 500 ns
 sar_dac                   dac_convert    ss_high_supply    wrong codes of 3                                                       0                0
-comp                      comp_noise     ss_high_supply    wrong decisions at +-0.6 and +-5 mV                                    0                0
-comp                      comp_noise     ss_high_supply    input noise with kT/C (estimate from .noise)                           115 uV rms       <= 500 uV rms
+comp                      comp_noise     ss_high_supply    wrong decisions of 7 (+-0.6, +-5 mV)                                   0                0
+comp                      comp_noise     ss_high_supply    input noise with kT/C (estimate from .noise)                           118 uV rms       <= 500 uV rms
 core with amplifiers      stability      ss_high_supply    worst loop phase margin (16 loops)                                     53.3 deg         >= 50 deg (55 aimed)
 amp16 with mux2, sar_dac  stability      ss_high_supply    worst amplifier phase margin (12 cases)                                75.5 deg         >= 50 deg
 core with amplifiers      stability      ss_high_supply    systematic offset                                                      0.036 mV         <= 0.3 mV in magnitude
@@ -77,8 +79,8 @@ bias                      bias_currents  ss_hot            fast IBX             
 bias                      bias_currents  ss_hot            IBC                                                                    0.51 uA          none set (0.5 uA by design)
 mux2                      mux_settle     ss_hot            slowest settling to 0.1 LSB                                            257 ns           <= 500 ns
 sar_dac                   dac_convert    ss_hot            wrong codes of 3                                                       0                0
-comp                      comp_noise     ss_hot            wrong decisions at +-0.6 and +-5 mV                                    0                0
-comp                      comp_noise     ss_hot            input noise with kT/C (estimate from .noise)                           181 uV rms       <= 500 uV rms
+comp                      comp_noise     ss_hot            wrong decisions of 7 (+-0.6, +-5 mV)                                   0                0
+comp                      comp_noise     ss_hot            input noise with kT/C (estimate from .noise)                           189 uV rms       <= 500 uV rms
 core with amplifiers      stability      ss_hot            worst loop phase margin (16 loops)                                     55.7 deg         >= 50 deg (55 aimed)
 amp16 with mux2, sar_dac  stability      ss_hot            worst amplifier phase margin (12 cases)                                75.7 deg         >= 50 deg
 core with amplifiers      stability      ss_hot            systematic offset                                                      0.003 mV         <= 0.3 mV in magnitude
@@ -90,8 +92,8 @@ bias                      bias_currents  ff_passives_high  fast IBX             
 bias                      bias_currents  ff_passives_high  IBC                                                                    0.51 uA          none set (0.5 uA by design)
 mux2                      mux_settle     ff_passives_high  slowest settling to 0.1 LSB                                            43 ns            <= 500 ns
 sar_dac                   dac_convert    ff_passives_high  wrong codes of 3                                                       0                0
-comp                      comp_noise     ff_passives_high  wrong decisions at +-0.6 and +-5 mV                                    2                0
-comp                      comp_noise     ff_passives_high  input noise with kT/C (estimate from .noise)                           252 uV rms       <= 500 uV rms
+comp                      comp_noise     ff_passives_high  wrong decisions of 7 (+-0.6, +-5 mV)                                   0                0
+comp                      comp_noise     ff_passives_high  input noise with kT/C (estimate from .noise)                           262 uV rms       <= 500 uV rms
 core with amplifiers      stability      ff_passives_high  worst loop phase margin (16 loops)                                     55.6 deg         >= 50 deg (55 aimed)
 amp16 with mux2, sar_dac  stability      ff_passives_high  worst amplifier phase margin (12 cases)                                76.6 deg         >= 50 deg
 core with amplifiers      stability      ff_passives_high  systematic offset                                                      0.074 mV         <= 0.3 mV in magnitude
@@ -103,8 +105,8 @@ bias                      bias_currents  ss_passives_low   fast IBX             
 bias                      bias_currents  ss_passives_low   IBC                                                                    0.51 uA          none set (0.5 uA by design)
 mux2                      mux_settle     ss_passives_low   slowest settling to 0.1 LSB                                            198 ns           <= 500 ns
 sar_dac                   dac_convert    ss_passives_low   wrong codes of 3                                                       0                0
-comp                      comp_noise     ss_passives_low   wrong decisions at +-0.6 and +-5 mV                                    0                0
-comp                      comp_noise     ss_passives_low   input noise with kT/C (estimate from .noise)                           148 uV rms       <= 500 uV rms
+comp                      comp_noise     ss_passives_low   wrong decisions of 7 (+-0.6, +-5 mV)                                   0                0
+comp                      comp_noise     ss_passives_low   input noise with kT/C (estimate from .noise)                           156 uV rms       <= 500 uV rms
 core with amplifiers      stability      ss_passives_low   worst loop phase margin (16 loops)                                     51.6 deg         >= 50 deg (55 aimed)
 amp16 with mux2, sar_dac  stability      ss_passives_low   worst amplifier phase margin (12 cases)                                72.9 deg         >= 50 deg
 core with amplifiers      stability      ss_passives_low   systematic offset                                                      -0.029 mV        <= 0.3 mV in magnitude
@@ -114,9 +116,11 @@ core with amplifiers      stability      ss_passives_low   slow-mode error at 2 
 Every testbench ran to its end at every crossing with no simulator error. The
 phase margins of the centroid loops are lowest at ss_passives_low (51.6 deg with
 0.29 pF), where the low MIM corner leaves the least capacitance on each network
-output. The comparator's block testbench made 2 wrong decisions of its cases at
-+-0.6 and +-5 mV at ff_passives_high, against none allowed there; this miss from the
-earlier run stands open and has not been looked into.
+output. The comparator's block testbench first made 2 wrong decisions at
+ff_passives_high, both at +0.6 mV. The cause was the testbench: an ideal top plate
+that did not follow the MIM corner as the comparator's own INNI capacitor does, and a
+reset switch that left -0.35 mV on the input (design failures, Converter). With the
+DAC's top plate as its input the comparator decides every case at every crossing.
 
 Open: core saturation margin
 ----------------------------

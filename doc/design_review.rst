@@ -54,7 +54,7 @@ tt, ss and ff unless a block testbench is named.
      - The loop's kT/C noise gives about 0.9 LSB rms a sample, so the 44 dB SNDR stretch row is out of reach.
      - moderate
      - Noise is budgeted. The model injects the loop noise at CX.
-     - stability testbench prints ``cx_noise_uv``, an estimate from .noise: 162 uV rms at tt and 50 nA, about 1.1 LSB at the converter. The linearity testbench injects the .noise figure (145 uV rms from 100 Hz at tt) into the model and gives 33.2 dB SNDR at worst (ff, 50 nA), against the 44 dB stretch row.
+     - stability testbench prints ``cx_noise_uv``, an estimate from .noise: 162 uV rms at tt and 50 nA, about 1.1 LSB at the converter. The linearity testbench sets the model's loop noise so that the inputs held on the DAC carry the .noise figure at the amplifier output (2.48 mV rms at tt and 50 nA) and gives 32.5 dB SNDR at worst (ff, 50 nA, drawn core, ``signoff sim``), against the 44 dB stretch row.
    * - R9
      - At ss, 1.62 V, 0 C standard switches barely conduct at mid-rail.
      - serious
@@ -197,20 +197,20 @@ sign-off ran sixteen runs at once. CPU minutes are runs times the time alone.
      - 90
      - 32
    * - linearity
-     - 0.35 a sample (tt)
-     - 0.7
+     - 1.0 a sample (tt, beside one other run), 0.35 before its ten-period record
+     - 0.7, before its ten-period record
      - 15, and 15 more for the planted DAC fault
-     - 11
+     - 30
    * - power
      - 8.5 (four runs side by side; the fast kit-cell run is the longest, 505 s of CPU)
      - 9.5
      - 1
      - 13
    * - model
-     - 0.4
+     - 0.25 (drawn core, beside one other run)
      - 0.8
      - 3
-     - 1.2
+     - 0.75
    * - logic
      - 0.7
      - 1.0

@@ -82,6 +82,12 @@ Comparator kickback offset
 Bottom plates following the kick
    With small VREFP and VREFN switches the bottom plates followed the top plate's kick for about 2 ns (-3.9 mV). The reference switches were widened to a 0.5 ns time constant.
 
+Comparator decisions at ff_passives_high
+   The comp_noise block testbench made 2 wrong decisions at ff_passives_high (ff, 1.98 V, 70 C, passives high): both +0.6 mV cases read low. The waveforms showed the cause in the testbench. Its reset switch, a lone lvt nfet, injected -0.35 mV, so the +0.6 mV step reached the comparator as +0.25 mV. Its top plate was an ideal 2.16 pF, while the comparator's INNI capacitor is MIM and 12 % larger at the high MIM corner, so at the strobe edge INP fell 3.49 mV and INNI only 3.24 mV. The two cancelled the input: 11 ns into the integration, INP and INNI differed by 0.2 uV, and the latch went the wrong way. A 0.02 ns step gave the same decisions as 0.05 ns. The testbench's input is now built as the DAC's top plate (256 units of 1.85 um MIM, 100 fF of wiring and the DAC's lvt transmission gate), so its reset leaves -0.17 to +0.13 mV on the input over the corners and crossings, and a first -5 mV strobe sets the latch, since the operating point can leave OUT at either level. Every later decision must switch OUT within its strobe. The comparator decides all seven cases at tt, ss, ff and the five crossings (comp_noise, ``tools/run_block.sh``), with its noise estimate at most 345 uV rms (ff_low_supply). The model's trip-point deck and the linearity testbench's comparator deck had the same ideal top plate and now use the same one. dac_convert, which carries the real DAC, made no wrong code at ff_passives_high before or after.
+
+Kick match over the MIM corner
+   The DAC's 1.85 um units grow by 22 % at the high MIM corner and shrink by 19 % at the low one, because the corner also moves each unit's edge, while the comparator's single 32.7 um INNI capacitor moves by 12 %. The kick match therefore drifts with the corner. A bisection on a static input with the DAC's top plate put the trip point at -0.08 mV at tt, -0.24 mV at ss, +0.10 mV at ff and -0.38 mV at ff_passives_high. INNI built from 269 of the DAC's units gave -0.08, -0.03, -0.26 and -0.14 mV, a spread of 0.23 mV against 0.48 mV. It was not taken, because the gain is small against the comparator's 0.5 % of pitch (1.2 mV at the converter) in the centroid error budget, and the capacitor would be 269 separate units in place of one square.
+
 Layout of the core
 ------------------
 
@@ -90,6 +96,26 @@ Implant notches between rows of fingers
 
 Ring vias at an inner corner
    The via1 that ties each guard ring to its rail sat at the ring's inner corner, where met1 enclosed it by only 0.055 um on two sides (KLayout via.5a, Magic via.4a and via.5a). It was moved 1 um along the ring.
+
+Real-number model
+-----------------
+
+Parameters taken silently at tt
+   Each plusarg of the model had its tt value as a default, so a caller that left one out ran a corner with a typical value unnoticed. Every plusarg is now required, and a missing one stops the model with ``$fatal``. The logic testbench and the tests pass the former defaults, with the drain nodes at 0 and the nominal DAC weights, and the logic testbench's log is unchanged (0 failures in 1957 conversions).
+
+Mirror capacitance pinned weakly by the network fit
+   The fit of the model's network to the transistors' output admittance and tail transfer left 21.2 to 21.9 % rms error on the drawn core at tt, ss and ff. Over C_m from 1.0 to 1.35 pF the error moved by 2 % while the settling agreement moved from 11.7 to 0.4 %, and the model's fast step overshot by 11.3 to 12.9 mV against the transistors' 33.7 to 37.6 mV. Most of the error was in the tail transfer, which the model could not follow through its notch near 2 MHz (model testbench's AC records, ``signoff sim``, tt, ss and ff). Four attempts were made against the aim of 10 %:
+
+   1. The band widened from 2 MHz to 10 and 100 MHz: C_gs rose from 44 to 72 and 88 fF, the agreement improved to 0.3 to 2.0 % and the overshoot to 14.4 to 17.8 mV, but the fit error rose to 23 to 26 %.
+   2. The transfer weighted by its largest value instead of point by point: 4 to 5 % by that measure, but 24 to 37 % point by point, with agreement 1.9 to 10.4 %. Not kept, because it only moves the measure.
+   3. Source slope, slope factor and tail capacitance freed within 10 to 20 %: 17 % at the grid's edge, with n_s and C_t pushed away from their own direct measurements. Not kept.
+   4. The pair drain nodes, which the model lacked: each device's current reaches the mirror or CX through its cascode's source node, with the pole C_d U_T / i. The fit gives C_d 114 to 136 fF on the drawn core and 73 to 90 fF on the schematic, and the drawn drain node carries 58 fF of extracted wiring. The fit error is 9.3 to 9.5 % on the drawn core (7.8 to 7.9 % on the schematic), the model's overshoot 23.3 to 25.9 mV against 33.7 to 37.6 mV (20.3 to 22.4 against 22.3 to 24.3 mV on the schematic), and the agreement 8.8 to 9.2 % (9.5 to 9.8 % on the schematic), from 3.4 to 4.1 %. Kept. The model now settles later than the transistors, because its overshoot decays more slowly, and its centroid error on the channel testbench's spots at ff and 50 nA rose from 4.62 to 6.57 % of pitch, which is a Y code sampled 9.75 us after its spot moved.
+
+Loop noise calibrated at CX
+   The linearity testbench sized the model's loop noise so that CX held the .noise figure at CX, and fitted one period of 51 codes. The converter samples the amplifier output, whose noise also holds the amplifier's own, so the SNDR read 1.4 dB high at 50 nA and 4 dB high at 500 nA (tt, schematic core, two samples: 35.0 to 35.1 and 40.2 to 41.0 dB before, 33.6 to 33.9 and 36.2 to 36.4 dB after). The testbench now takes .noise at AX as well, and scales the noise argument so that the inputs held on the DAC over ten periods carry that figure against a noiseless run. The SNDR is fitted over the same ten periods. A run takes about 1 minute at tt against 9 s before (``signoff sim``, one thread).
+
+Linearity testbench without a seed
+   With ``--samples 0`` signoff gives an empty seed, and the testbench stopped on ``int('')``. A run on nominal devices now takes the model's seed 1 and says so; a seed that is not a whole number stops the run.
 
 Controller and testbenches
 --------------------------

@@ -72,9 +72,14 @@ run H, a clean-clone `.ci/run` of commit 6a509f8, gave the same figures in 20.8 
 | Model's centroid error on the channel testbench's spots (no limit) | | 4.62 % | model, ff 50 nA |
 | Core saturation margin at 2 nA, 70 C (aimed, no limit) | at least 50 mV | 32.8 mV, missed | core_headroom, ff and the ff crossings, schematic core, `make crossings` |
 
-The SNDR misses its stretch row as the design review predicted, because the loop noise at
-CX (145 uV rms at tt and 50 nA, an estimate from .noise) is about 1 LSB at the converter.
-Without that noise the model gives 41 dB at tt and 50 nA.
+The model and linearity testbenches changed after run G (the network's drain nodes in the
+model, and the SNDR's noise set at the amplifier output over ten periods), so their rows
+above are run G's. With the testbenches as they now are, `signoff sim` on the drawn core
+gave a model agreement of 9.2 % at worst (ss), a DNL of 0.219 LSB at worst (ff, 5 samples a
+corner), an SNDR of 32.5 dB at worst (ff, 50 nA; 34.8 dB at 500 nA) and a model centroid
+error of 6.57 % (ff, 50 nA). The SNDR misses its stretch row as the design review
+predicted, because the noise at the amplifier output (2.48 mV rms at tt and 50 nA, an
+estimate from .noise) is about 1 LSB at the converter.
 
 The power testbench (`benches/power.py`) is four transistor runs side by side. The fast
 figure is the sum of two: the analog channel with the extracted core and the controller
@@ -155,6 +160,9 @@ equations:
 - Each tail node follows C_t dv_s/dt = i_pair - I_column, where the pair current goes as
   exp(-v_s / n_s U_T) and splits between the plus and minus devices as
   exp(kappa (v_n - v) / U_T).
+- Each device's current reaches the mirror or CX through its drain cascode, whose source
+  node follows C_d dv_d/dt = i_cascode - i_device and so gives that current the pole
+  C_d U_T / i.
 - The summing mirror's diode node gives the mirror current the pole C_m U_T / (kappa_p i),
   carried as one capacitance `c_mirror_f` = C_m / kappa_p.
 - The output node follows (C_out + C_in) dv/dt = i_mirror - sum i_minus + (C_in / ratio)
@@ -167,18 +175,18 @@ equations:
   nine groups with TOP's charge share, and decides at each strobe against the
   comparator's trip point plus a seeded Gaussian draw of its noise.
 - The loop noise enters CX as a white current, sized so that CX, taken as a first-order
-  node, holds `loop_noise_v` rms. The loop's own peaking raises that, so the linearity
-  testbench scales the argument down by the ratio that the model's linearised loop gives
-  (0.77 at 50 nA, 0.84 at 500 nA at tt) to hold the .noise figure.
+  node, holds `loop_noise_v` rms. The linearity testbench sets the argument so that the
+  inputs held on the DAC carry the noise that .noise gives at the amplifier output.
 
-The model steps at a fixed interval (`+step_ns`, 10 ns unless set). Each tail and the
-mirror obey a logistic equation for a fixed gate drive, which is solved exactly over the
-step, and the output node takes its minus devices' conductance into the step. The step
-can therefore be longer than the fastest node (the lit tail at 520 nA, about 9 ns) and
-stay stable. With the tt parameters a 100 ns step moved the fast settling time by 2 %
-against a 5 ns step (8.19 against 8.36 us). The model testbench steps at 5 ns, the spots
-at 20 ns, and the SNDR records at 100 ns (50 nA) and 50 ns (500 nA), where C_out / g is
-about 130 ns.
+The model steps at a fixed interval (`+step_ns`). Each tail, drain node and the mirror
+obey a logistic equation for a fixed gate drive, which is solved exactly over the step,
+and the output node takes its minus devices' conductance into the step. The step can
+therefore be longer than the fastest node (the lit tail at 520 nA, about 9 ns) and stay
+stable. With the model testbench's tt parameters on the drawn core, a 100 ns step gave a
+fast settling time of 9.48 us against 9.49 us at 5 ns. The model testbench steps at 5 ns,
+the spots at 20 ns, and the SNDR records at 100 ns, where the held inputs of a noiseless
+2 ms record lay within 0.05 LSB rms of a 10 ns run at 500 nA (C_out / g about 130 ns)
+and within 0.03 LSB at 50 nA.
 
 | Port | Kind | Use |
 |---|---|---|
@@ -187,15 +195,17 @@ about 130 ns.
 | code_x[7:0], code_y[7:0], valid | logic outputs | as CODE_X, CODE_Y and VALID |
 | v_sampled | real output | VIN held on the DAC for the last conversion, updated as TRK falls (V) |
 
-The parameters are plusargs read at time 0, each with its value at tt on nominal devices
-(from the model testbench's extraction) as the default. With the offsets and noise at zero
-and the nominal DAC, every code is the ideal quantisation of `v_sampled`, ties on a code
-edge included.
+The parameters are plusargs read at time 0, and every one must be given: a missing one
+stops the model with `$fatal`. The logic testbench runs with the values below, which are
+`TYPICAL` in `benches/model_runs.py` (the model testbench's extraction at tt on the drawn
+core before the drain nodes entered the model) and its own quiet settings; the tests use
+the same set at a 10 ns step. With the offsets and noise at zero and the nominal DAC,
+every code is the ideal quantisation of `v_sampled`, ties on a code edge included.
 
-| Plusarg | Meaning | Default |
+| Plusarg | Meaning | Logic testbench |
 |---|---|---|
 | `kappa`, `source_slope` | the pairs' gate slope factor and source slope n_s | 0.696, 1.167 |
-| `c_out_f`, `amp_c_in_f`, `c_tail_f`, `c_gate_f`, `c_mirror_f` | C_out, C_in, C_t, C_gs, C_m / kappa_p (F) | 741, 242, 411, 44, 1213 fF |
+| `c_out_f`, `amp_c_in_f`, `c_tail_f`, `c_gate_f`, `c_mirror_f`, `c_drain_f` | C_out, C_in, C_t, C_gs, C_m / kappa_p, C_d (F) | 741, 242, 411, 44, 1213, 0 fF |
 | `tap_low_v`, `tap_mid_v`, `tap_high_v`, `vref_v` | ladder taps and VREF (V) | 0.885, 0.900, 0.915, 0.900 |
 | `temp_c` | temperature for U_T | 27 |
 | `amp_a0`, `amp_ratio`, `amp_gbw_fast_hz`, `amp_gbw_slow_hz` | amplifier | 43400, 15.99, 12.2 MHz, 2.9 MHz |
@@ -204,41 +214,76 @@ edge included.
 | `loop_noise_v` | loop noise at CX, first-order sizing (V rms) | 0 |
 | `dac_weights` | file of nine weights, bits 7..0 and the dummy (units) | nominal 128..1, 1 |
 | `top_share`, `vrefp_v`, `vrefn_v` | the array's share of TOP's capacitance, full scale | 0.949, 1.2, 0.6 |
-| `seed`, `step_ns` | seed of every draw, integration step | 1, 10 |
+| `seed`, `step_ns` | seed of every draw, integration step | 1, 312.5 ns |
 
 The model testbench (`benches/model.py`) extracts the parameters at its corner: an AC run of
 the fast X axis of the channel, held in track as in the settle testbench, gives kappa from the
 network's DC output conductance at the 50 nA edge spot, C_t from the lit tail's admittance
-at 10 to 100 MHz, n_s from that tail's DC impedance, and C_out, C_in, C_gs and C_m from a fit
-of the model's linearised network to the output impedance and the tail-to-output transfer
-over 10 kHz to 2 MHz. The amplifier's A0, gain ratio and GBW come from its closed-loop
-response, the GBW from the phase below the corner, so that the one-pole model keeps the
-transistors' delay, and the comparator's trip point from a bisection on a static input.
-The same deck then steps the 50 nA spot from column 0 to column 1, the model repeats the
-step, and `settle_agree_pct` is the distance of the model's 2 % settling time from the
-transistors'. The model then converts the channel testbench's spots at 50 and 500 nA and
-prints its static centroid error.
+at 10 to 100 MHz, n_s from that tail's DC impedance, and C_out, C_in, C_gs, C_m and C_d from
+a fit of the model's linearised network to the output impedance and the tail-to-output
+transfer over 10 kHz to 2 MHz. It prints the fit's rms relative error over that band as
+`fit_error_pct`, aimed at 10 %. The amplifier's A0, gain ratio and GBW come from its
+closed-loop response, the GBW from the phase below the corner, so that the one-pole model
+keeps the transistors' delay. The DAC's weights and share come from the linearity
+testbench's DAC deck, and the comparator's trip point from a bisection on a static input
+on a top plate built as the DAC's. The same deck then steps the 50 nA spot from column 0
+to column 1, the model repeats the step, and `settle_agree_pct` is the distance of the
+model's 2 % settling time from the transistors'. `transistor_overshoot_mv` and
+`model_overshoot_mv` are how far each amplifier output passes its final value. The model
+then converts the channel testbench's spots at 50 and 500 nA and prints its static
+centroid error.
+
+| Figure (model testbench, drawn core) | tt | ss | ff |
+|---|---|---|---|
+| `fit_error_pct` | 9.51 | 9.53 | 9.35 |
+| C_d, C_m (fF) | 126, 1062 | 136, 1176 | 114, 958 |
+| `transistor_fast_us`, `model_fast_us` | 8.70, 9.49 | 8.37, 9.14 | 9.43, 10.26 |
+| `settle_agree_pct` | 9.13 | 9.23 | 8.80 |
+| `transistor_overshoot_mv`, `model_overshoot_mv` | 35.4, 24.3 | 33.7, 23.3 | 37.6, 25.9 |
+
+These are `signoff sim signoff/channel.toml model --corner X` runs of the drawn core, and
+each took about 14 s. On the schematic core the fit error is 7.8 to 7.9 % and the
+agreement 9.5 to 9.8 %.
 
 The linearity testbench (`benches/linearity.py`) takes, at its corner and mismatch sample,
 the DAC's weights from the charge that each group draws from a held top plate, the top
-plate's capacitance, the comparator's input noise and the loop noise at CX (both estimates
-from .noise), and the network's and amplifier's parameters as above. The converter then
+plate's capacitance, the comparator's input noise and the noise at CX and at the amplifier
+output AX (estimates from .noise), and the network's and amplifier's parameters as above.
+The comparator's input in its deck is a top plate built as the DAC's. The converter then
 converts a ramp from 4 LSB below to 4 LSB above the range with 32 conversions a code, and
 the DNL of codes 1 to 254 comes from the code histogram (`dnl.csv` in the run folder holds
 it per code). For the SNDR, a spot on the centre row shares its light between the centre
 pixel and a neighbour so that its own centroid swings over +-0.9 pitch (+-0.78 with the
-background) at 1 kHz, and the first 51 X codes flagged VALID (1 ms) are fitted with a sine
-of that frequency, at 50 and 500 nA.
+background) at 1 kHz, and the first 501 X codes flagged VALID (10 ms, ten periods) are
+fitted with a sine of that frequency, at 50 and 500 nA. The loop noise argument is set in
+each run: a noiseless run and a run with the .noise figure at CX give the rms difference of
+their held inputs over the same ten periods, and the argument is scaled so that the held
+inputs carry the .noise figure at AX, since the model is linear in its noise at this level.
+A third run with that argument gives the codes. A run takes about 1 minute at tt on one
+thread, against 9 s when the noise was set at CX and one period was fitted. With the loop
+noise left out the model gives 41.9 dB at 50 nA and 44.9 dB at 500 nA (tt, schematic core,
+nominal devices).
+
+| Figure (linearity testbench, drawn core, 5 samples) | tt | ss | ff |
+|---|---|---|---|
+| `dnl_lsb`, worst | 0.156 | 0.156 | 0.219 |
+| `sndr_50n_db`, worst | 33.52 | 34.46 | 32.52 |
+| `sndr_500n_db`, worst | 35.84 | 36.63 | 34.80 |
+
+These come from `signoff sim signoff/channel.toml linearity --corner tt,ss,ff --samples 5`,
+whose 15 runs took 15.3 CPU minutes, two at a time.
 
 The slew rate is the design's estimate (the first stage's 4.5 uA into the 0.65 pF
 compensation capacitor, the output's 11 uA sink into the 2.5 pF converter load) and is not
 extracted, because no record comes near it: the model's steepest amplifier output in the
 step is 0.11 V/us, as is the transistors'.
 
-The model does not carry the DAC's kick on the amplifier when the mux closes, the drain
-nodes of the network's cascodes or the amplifier's second pole. On the fast step the
-transistors overshoot the final value by about twice what the model does (36 against 14 mV
-at the amplifier output at ff), while the settling times agree within the figures below.
+The model does not carry the DAC's kick on the amplifier when the mux closes, the mirror
+cascodes' nodes or the amplifier's second pole. On the fast step its overshoot is about
+two thirds of the transistors' on the drawn core, and its overshoot decays more slowly, so
+it settles 9 % later. Before the drain nodes entered the model, the fit error was 21.2 to
+21.9 %, the overshoot a third of the transistors' and the model settled 3 to 4 % early;
+the design failures give the four attempts.
 
 ## Controller, its testbench and its flow
 
