@@ -2,9 +2,9 @@
 
 .param ispot=50n
 
-* supply, ladder ends and cascode bias
-* The core's cascode bias sinks 0.5 uA into the bias block in the channel.
-* Here a source through 1 MOhm stands in for that nfet's output.
+* supply, ladder ends and core bias
+* The core's cascode bias sinks 0.5 uA and its active diodes 1 uA in fast mode into the
+* bias block in the channel. Here sources through 1 MOhm stand in for those nfets' outputs.
 VDD VDD 0 {vdd}
 VLADL LADL_S 0 0.885
 RLADL LADL_S VLADL 100
@@ -14,6 +14,8 @@ RLADH LADH_S VLADH 100
 CLADH VLADH 0 100n
 IBC IBC 0 0.5u
 RBC IBC 0 1meg
+IBD IBD 0 1u
+RBD IBD 0 1meg
 
 * photodiode nodes
 ICOL0 COL0 0 {1.04*ispot}
@@ -30,7 +32,7 @@ CROW1 ROW1 0 0.15p
 CROW2 ROW2 0 0.15p
 
 * each loop closed as in the channel
-XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC VDD 0 core
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC IBD VDD 0 core
 
 .csparam ispot={ispot}
 

@@ -39,8 +39,8 @@ CROW0 ROW0 0 0.15p
 CROW1 ROW1 0 0.15p
 CROW2 ROW2 0 0.15p
 
-XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC VDD 0 core
-XBIAS IBIAS SPEED IBX IBY IBC VDD 0 bias
+XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC IBD VDD 0 core
+XBIAS IBIAS SPEED IBX IBY IBC IBD VDD 0 bias
 XAMPX CX AX VREF IBX VDD 0 amp16
 XAMPY CY AY VREF IBY VDD 0 amp16
 
