@@ -28,7 +28,9 @@ Dark-pair headroom at 70 C still short
    2. Separate cascode gates for the plus and minus sides: the plus side reached 53 mV, but the minus side peaked at 34.7 mV, because its two worst cases (spot on column 2 at 0 C, spot on column 0 at 70 C) want opposite gate voltages. The drain difference raised the systematic offset to 0.6 mV against 0.3 mV. Rejected.
    3. Long lvt drain cascodes (W/L 10 at L 4) with an lvt replica: 41.4 mV at worst with the offset held, but the loop margin fell to 45 degrees at 500 nA from the slow pole at the pair drains. A shorter variant (20/2) kept 53.8 degrees at tt and reached 38.2 mV at ff. Rejected.
 
-   Keeping the drains equal and all three devices 50 mV over saturation needs about 210 mV of Vgs on the dark minus device, which has 196 mV. A minus-cascode gate that follows OUT through a level shift would remove the spot-position conflict and has not been tried. The margin stays open with its best figure in the README's results table. It is an aim of the architecture, not a row of the specification, so it is not in ``signoff/pending``.
+   4. A minus-cascode gate that follows OUT through a level shift, tried as its upper bound: an ideal shift of 0.13, 0.16 and 0.19 V above OUT on the three minus cascodes of a scratch copy, with the active diode in place. The worst margin was 29.1, 34.3 and 18.4 mV at ff and 28.1, 37.5 and 37.5 mV at ss (core_headroom). With the minus side relieved, the plus devices (XP2 at 0 C) and the minus device of the centre pair limit at 34 to 37 mV, so a real level shifter could gain about 2 mV at best. Not built.
+
+   Keeping the drains equal and all three devices 50 mV over saturation needs about 210 mV of Vgs on the dark minus device, which has 196 mV. With the active diode the worst margin is 32.6 mV (ff, 1.98 V, 70 C, 2 nA, the minus cascode of pair 2). The margin stays open with its best figure in the README's results table. It is an aim of the architecture, not a row of the specification, so it is not in ``signoff/pending``.
 
 Mirror node wiring
    The extracted mirror node carries about 83 fF (23 fF to VDD and 12 fF to the other network's mirror node) against the old 10 fF estimate. On the drawn core with 0.51 pF outputs the loop margin is 56.6 degrees at tt against 57.6 degrees on the schematic (stability). Quiet routes for the mirror and mirror-cascode nodes, with their spines nearest the array and a free pitch beside each track and spine, brought the mirror node to 69 fF and its cascode nodes from about 50 to 38 fF, and raised the margin by 0.4 degrees (stability, tt and ff, ``signoff sim``); they slowed fast settling (next entry) and were not kept.
@@ -48,6 +50,18 @@ Channel offset over six positions
    3. The summing mirror at 1.5 times the area (72/2.1, W/L 35): the loop margin fell to 50.07 degrees at tt (stability), at the limit. Not kept.
 
    The figure trades against fast settling and the loop margin through the capacitance of the devices that set it. A trim of the common part, or a pair body tied to its source with cascodes that keep its Vds, would lift the conflict and has not been built. The row stays open in ``signoff/pending`` with its best figure.
+
+Active diode margin set by the mirror's drain transcapacitance
+   With the buffer driving the mirror gates, the local loop (gates, XMA, XA, XCA, MIR, buffer) kept only 26 to 35 degrees at 500 nA in fast mode with the mirror at twice its area (85/2.4 um) and 0.2 to 0.29 pF on MIR (core_diode, tt). Raising the buffer's tail from 8 to 32 uA moved it to 37 degrees only, and a larger mirror W/L (120/1.7, 160/1.28) to 30 degrees. The phase of the gate-to-XA transfer falls with rising gain above 2 MHz, the signature of a right-half-plane zero from the mirror device's drain transcapacitance, which lies near its f_T and so falls with its area. More capacitance on MIR moved the local crossover down toward the centroid loop's own crossover and cost the centroid loop its margin (0.39 pF: 52.1 degrees, 0.65 pF: 47.5 degrees, tt). A 130 kOhm res_high_po in series with the 0.29 pF MIM adds a zero near 4 MHz: the local margin at 500 nA went from 31 to 55 degrees (ff) and the worst case moved to 50 nA in slow mode (48 degrees, tt, ss, ff).
+
+Active diode offset starved the mirror cascode
+   With equal input devices the buffer's systematic offset put MIR 14 to 22 mV above the mirror gate (its two pfets see different Vsd), which left the diode-side mirror cascode XCA 4.5 mV over its saturation margin at ff, 1.98 V, 70 C, 2 nA, and the buffer's tail devices -6 mV at ss, 1.98 V, 70 C, 500 nA (core_headroom). The output-side input device is now two units, which shifts MIR 16 to 53 mV below the gate, where the plus cascodes have room, and the tail devices and their diode are twice as wide. XCA keeps 40 mV and the tail 131 mV at worst.
+
+Output capacitor not cut
+   With the active diode in place, cutting the 0.29 pF MIM on OUT to 0.13 pF (8 x 8 um) lowered the centroid loop's margin at 500 nA from 57.5 to 53.1 degrees with the old mirror and from 55.7 to 50.2 degrees with the mirror at twice its area (stability, tt), for 0.7 us of fast settling. The margin held by the MIM is worth more than that time, because fast settling is already 7.2 us at ff with the MIM (settle, schematic), so the MIM stays at 12 x 12 um and the loop noise at CX is unchanged by it (160 uV rms at tt, 50 nA, .noise estimate, against 150 uV with the old mirror).
+
+Mode change with the active diode
+   A change of SPEED at 50 nA kicks the mirror gate by about 20 mV as the buffer's tail current steps, and CX moves by 15 mV (fast to slow) and 19 mV (slow to fast) before it returns within 0.15 mV in 4.5 and 6.6 us (core_diode, tt). The first code of each axis after a change of SPEED is not flagged VALID, and the next one of that axis is sampled 20 us later, so no flagged code carries the kick.
 
 Amplifier and bias
 ------------------

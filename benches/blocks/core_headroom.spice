@@ -135,7 +135,8 @@ while s < 2
           let window_high = window_mv
         end
         let low_mv = low * 1000
-        echo "headroom vdd=$&supply temp=$&temperature ispot=$&ispot column=$&c cx=$&v(cx) gate=$&v(xcore.gx) window_mv=$&window_mv min_margin_mv=$&low_mv device_index=$&lowest"
+        let vcn_v = v(xcore.vcn)
+        echo "headroom vcn=$&vcn_v vdd=$&supply temp=$&temperature ispot=$&ispot column=$&c cx=$&v(cx) gate=$&v(xcore.gx) window_mv=$&window_mv min_margin_mv=$&low_mv device_index=$&lowest"
         if low < worst
           let worst = low
         end
