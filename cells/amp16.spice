@@ -4,29 +4,60 @@
 .subckt amp16_core INP INN OUT VREF IB VDD VSS
 
 * input pair
-* 48 um2 a device keeps the pair's offset sigma near 0.69 mV
-* W/L 12 holds it near weak inversion (gm/Id about 23 at 2.25 uA)
-XM1 S1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM2 S2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 192 um2 a device keeps the pair's offset sigma near 0.32 mV (0.69 mV at 48 um2).
+* W/L 12 holds it near weak inversion (gm/Id about 24).
+* Each body is the common source, so gate-to-body charge follows the input
+* with the gate-to-source charge and the pair has no body effect.
+XM1 S1 INP TAIL TAIL sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM2 S2 INN TAIL TAIL sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* cascodes on VREF
-* The gates sit on VREF, so the pair gets Vds = Vgs(pair) - Vgs(lvt) of about
-* 0.15 V with no bias branch. The cascodes hide the stage-2 input level from the
-* pair, which keeps the systematic offset low over corners and both modes.
+* isolated p-well
+* The pair sits in a p-well of about 24 x 30 um over deep n-well, its tap on TAIL.
+* The deep n-well (dnwell 64/18) is about 26 x 32 um, tied to VDD through an
+* nwell ring that overlaps it 0.4 um outside and 1.03 um inside (nwell.5a,
+* nwell.6). Other nwells stay 4.5 um away (nwell.7), other deep n-wells 6.3 um
+* (dnwell.3); the deep n-well is at least 3 um wide (dnwell.2) and no p+ diff
+* straddles its edge (dnwell.5).
+* The kit's pw2dn subcircuit carries a series resistance of about 1e-12 ohm in
+* ngspice, which makes the matrix singular on TAIL. Its junction is repeated here
+* with the kit's parameters and without that resistance.
+DPW TAIL VDD pw2dn_junction area=720 pj=108
+XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=838 perim=116
+.model pw2dn_junction d level=3
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675 tlevc=1
++ js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 xti=3 tref=30
+
+* cascodes
 * Wide lvt devices keep Vgs low; L = 1 for cascode gain.
-XM1C X VREF S1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM2C D2 VREF S2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM1C X VC S1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM2C D2 VC S2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* cascode gate replica
+* XMRD copies a pair device at the pair's current density with its body on VSS,
+* so VC sits one body-affected Vgs above TAIL, 0.08 to 0.13 V above VREF. The
+* pair then keeps the 0.13 to 0.17 V of Vds that VREF gave it before its body
+* was tied to TAIL, and its drains follow the input common mode.
+* IB / 16 through a pfet mirror feeds it, and XM5C returns that current from TAIL.
+XMRN PR IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRP PR PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS VC PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD VC VC TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM5C TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * mirror load
-* Long L keeps gm/Id low, so the mirror adds an estimated 0.35 mV sigma to the
-* input offset.
+* The mirror's input-referred term falls as 1/L at a fixed W/L, so L is the
+* longest the lvt model covers (20.2 um) and W/L stays 0.29 to hold Vsg.
+* It adds 0.19 mV sigma (0.28 mV at 4/14).
 * lvt is needed for the cascode to fit under 1.62 V at the slow corner.
-XM3 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 X D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.7 l=20 ad=1.653 as=1.653 pd=11.98 ps=11.98
+XM4 X D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.7 l=20 ad=1.653 as=1.653 pd=11.98 ps=11.98
 
 * second stage
 * W/L 1.5 puts Vsg within 0.1 V of the mirror diode's, so both mirror halves
-* see nearly the same Vsd and the systematic offset stays under 0.15 mV
+* see nearly the same Vsd. A wider device raises X for the cascode at ss but
+* triples the static error.
 XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * bias mirror from IB
@@ -45,8 +76,10 @@ XM7E OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 * Cc returns to the cascode source S1 rather than to X (indirect compensation).
 * This removes the right-half-plane zero and lifts the output pole, which a
 * 2.5 pF converter load on 46 uS of stage-2 gm would otherwise hold near 2.6 MHz.
-* 0.65 pF sets GBW near 10 MHz with 2.25 uA in each input device.
-XCC S1 OUT sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* 0.45 pF sets GBW near 10 MHz with 2.25 uA in each input device. The larger
+* pair's tail charge pulls INP along on its 0.75 pF source and costs a third of
+* the loop gain near crossover, which the smaller Cc gives back.
+XCC S1 OUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * wire estimates
 CWX X VSS 20f
@@ -76,9 +109,9 @@ XR15 F14 INN VSS sky130_fd_pr__res_high_po_0p35 l=120
 XR16 INN VREF VSS sky130_fd_pr__res_high_po_0p35 l=120
 
 * lead capacitor
-* 12.5 fF across the 15 feedback units cancels the pole that INN's gate and
-* resistor capacitance make with the 112 kOhm divider (6 degrees at tt)
-XCF OUT INN sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* 50 fF across the 15 feedback units cancels the pole that INN's gate and
+* resistor capacitance make with the 112 kOhm divider (11 degrees at tt)
+XCF OUT INN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire estimate
 CWN INN VSS 10f

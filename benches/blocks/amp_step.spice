@@ -44,6 +44,9 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 
+* static figures of both modes first
+* A DC sweep run after a transient lands on a false state once the well
+* diode of the pair is in the netlist (TAIL at VDD), so both sweeps run first.
 foreach speed 1 0
   if $speed = 1
     alter vspeed dc = $supply
@@ -74,6 +77,23 @@ foreach speed 1 0
   let errin = errmax/16*1e3
   let errmid = err[13]*1e3
   echo "amp_step: $mode static_error_mv max $&errmax at_0.9V $&errmid input_referred_uv $&errin"
+end
+
+* input capacitance and step of both modes
+foreach speed 1 0
+  if $speed = 1
+    alter vspeed dc = $supply
+    set mode = fast
+    set stop = 11u
+    set final = 10.9u
+    set step = 2n
+  else
+    alter vspeed dc = 0
+    set mode = slow
+    set stop = 41u
+    set final = 40.9u
+    set step = 10n
+  end
 
   * input capacitance in closed loop
   alter vinp acmag = 1
