@@ -12,7 +12,8 @@ XM1 S1 INP TAIL TAIL sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58
 XM2 S2 INN TAIL TAIL sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * isolated p-well
-* The pair sits in a p-well of about 24 x 30 um over deep n-well, its tap on TAIL.
+* The pair (eight 12/4 fingers and dummies) needs a p-well of about 24 x 30 um
+* over deep n-well, its tap on TAIL; the junction areas below are that estimate.
 * The deep n-well (dnwell 64/18) is about 26 x 32 um, tied to VDD through an
 * nwell ring that overlaps it 0.4 um outside and 1.03 um inside (nwell.5a,
 * nwell.6). Other nwells stay 4.5 um away (nwell.7), other deep n-wells 6.3 um
@@ -47,8 +48,9 @@ XMRD VC VC TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6
 XM5C TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * mirror load
-* The mirror's input-referred term falls as 1/L at a fixed W/L, so L is the
-* longest the lvt model covers (20.2 um) and W/L stays 0.29 to hold Vsg.
+* At a fixed current the mirror's input-referred term falls as 1/L whatever
+* its W, so L is the longest the lvt model covers (20.2 um) and W/L stays 0.29
+* to hold Vsg.
 * It adds 0.19 mV sigma (0.28 mV at 4/14).
 * lvt is needed for the cascode to fit under 1.62 V at the slow corner.
 XM3 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.7 l=20 ad=1.653 as=1.653 pd=11.98 ps=11.98
@@ -61,8 +63,8 @@ XM4 X D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.7 l=20 ad=1.653 as=1.653 pd=11.
 XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * bias mirror from IB
-* unit W/L 2 leaves the tail device saturated at 0.26 V (ss corner)
-* tail 2 units, stage 2 five units: 8 x IB in all
+* unit W/L 2 leaves the tail device saturated at 0.32 V (ss corner)
+* tail 2 units, stage 2 five units, replica IB / 8: 8.1 x IB in all
 XM8 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5A TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5B TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -76,9 +78,9 @@ XM7E OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 * Cc returns to the cascode source S1 rather than to X (indirect compensation).
 * This removes the right-half-plane zero and lifts the output pole, which a
 * 2.5 pF converter load on 46 uS of stage-2 gm would otherwise hold near 2.6 MHz.
-* 0.45 pF sets GBW near 10 MHz with 2.25 uA in each input device. The larger
-* pair's tail charge pulls INP along on its 0.75 pF source and costs a third of
-* the loop gain near crossover, which the smaller Cc gives back.
+* 0.45 pF sets GBW near 10 MHz with 2.25 uA in each input device. The pair's
+* gate-to-tail charge pulls INP along on a 0.75 pF source and costs about 3 dB
+* of loop gain near crossover, which the smaller Cc gives back.
 XCC S1 OUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * wire estimates

@@ -47,7 +47,7 @@ Channel offset over six positions
    2. The amplifier's input pair at twice the area (34/2.83, body on VSS): 1.97 mV at ff, but its gate charge on CX slowed fast settling to 10.08 us at ff (offset and settle, ``signoff sim``). Not kept.
    3. The summing mirror at 1.5 times the area (72/2.1, W/L 35): the loop margin fell to 50.07 degrees at tt (stability), at the limit. Not kept.
 
-   The figure trades against fast settling and the loop margin through the capacitance of the devices that set it. A trim of the common part, or a pair body tied to its source with cascodes that keep its Vds, would lift the conflict and has not been built. The row stays open in ``signoff/pending`` with its best figure.
+   The figure trades against fast settling and the loop margin through the capacitance of the devices that set it. A pair body tied to its source with cascodes that keep its Vds has since been built (Amplifier and bias, "Centroid loop margin with the bootstrapped pair"): it meets the row on the schematic core but misses the loop margin. A trim of the common part has not been built. The row stays open in ``signoff/pending`` with its best figure.
 
 Amplifier and bias
 ------------------
@@ -66,6 +66,39 @@ Miller compensation to the first-stage output
 
 Kit device copies with mult
    On the kit's FET subcircuits `mult` scales only the mismatch term, not the current. Every unit is a separate instance.
+
+Kit's isolated p-well diode singular in ngspice
+   With the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn`` from the pair's tail to VDD, every operating point failed with a singular matrix (amp_step, tt). Its series resistance is written for areas in um2 and comes out near 1e-12 ohm in ngspice, so the tail node is lost in rounding. With 100 ohm of well resistance in series the operating point solved, but the static error moved to 2.8 mV and the transient stopped. The cell repeats the junction as a level-3 diode with the kit's capacitance and current parameters, its cj following the corner through ``sw_pw_dnw_cj``, and without the resistance. It gives 265 fF at 1.3 V of reverse bias for 900 um2, as the kit's own diode does between two sources. The deep n-well's junction to the substrate stays the kit's ``diode_ps2dn``, because both its ends are supplies.
+
+False static sweep after a transient
+   With any diode on the tail, even one without saturation current, the second static sweep of the amplifier step testbench settled with the tail at VDD and the output at 8 mV, a static error of 1.1 V (tt, whichever mode ran second). An operating point at the same bias solved correctly, and so did the same sweep run before any transient. The testbench now runs both static sweeps before its transients.
+
+Four-times pair: loop gain near crossover
+   The pair at 48/4 with its body on the tail lowered the fast GBW from 10.5 to 7.4 MHz and the phase margin from 74 to 66 degrees (amp_loop, tt). Its gate-to-tail charge (0.62 pF a device) pulls INP along on the testbench's 0.75 pF source, about 3 dB of loop gain at 300 kHz, and INN's gate makes a pole with the 112 kOhm divider. Cc was cut from 0.65 to 0.45 pF and the lead capacitor raised from 12.5 to 50 fF: 10.1 MHz and 70 degrees fast, 3.0 MHz and 65 degrees slow with the final mirror (amp_loop, tt).
+
+Cascode headroom with the body on the tail
+   Without the body effect the tail sits about 0.1 V higher. At ss in fast mode with 1.14 V out, the output-side cascode keeps 0.06 V of Vds and the diode-side cascode is near triode, so A0 is 70.3 dB (78.3 dB before, limit 66 dB). A second stage of 2.5/1 raised A0 to 85.7 dB but the static error to 2.2 mV at ss and 3.7 mV at ff, from 0.81 and 1.30 mV; 3.5/1 was worse. A replica of 6/4 instead of 3/4 gave 72.0 dB and put the cascode gates only 45 mV above VREF. Neither was kept.
+
+Load mirror longer than the lvt model
+   The pfet_01v8_lvt bins end at L = 20.2 um, so 6/21 and 7/24 found no model. The mirror is 5.7/20.
+
+Amplifier offset sizing
+   Each figure is the sigma of the amplifier's own input offset, both amplifiers closed at gain 16 on VREF in fast mode, over fixed seeds; a term alone is read with the other devices' mismatch scaled away through ``mult``.
+
+   1. Pair 24/2 on VSS, mirror 4/14: 0.68 mV (200 samples, tt); the pair alone 0.69 mV, the mirror alone 0.29 mV.
+   2. Pair 48/4 on its tail, mirror 4/14: 0.41 mV (200 samples, tt); the pair alone 0.32 mV.
+   3. Mirror 5/18: 0.21 mV alone. Mirror 4/18: 0.19 mV alone, but its Vsg rose 60 mV at ss and the diode-side cascode's drain fell under its source.
+   4. Mirror 5.7/20: 0.19 mV alone, 0.38 mV for the amplifier (200 samples, tt), 0.39 mV at ss and 0.41 mV at ff (100 samples). This is the design as built. The channel offset row reads 1.48 mV at tt, 1.41 mV at ss and 1.56 mV at ff (offset, 30 samples, ``signoff sim`` on the schematic core).
+
+Centroid loop margin with the bootstrapped pair
+   With the pair at 48/4 on its tail, the centroid loop's margin at 500 nA fell from 53.2 to 45.3 degrees at tt, 46.8 at ss and 43.7 at ff, and at 50 nA in slow mode from 60.8 to 49.8 degrees at tt (stability, schematic core). The loop noise at CX rose from 150 to 263 uV. The gate charge is bootstrapped only inside the amplifier's closed-loop bandwidth (0.6 MHz fast, 0.19 MHz slow), which sits at the centroid loop's crossover (0.96 MHz at 500 nA, 0.12 MHz at 50 nA slow). There the amplifier's input is mostly a negative conductance. In fast mode it is -1.6 uS and 555 fF at 1 MHz, against -0.29 uS and 173 fF before, and 13 fF at 130 kHz against 94 fF; in slow mode it is -0.16 uS at 130 kHz against -0.03 uS (amp_step's closed loop, tt). Over seven variants the margin at 500 nA followed about 53.2 degrees plus 2.2 degrees for each 100 fF of input capacitance at 1 MHz and 12 degrees for each uS of input conductance. Fast settling improved, 7.33 us against 7.97 us (settle, ff, schematic core). Four attempts were made (stability at tt and settle at ff, schematic core):
+
+   1. Smaller pairs on their tails: 34/2.83 gave 48.7 degrees, 24/2 gave 50.4 degrees.
+   2. The body fed from the tail through 200 kOhm to 2 MOhm: 46.4 to 47.8 degrees. With 3 pF more on the body and 200 kOhm: 50.6 degrees, but 8.07 us of fast settling.
+   3. A higher amplifier GBW (16.5 MHz with 0.29 pF of Cc, or 20 MHz with twice the tail current): 43 degrees, because the negative conductance grows.
+   4. The 48/4 pair with its body on VSS: 52.1 degrees, but 8.71 us of fast settling, which on the drawn core would be near 10.3 us.
+
+   Inside the amplifier, the offset that the larger pair gives is paid in loop margin or in fast settling. The row stays missed with this amplifier until the centroid loop has more margin, such as the buffer on the summing mirror's gates that the design review proposes for fast settling.
 
 Converter
 ---------
