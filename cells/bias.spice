@@ -22,15 +22,14 @@ XP0B PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 XINVP SPEED_N SPEED VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINVN SPEED_N SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* IBX slow units
-* two 0.25 uA units: 0.5 uA into the amplifier, 4 uA in all there
+* IBX slow unit
+* one 0.25 uA unit: 2 uA in the amplifier, which keeps its slow GBW above 1.6 MHz
 XPXSA IBX PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPXSB IBX PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * IBX fast units
-* seven more units through a source switch: 2.25 uA, 18 uA in the amplifier
+* eight more units through a source switch: 2.25 uA, 18 uA in the amplifier
 * The switch sits in the sources, so an off unit leaks nothing and an on unit
-* loses only a few mV of Vsg at 1.75 uA.
+* loses only a few mV of Vsg at 2 uA.
 XSX SFX SPEED_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPXFA IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPXFB IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -39,16 +38,16 @@ XPXFD IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 XPXFE IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPXFF IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPXFG IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPXFH IBX PB SFX VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* IBY slow units
-* two 0.25 uA units: 0.5 uA into the amplifier, 4 uA in all there
+* IBY slow unit
+* one 0.25 uA unit: 2 uA in the amplifier, which keeps its slow GBW above 1.6 MHz
 XPYSA IBY PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPYSB IBY PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * IBY fast units
-* seven more units through a source switch: 2.25 uA, 18 uA in the amplifier
+* eight more units through a source switch: 2.25 uA, 18 uA in the amplifier
 * The switch sits in the sources, so an off unit leaks nothing and an on unit
-* loses only a few mV of Vsg at 1.75 uA.
+* loses only a few mV of Vsg at 2 uA.
 XSY SFY SPEED_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPYFA IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPYFB IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,6 +56,7 @@ XPYFD IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 XPYFE IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPYFF IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPYFG IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPYFH IBY PB SFY VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * active diode bias sink
 * The slow unit, about 0.06 uA, is always on. The fast unit adds 0.94 uA through a source
