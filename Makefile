@@ -68,7 +68,7 @@ plots:
 # Each block's shortest testbench runs once at each crossing, and the loop
 # testbench of the channel with them. Logs go to build/crossings.
 CROSSINGS := ff_low_supply ss_high_supply ss_hot ff_passives_high ss_passives_low
-CROSSING_BENCHES := core_headroom amp_loop bias_currents mux_settle dac_convert comp_noise
+CROSSING_BENCHES := core_headroom core_diode amp_loop bias_currents mux_settle dac_convert comp_noise
 CROSSING_DECKS := $(foreach b,$(CROSSING_BENCHES),benches/blocks/$(b).spice) benches/stability.spice
 
 crossings: benches/core_spots.inc

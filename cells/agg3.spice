@@ -62,11 +62,12 @@ XDT4 TAILB VBD VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58
 
 * summing node capacitor with its zero
 * 0.29 pF sets the local loop's crossover at gm / C, a third of the zero that XMA's drain
-* transcapacitance puts in the loop. 130 kOhm in series adds a zero near 4 MHz, which lifts
-* the local margin at 500 nA from 31 to 55 degrees (ff).
+* transcapacitance puts in the loop. About 105 kOhm in series adds a zero near 5 MHz, which
+* lifts the local margin at 500 nA from 31 to 57 degrees (ff). The mirror's gm times this
+* resistor must stay well under 1: 130 kOhm left 11 degrees at ff with the resistor high.
 XCD MIR MIRC sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XRZ1 MIRC MIRR VSS sky130_fd_pr__res_high_po_0p35 l=70
-XRZ2 MIRR VDD VSS sky130_fd_pr__res_high_po_0p35 l=70
+XRZ1 MIRC MIRR VSS sky130_fd_pr__res_high_po_0p35 l=55
+XRZ2 MIRR VDD VSS sky130_fd_pr__res_high_po_0p35 l=55
 
 * output capacitor
 * The bootstrapped amplifier input turns into a negative conductance near its own closed-loop
