@@ -57,11 +57,14 @@ Active diode margin set by the mirror's drain transcapacitance
 Active diode offset starved the mirror cascode
    With equal input devices the buffer's systematic offset put MIR 14 to 22 mV above the mirror gate (its two pfets see different Vsd), which left the diode-side mirror cascode XCA 4.5 mV over its saturation margin at ff, 1.98 V, 70 C, 2 nA, and the buffer's tail devices -6 mV at ss, 1.98 V, 70 C, 500 nA (core_headroom). The output-side input device is now two units, which shifts MIR 16 to 53 mV below the gate, where the plus cascodes have room, and the tail devices and their diode are twice as wide. XCA keeps 40 mV and the tail 131 mV at worst.
 
-Output capacitor not cut
-   With the active diode in place, cutting the 0.29 pF MIM on OUT to 0.13 pF (8 x 8 um) lowered the centroid loop's margin at 500 nA from 57.5 to 53.1 degrees with the old mirror and from 55.7 to 50.2 degrees with the mirror at twice its area (stability, tt), for 0.7 us of fast settling. The margin held by the MIM is worth more than that time, because fast settling is already 7.2 us at ff with the MIM (settle, schematic), so the MIM stays at 12 x 12 um and the loop noise at CX is unchanged by it (160 uV rms at tt, 50 nA, .noise estimate, against 150 uV with the old mirror).
+Output capacitor raised for the bootstrapped amplifier
+   With the active diode in place, cutting the 0.29 pF MIM on OUT to 0.13 pF (8 x 8 um) lowered the centroid loop's margin at 500 nA from 57.5 to 53.1 degrees with the old mirror and from 55.7 to 50.2 degrees with the mirror at twice its area (stability, tt), so the MIM was not cut. The bootstrapped amplifier then took the margin to 52.1 degrees at tt and 50.9 degrees at ff with 0.29 pF, because its input turns into a negative conductance near its own closed-loop bandwidth. 0.39 pF gave 53.9 and 52.8 degrees, and 0.51 pF (16 x 16 um) 55.9 and 55.0 degrees with fast settling of 7.5 us at ff (stability and settle, schematic). The MIM is 0.51 pF. The loop noise at CX rose from 160 to 224 uV rms at tt, 50 nA, and to 261 uV at ff (.noise estimate), mostly from the amplifier's input.
+
+Active diode zero resistor at high resistance
+   With 130 kOhm in series with the summing-node MIM the local loop kept only 11 degrees at 500 nA at the crossing ff_passives_high (core_diode), because the resistor runs high there and the mirror's gm times the resistor approaches 1, so the loop crosses over above the zero. About 105 kOhm (two units of l=55) gives 57.7 degrees there and at least 45.6 degrees at every corner and crossing (ss_passives_low, 50 nA, slow).
 
 Mode change with the active diode
-   A change of SPEED at 50 nA kicks the mirror gate by about 20 mV as the buffer's tail current steps, and CX moves by 15 mV (fast to slow) and 19 mV (slow to fast) before it returns within 0.15 mV in 4.5 and 6.6 us (core_diode, tt). The first code of each axis after a change of SPEED is not flagged VALID, and the next one of that axis is sampled 20 us later, so no flagged code carries the kick.
+   A change of SPEED at 50 nA steps the buffer's tail and the amplifier's bias together. With the old amplifier CX moved by 15 and 19 mV, with the bootstrapped amplifier by 57 mV (fast to slow) and 69 mV (slow to fast), mostly through the amplifier's input pair, whose body and cascode replica follow its tail current. CX returns within 0.15 mV in 13 us and 8.6 us (core_diode, tt), and by 60 to 80 mV at the other corners and crossings. The first code of each axis after a change of SPEED is not flagged VALID, and the next one of that axis is sampled 20 us (fast) or 500 us (slow) later, so no flagged code carries the kick.
 
 Amplifier and bias
 ------------------
