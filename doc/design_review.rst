@@ -155,6 +155,79 @@ extracted core.
      - The netlist was settled first, and the device primitives were drawn from one size table meanwhile.
      - core.toml after the settled netlist.
 
+Review of the built channel and of the active-diode plan
+--------------------------------------------------------
+
+The built channel was run again on a clean clone and its benches were tried on dead and
+wrong circuits, then the plan that adds the active diode and the bootstrapped amplifier
+pair was reviewed. "schematic" figures are ``signoff sim ... --schematic`` at the corner
+named, and "run I" is the final clean-clone ``.ci/run`` on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R26
+     - The start-up spot sat on the centre pixel, whose target is VREF, where a dead amplifier also sits: IBIAS at 0 read 51.8 us and 45.3 us, met.
+     - serious
+     - The fast channel starts with its spot on pixel (0,0) and the slow one on pixel (2,2), and each output must end within 10 mV of the ideal centroid of its spot. ``post_startup.py`` refuses a target within 0.1 V of VREF.
+     - pytest: ``tests/test_post.py`` gives ``post_startup.py`` records with the outputs at VREF, stuck at 1.257 V, mirrored, of a centred spot, garbled, with only the slow channel dead, and missing, and each fails. The deck run once with IBIAS at 0 (a local copy, at ff and tt) ends every output at 0.90 V, 0.2 V from its target, and the post script fails with no figure.
+   * - R27
+     - Fast settling was held by the summing mirror's gate node, and the MIM credited with the crossover was a third of CX.
+     - serious
+     - An active diode in each network: an lvt-input OTA drives the mirror gates from the summing node, with its tail current scaled by SPEED through a new bias output and core port IBD. The summing node carries 0.29 pF with a 105 kOhm zero. The mirror's comment was corrected. The MIM on OUT could not be cut (design failures).
+     - settle at ff: 7.5 us fast and 81 us slow (schematic), against 8.9 and 179 us before. Loop margin at 500 nA: 55.7, 56.3 and 54.9 degrees at tt, ss and ff (stability, schematic), against 53.2 before. Run I gives the drawn figures.
+   * - R28
+     - The offset row was held by devices that load the loop: 2.14 mV at ff.
+     - serious
+     - The summing mirror at twice its area behind the active diode, and the amplifier's input pair at four times its area in an isolated p-well with its body on its common source, its cascode gates from a pair replica on the tail and its load mirror at 5.7/20.
+     - offset, 30 samples: 1.62 mV at tt with the new mirror alone, 1.27 mV at ff with both (schematic). Run I gives the drawn figures at tt, ss and ff.
+   * - R29
+     - The logic testbench read only BP, so BN held at 0, PARK or CONV never asserted and an ungated strobe each passed.
+     - serious
+     - ``tests/logic/channel_tb.sv`` checks every controller output in the middle of each clock phase against the RTL's slot timing: BN against BP while CONV is high, CONV's clocks, eight strobe pulses inside CONV, PARK only with BP, BN and CONV at 0 and released before TRK, and the top-plate reset against TRK and the slot.
+     - logic: 0 failures in 1957 conversions on the RTL. Planted fault 5 (BN held at 0) gives 31 337 failures and is a ``[[fault]]`` of ``channel.toml``. Patches holding PARK or CONV low, strobing on every clock and opening RSTTOP one clock late each failed on scratch copies.
+   * - R30
+     - The X and Y networks coupled through facing spines, the shared VMID and straps across the mirror well.
+     - moderate
+     - The core is redrawn with the X spines on one side and the Y spines on the other, VSS shields between the spine groups, between CX and CY and beside VMID, and the MIM straps off the n-well.
+     - ``benches/core.spice`` prints ``crosstalk_pct``, the move of CY for a 50 nA step on X in % of pitch (core.toml, run I).
+   * - R31
+     - The core's block testbenches loaded CX with an ideal 0.25 pF, the model's fit was loose and unreported, a missing plusarg took a tt value, the SNDR's noise was calibrated at CX over one period, ``linearity.py`` crashed without a seed, and the comparator made two wrong decisions at ff_passives_high.
+     - moderate
+     - The core's block testbenches share ``benches/blocks/core_load.inc``, the amplifiers, bias and converter as in the channel. The model prints ``fit_error_pct`` (aim 10 %) and both overshoots, carries the pair drain nodes, and stops on a missing plusarg. The SNDR's loop noise is calibrated at the sampled amplifier output over ten periods. The comparator's wrong decisions came from its testbench (design failures), whose input is now built like the DAC's top plate.
+     - model at ff (schematic): fit error 14.2 %, over its aim, agreement 5.5 %. linearity at tt with ``--samples 0`` runs. comp_noise: 0 wrong decisions at tt, ss, ff and the five crossings.
+   * - R32
+     - The active diode has a window of tens of mV and can start stuck with the gate at 0 V.
+     - serious
+     - A pfet-input OTA with lvt devices whose body is on their tail, and an output side twice the input side, so that MIR sits 16 to 53 mV below the gate, inside the -80 to +30 mV window, from 0.67 V to 1.47 V of gate. A gate at 0 V pulls MIR past the range and the whole tail then lifts the gate.
+     - core_headroom at tt, ss, ff and the five crossings prints the window and the buffer's devices (worst margin 32.6 mV at ff, the dark pair's minus cascode, as before). startup at tt, ss and ff starts every output from the ramp.
+   * - R33
+     - The buffer's loop was checked at the easy ends, and slow power had no room.
+     - moderate
+     - core_diode breaks the buffer's loop at its output at slow 2 and 50 nA and fast 50 and 500 nA, and steps SPEED at 50 nA. Each amplifier's slow bias is one unit (2 uA in the amplifier), which pays for the buffers.
+     - core_diode: worst margin 45.6 degrees (ss_passives_low, 50 nA slow), 50.5 at ff, 52.0 at tt. A SPEED change moves CX by 57 to 80 mV, which returns within 0.15 mV in 13 us. Slow power 18.8 uW at tt (power, schematic).
+   * - R34
+     - The drawn amplifier's loop could not be broken.
+     - serious
+     - Taken with the amplifier's drawing.
+     - Not built yet.
+   * - R35
+     - Fault 2 would stop being caught once the DAC is drawn.
+     - serious
+     - Taken with the DAC's drawing.
+     - Not built yet.
+   * - R36
+     - The offset budget left out the amplifier's 4/14 load mirror (0.35 mV).
+     - moderate
+     - The load mirror is 5.7/20, the longest the lvt model covers.
+     - Amplifier offset sigma 0.38 mV at tt over 200 samples (pair 0.32, mirror 0.19, a scratch copy of amp_step), against 0.77 mV before.
+
 Testbench times
 ---------------
 
