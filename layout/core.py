@@ -6,8 +6,12 @@ import klayout.db as db
 # device sizes: total w, l (um) and fingers
 PAIR = dict(w=27, l=2.25, fingers=4)
 CASCODE_N = dict(w=10, l=1, fingers=2)
-MIRROR = dict(w=60, l=1.7, fingers=4)
+MIRROR = dict(w=120, l=1.7, fingers=8)
 CASCODE_P = dict(w=4, l=0.5, fingers=2)
+BUFFER_PAIR = dict(w=20, l=1, fingers=2)
+BUFFER_LOAD = dict(w=2, l=4, fingers=1)
+BUFFER_TAIL = dict(w=24, l=4, fingers=1)
+BUFFER_BIAS = dict(w=8, l=4, fingers=2)
 BIAS_P0 = dict(w=4, l=4, fingers=1)
 BIAS_P = dict(w=1, l=4, fingers=1)
 BIAS_N0 = dict(w=4, l=4, fingers=1)
@@ -15,17 +19,30 @@ BIAS_N1 = dict(w=8, l=4, fingers=2)
 REPLICA = dict(w=27, l=2.25, fingers=4)
 REPLICA_CASCODE = dict(w=1.4, l=4, fingers=1)
 LADDER_L = 50
+ZERO_L = 70
 OUT_CAP = dict(w=12, l=12)
+NODE_CAP = dict(w=12, l=12)
 
-# networks: taps, tails, output, minus gates
+# networks: taps, tails, output, minus gates, side of the spines
 NETWORKS = {
-    "X": dict(taps=("VLADL", "VMID", "VLADH"), tails=("COL0", "COL1", "COL2"), out="CX", fb="FBX"),
-    "Y": dict(taps=("VLADL", "VMID", "VLADH"), tails=("ROW0", "ROW1", "ROW2"), out="CY", fb="FBY"),
+    "X": dict(taps=("VLADL", "VMID", "VLADH"), tails=("COL0", "COL1", "COL2"), out="CX", fb="FBX", side=-1),
+    "Y": dict(taps=("VLADL", "VMID", "VLADH"), tails=("ROW0", "ROW1", "ROW2"), out="CY", fb="FBY", side=1),
 }
-PORTS = "VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX FBX CY FBY IBC VDD VSS".split()
+PORTS = "VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX FBX CY FBY IBC IBD VDD VSS".split()
+
+# spine order outward from the array, X nets on the left and Y nets on the right
+# A key NET/TAG is a second spine of NET. VSS/N are shields, tied along the bottom.
+SPINES_LEFT = ["VSS", "VLADL", "VLADH", "NLOW", "NHIGH", "VSS/1", "VMID", "VSS/2",
+               "COL0", "COL1", "COL2", "X.DP0", "X.DM0", "X.DP1", "X.DM1", "X.DP2", "X.DM2",
+               "FBX", "CX", "X.DL", "X.GATE", "X.TAILB", "X.XA", "X.XB", "X.MIR", "X.MIRC",
+               "VDD/X", "VSS/3"]
+SPINES_RIGHT = ["VDD", "VCN", "IBC", "IBD", "NB", "SR", "VSS/4",
+                "ROW0", "ROW1", "ROW2", "Y.DP0", "Y.DM0", "Y.DP1", "Y.DM1", "Y.DP2", "Y.DM2",
+                "FBY", "CY", "Y.DL", "Y.GATE", "Y.TAILB", "Y.XA", "Y.XB", "Y.MIR", "Y.MIRC",
+                "VDD/Y", "VSS/5"]
 
 # layers
-DIFF, TAP, NWELL = (65, 20), (65, 44), (64, 20)
+DIFF, TAP, NWELL, LVTN = (65, 20), (65, 44), (64, 20), (125, 44)
 POLY, LICON, NPC, POLYRES, RPM = (66, 20), (66, 44), (95, 20), (66, 13), (86, 20)
 NSDM, PSDM = (93, 44), (94, 20)
 LI, MCON, MET1, VIA1, MET2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
@@ -34,6 +51,7 @@ MET3_LABEL = (70, 5)
 
 TRACK_PITCH = 0.6
 SPINE_PITCH = 0.8
+FINGER_GAP = 0.27
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -61,7 +79,7 @@ class Pin:
 
 
 # one MOS finger: diffusion 0..w, source left, drain right, gate contact above
-def mosfet(x, y, w, l, ptype, drain, gate, source):
+def mosfet(x, y, w, l, drain, gate, source):
     sd = 0.3
     box(DIFF, x, y, x + 2 * sd + l, y + w)
     box(POLY, x + sd, y - 0.13, x + sd + l, y + w + 0.55)
@@ -84,15 +102,23 @@ def mosfet(x, y, w, l, ptype, drain, gate, source):
     return pins, 2 * sd + l
 
 
+# resistor implants and markers around a poly body of the given box
+def resistor_body(x1, y1, x2, y2, body):
+    box(POLY, x1, y1, x2, y2)
+    box(POLYRES, *body)
+    box(PSDM, x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+    box(NPC, x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+    if x2 - x1 > y2 - y1:
+        box(RPM, x1 - 0.2, y1 + 0.175 - 0.635, x2 + 0.2, y1 + 0.175 + 0.635)
+    else:
+        box(RPM, x1 + 0.175 - 0.635, y1 - 0.2, x1 + 0.175 + 0.635, y2 + 0.2)
+
+
 # one res_high_po_0p35 unit lying along x; each head is wired straight to its net's spine
 def resistor(x, y, length, left, right):
     head = 2.08
     total = length + 2 * head
-    box(POLY, x, y, x + total, y + 0.35)
-    box(POLYRES, x + head, y, x + head + length, y + 0.35)
-    box(PSDM, x - 0.11, y - 0.11, x + total + 0.11, y + 0.46)
-    box(NPC, x - 0.095, y - 0.095, x + total + 0.095, y + 0.445)
-    box(RPM, x - 0.2, y + 0.175 - 0.635, x + total + 0.2, y + 0.175 + 0.635)
+    resistor_body(x, y, x + total, y + 0.35, (x + head, y, x + head + length, y + 0.35))
     cy = y + 0.175
     for net, low, rise in ((left, x + 0.08, 0.0), (right, x + head + length, 1.0)):
         box(LICON, low, y + 0.08, low + 2.0, y + 0.27)
@@ -106,6 +132,23 @@ def resistor(x, y, length, left, right):
         middle = (vias[0] + vias[-1]) / 2
         box(MET1, middle - 0.13, cy - 0.13, middle + 0.13, cy + rise + 0.16)
         connections.append((net, cy + rise, middle, "via1"))
+
+
+# one res_high_po_0p35 unit standing along y about x; returns the mcon centres of each head
+def resistor_up(x, y, length):
+    head = 2.08
+    total = length + 2 * head
+    resistor_body(x - 0.175, y, x + 0.175, y + total, (x - 0.175, y + head, x + 0.175, y + head + length))
+    heads = []
+    for low in (y + 0.08, y + head + length):
+        box(LICON, x - 0.095, low, x + 0.095, low + 2.0)
+        box(LI, x - 0.175, low - 0.08, x + 0.175, low + 2.08)
+        vias = column(low, low + 2.0, 0.17, 0.36)
+        for cy in vias:
+            square(MCON, x, cy, 0.17)
+        box(MET1, x - 0.13, vias[0] - 0.145, x + 0.13, vias[-1] + 0.145)
+        heads.append(vias)
+    return heads
 
 
 class Finger:
@@ -129,11 +172,16 @@ def common_centroid(half):
 
 
 class Row:
-    def __init__(self, name, kind, units, rail):
-        self.name, self.kind, self.rail = name, kind, rail
+    def __init__(self, name, kind, units, rail, lvt=False):
+        self.name, self.kind, self.rail, self.lvt = name, kind, rail, lvt
         if kind in ("nmos", "pmos"):
             units = [dummy(units[0], rail)] + units + [dummy(units[-1], rail)]
         self.units = units
+
+    def width(self):
+        if self.kind == "res":
+            return LADDER_L + 4.16
+        return sum(2 * 0.3 + unit.l + FINGER_GAP for unit in self.units) - FINGER_GAP
 
 
 channels = []   # (name, [(net, y)]) filled as rows are placed
@@ -153,18 +201,17 @@ def tap_strip(kind, x1, x2, y):
     box(LI, x1 - 0.4, y + 0.12, x2 + 0.4, y + 0.29)
 
 
-def place_row(row, y, x_left, x_right):
-    """Draw a row with its channel below and above; returns the next free y."""
+def place_row(row, y, x0, x_left, x_right):
+    """Draw a row from x0 with its channel below and above; returns the next free y."""
     # resistors: a stack wired straight to the spines
     if row.kind == "res":
         y += 1.0
         for left, right in row.units:
-            resistor(0.0, y, LADDER_L, left, right)
+            resistor(x0, y, LADDER_L, left, right)
             y += 2.2
-        return y + 0.6, LADDER_L + 4.16
+        return y + 0.6
 
     # gather the nets of each channel
-    gap = 0.27
     bottom_nets, top_nets = [], []
     for unit in row.units:
         for net, side in ((unit.source, "bottom"), (unit.drain, "bottom"), (unit.gate, "top")):
@@ -179,19 +226,20 @@ def place_row(row, y, x_left, x_right):
     y += track_count(bottom_nets) + 1.2
 
     # devices
-    x = 0.0
+    x = x0
     pins = []
     ptype = row.kind == "pmos"
     tap_strip("n" if ptype else "p", x_left, x_right, y - 1.135)
     height = max(unit.w for unit in row.units)
     for unit in row.units:
-        more, width = mosfet(x, y, unit.w, unit.l, ptype, unit.drain, unit.gate, unit.source)
+        more, width = mosfet(x, y, unit.w, unit.l, unit.drain, unit.gate, unit.source)
         pins += more
-        x += width + gap
+        x += width + FINGER_GAP
     tap_strip("n" if ptype else "p", x_left, x_right, y + height + 0.925)
-    box(PSDM if ptype else NSDM, -0.125, y - 0.125, x - gap + 0.125, y + height + 0.125)
+    box(PSDM if ptype else NSDM, x0 - 0.125, y - 0.125, x - FINGER_GAP + 0.125, y + height + 0.125)
+    if row.lvt:
+        box(LVTN, x0 - 0.3, y - 0.3, x - FINGER_GAP + 0.3, y + height + 0.3)
     row_top = y + height + 1.46
-    row_width = x - gap
 
     # channel above
     y = row_top + 0.6
@@ -200,7 +248,7 @@ def place_row(row, y, x_left, x_right):
     above_index = len(channels) - 1
     for pin in pins:
         all_pins.append((below_index if pin.side == "bottom" else above_index, pin))
-    return y + track_count(top_nets) + 0.4, row_width
+    return y + track_count(top_nets) + 0.4
 
 
 def ring(kind, x1, y1, x2, y2):
@@ -225,32 +273,33 @@ def ring(kind, x1, y1, x2, y2):
         box(layer, x1 + inner - half, y2 - inner - half, x2 - inner + half, y2 - inner + half)
         box(layer, x1 + inner - half, y1 + inner - half, x1 + inner + half, y2 - inner + half)
         box(layer, x2 - inner - half, y1 + inner - half, x2 - inner + half, y2 - inner + half)
-    return x1 + inner, y1 + inner + 1.0
 
 
-def region(kind, rows, y, rail):
-    """Rows inside one guard ring, tied to its rail; returns the next free y."""
-    width = 0.0
-    for row in rows:
-        units = row.units
-        if row.kind == "res":
-            width = max(width, LADDER_L + 4.16)
-        else:
-            width = max(width, sum(2 * 0.3 + unit.l + 0.27 for unit in units))
-    x_left, x_right = -1.3, width + 1.0
+def region(kind, rows, y, x0=0.0):
+    """Rows from x0 inside one guard ring; returns the ring's outer box."""
+    width = max(row.width() for row in rows)
+    x_left, x_right = x0 - 1.3, x0 + width + 1.0
     y_start = y
     y += 1.5
     for row in rows:
-        y, _ = place_row(row, y, x_left, x_right)
+        y = place_row(row, y, x0, x_left, x_right)
     ring_box = (x_left - 0.6, y_start, x_right + 0.6, y + 0.5)
-    corner = ring(kind, *ring_box)
+    ring(kind, *ring_box)
     if kind == "n":
         box(NWELL, ring_box[0] - 0.3, ring_box[1] - 0.3, ring_box[2] + 0.3, ring_box[3] + 0.3)
-    connections.append((rail, corner[1], corner[0], "via1"))
-    return ring_box[3] + 2.0, ring_box[2]
+    regions.append(ring_box)
+    return ring_box
 
 
-connections = []  # (net, y, x, via) met2 stubs from a spine to a met1 or met3 point
+def ring_contact(key, ring_box, side):
+    """Tie a ring to a spine, 1 um up its left (-1) or right (+1) side, clear of the corner."""
+    x = ring_box[0] + 0.205 if side < 0 else ring_box[2] - 0.205
+    connections.append((key, ring_box[1] + 1.205, x, "via1"))
+
+
+regions = []      # ring boxes
+connections = []  # (spine key, y, x, via) met2 stubs from a spine to a met1 or met3 point
+plates = []       # (spine key, y, x) met4 straps from a spine to a capacitor plate
 
 
 def pair_row(axis, pattern):
@@ -262,6 +311,13 @@ def pair_row(axis, pattern):
         gate = net["taps"][index] if side == "P" else net["fb"]
         units += [Finger(PAIR, drain, gate, net["tails"][index])]
     return units
+
+
+def buffer_pair(axis):
+    """The active diode's lvt pair: the diode side split about the input side."""
+    diode = Finger(BUFFER_PAIR, f"{axis}.GATE", f"{axis}.GATE", f"{axis}.TAILB")
+    sense = Finger(BUFFER_PAIR, f"{axis}.DL", f"{axis}.MIR", f"{axis}.TAILB")
+    return [diode, sense, diode, diode, sense, diode]
 
 
 def build():
@@ -297,13 +353,15 @@ def build():
             cascodes.append(Finger(CASCODE_N, net["out"], "VCN", f"{axis}.DM{index}"))
     cascode_n = Row("cascode_n", "nmos", common_centroid(cascodes), "VSS")
 
-    # summing mirrors
-    mirror_half = []
-    for axis in NETWORKS:
-        a = Finger(MIRROR, f"{axis}.XA", f"{axis}.MIR", "VDD")
-        b = Finger(MIRROR, f"{axis}.XB", f"{axis}.MIR", "VDD")
-        mirror_half += [a, b, b, a]
-    mirrors = [Row("mirror0", "pmos", mirror_half, "VDD"), Row("mirror1", "pmos", mirror_half[::-1], "VDD")]
+    # active diode loads, each axis on its own side
+    load = Row("load", "nmos", [
+        Finger(BUFFER_LOAD, "X.DL", "X.DL", "VSS"), Finger(BUFFER_LOAD, "X.GATE", "X.DL", "VSS"),
+        Finger(BUFFER_LOAD, "Y.GATE", "Y.DL", "VSS"), Finger(BUFFER_LOAD, "Y.DL", "Y.DL", "VSS"),
+    ], "VSS")
+
+    # active diode pairs, one lvt well each, tied to its tail
+    buffers = {axis: Row(f"buffer_{axis}", "pmos", buffer_pair(axis), f"{axis}.TAILB", lvt=True)
+               for axis in NETWORKS}
 
     # mirror cascodes
     cascodes = []
@@ -312,56 +370,120 @@ def build():
         cascodes.append(Finger(CASCODE_P, net["out"], "IBC", f"{axis}.XB"))
     cascode_p = Row("cascode_p", "pmos", common_centroid(cascodes), "VDD")
 
-    # cascode bias, p side
+    # summing mirrors: ABBA twice an axis, the second row turned end for end
+    mirror_half = []
+    for axis in NETWORKS:
+        a = Finger(MIRROR, f"{axis}.XA", f"{axis}.GATE", "VDD")
+        b = Finger(MIRROR, f"{axis}.XB", f"{axis}.GATE", "VDD")
+        mirror_half += [a, b, b, a, a, b, b, a]
+    mirrors = [Row("mirror0", "pmos", mirror_half, "VDD"), Row("mirror1", "pmos", mirror_half[::-1], "VDD")]
+
+    # active diode tails, interleaved about the centre
+    tail = {axis: Finger(BUFFER_TAIL, f"{axis}.TAILB", "IBD", "VDD") for axis in NETWORKS}
+    tails = Row("tails", "pmos", [tail[axis] for axis in "XYXYYXYX"], "VDD")
+
+    # cascode and active diode bias, p side
     bias_p = Row("bias_p", "pmos",
                  fingers(BIAS_P, "VCN", "IBC", "VDD") + fingers(BIAS_P0, "IBC", "IBC", "VDD")
-                 + fingers(BIAS_P, "NB", "IBC", "VDD"), "VDD")
+                 + fingers(BIAS_P, "NB", "IBC", "VDD") + fingers(BUFFER_BIAS, "IBD", "IBD", "VDD"), "VDD")
 
-    y, _ = region("p", [ladder, bias_n] + pairs + [cascode_n], 0.0, "VSS")
-    _, x = region("n", mirrors + [cascode_p, bias_p], y + 1.0, "VDD")
-    place_capacitors(x + 4.0, y + 1.0)
+    # substrate region, then the two lvt wells, then the VDD well
+    p_box = region("p", [ladder, bias_n] + pairs + [cascode_n, load], 0.0)
+    ring_contact("VSS", p_box, -1)
+    n_rows = [cascode_p] + mirrors + [tails, bias_p]
+    n_width = max(row.width() for row in n_rows)
+    y = p_box[3] + 2.0
+    for axis, net in NETWORKS.items():
+        x0 = 0.0 if net["side"] < 0 else n_width - buffers[axis].width()
+        ring_contact(f"{axis}.TAILB", region("n", [buffers[axis]], y, x0), net["side"])
+    n_box = region("n", n_rows, max(box[3] for box in regions) + 2.5)
+    ring_contact("VDD", n_box, 1)
+    ring_contact("VDD/X", n_box, -1)
+    ring_contact("VDD/Y", n_box, 1)
+    return p_box
 
 
-def capacitor(x, y, w, l):
-    """cap_mim_m3_1: capm with via3 to the met4 top plate over a met3 bottom plate."""
-    box(CAPM, x, y, x + w, y + l)
-    box(MET3, x - 2.0, y - 0.14, x + w + 0.14, y + l + 0.14)
-    box(MET4, x, y, x + w, y + l)
-    for cx in column(x + 0.14, x + w - 0.14, 0.2, 0.4):
+def capacitor(x, y, w, l, away):
+    """cap_mim_m3_1 from x away from the spines (away -1 or +1): capm with via3 to the met4
+    top plate over a met3 bottom plate whose 2 um tab faces the spines; returns the tab's via
+    point and the top plate's middle."""
+    x1, x2 = (x - w, x) if away < 0 else (x, x + w)
+    box(CAPM, x1, y, x2, y + l)
+    box(MET4, x1, y, x2, y + l)
+    for cx in column(x1 + 0.14, x2 - 0.14, 0.2, 0.4):
         for cy in column(y + 0.14, y + l - 0.14, 0.2, 0.4):
             square(VIA3, cx, cy, 0.2)
+    if away < 0:
+        box(MET3, x1 - 0.14, y - 0.14, x2 + 2.0, y + l + 0.14)
+        tab = x2 + 1.0
+    else:
+        box(MET3, x1 - 2.0, y - 0.14, x2 + 0.14, y + l + 0.14)
+        tab = x1 - 1.0
+    square(VIA3, tab, y + 0.5, 0.2)
+    return tab, (x1 + x2) / 2
 
 
-def place_capacitors(x, y):
-    """Capacitors beside the well, each joined to the spines of its two nets on met4."""
-    for top_net, bottom_net, w, l in capacitors():
-        capacitor(x, y, w, l)
-        square(VIA3, x - 1.0, y + 0.5, 0.2)
-        plates.append((bottom_net, y + 0.5, x - 0.7))
-        plates.append((top_net, y + l / 2, x + w / 2))
-        y += l + 3.0
+def place_outside(spine_x, y):
+    """Each axis's zero resistors and capacitors beyond its outermost spine, straps off the wells."""
+    for axis, net in NETWORKS.items():
+        side = net["side"]
+        edge = max(spine_x.values()) if side > 0 else min(spine_x.values())
+
+        # zero resistors: XRZ1 next to the spines, XRZ2 beyond it, joined at their far heads
+        near, far = edge + side * 2.0, edge + side * 4.2
+        near_heads = resistor_up(near, y, ZERO_L)
+        far_heads = resistor_up(far, y, ZERO_L)
+        joint = near_heads[1][len(near_heads[1]) // 2]
+        box(MET1, min(near, far) - 0.13, joint - 0.13, max(near, far) + 0.13, joint + 0.13)
+        connections.append((f"{axis}.MIRC", near_heads[0][-2], near, "via1"))
+        connections.append((f"VDD/{axis}", far_heads[0][1], far, "via1"))
+
+        # summing node capacitor, then the output capacitor above it
+        cap_x = edge + side * 6.5
+        tab, middle = capacitor(cap_x, y, NODE_CAP["w"], NODE_CAP["l"], side)
+        plates.append((f"{axis}.MIRC", y + 0.5, tab))
+        plates.append((f"{axis}.MIR", y + NODE_CAP["l"] / 2, middle))
+        y_out = y + NODE_CAP["l"] + 3.0
+        tab, middle = capacitor(cap_x, y_out, OUT_CAP["w"], OUT_CAP["l"], side)
+        plates.append((f"VSS/{3 if side < 0 else 5}", y_out + 0.5, tab))
+        plates.append((net["out"], y_out + OUT_CAP["l"] / 2, middle))
 
 
-def capacitors():
-    if not OUT_CAP["w"]:
-        return []
-    return [(net["out"], "VSS", OUT_CAP["w"], OUT_CAP["l"]) for net in NETWORKS.values()]
-
-
-plates = []  # (net, y, x) met4 straps from a spine to a capacitor plate
-
-
-def route():
-    # nets that need a spine
-    seen = {}
+def spine_keys():
+    """Spine keys in order of x, from the far left to the far right."""
+    uses = {}
     for index, pin in all_pins:
-        seen.setdefault(pin.net, set()).add(index)
-    spine_nets = [net for net in PORTS]
-    for number, (net, *_) in enumerate(connections + plates):
-        seen.setdefault(net, set()).update({-1 - number, -2 - number})
-    spine_nets += sorted(net for net, where in seen.items() if len(where) > 1 and net not in spine_nets)
-    spine_x = {net: -4.0 - index * SPINE_PITCH for index, net in enumerate(spine_nets)}
+        uses.setdefault(pin.net, set()).add(index)
+    for key in PORTS:
+        uses.setdefault(key, set()).update({-1, -2})
+    for number, (key, *_) in enumerate(connections + plates):
+        uses.setdefault(key, set()).update({-10 - 2 * number, -11 - 2 * number})
+    outside = [f"{axis}.MIRC" for axis in NETWORKS] + [f"VDD/{axis}" for axis in NETWORKS]
+    for key in SPINES_LEFT + SPINES_RIGHT:
+        if key.startswith("VSS/") or key in outside:
+            uses.setdefault(key, set()).update({-1, -2})
+    needed = {key for key, where in uses.items() if len(where) > 1}
+    unplaced = sorted(needed - set(SPINES_LEFT) - set(SPINES_RIGHT))
+    if unplaced:
+        sys.exit("core.py: nets without a spine place: " + " ".join(unplaced))
+    left = [key for key in SPINES_LEFT if key in needed]
+    right = [key for key in SPINES_RIGHT if key in needed]
+    return left, right
+
+
+def route(p_box):
+    # spine places, the outer ones reserved for the resistors and capacitors
+    left, right = spine_keys()
+    x_low = min(box[0] for box in regions) - 2.1
+    x_high = max(box[2] for box in regions) + 2.1
+    spine_x = {key: x_low - index * SPINE_PITCH for index, key in enumerate(left)}
+    spine_x.update({key: x_high + index * SPINE_PITCH for index, key in enumerate(right)})
+    place_outside(spine_x, p_box[3] - 6.0)
     spine_span = {}
+
+    def reach(key, y):
+        low, high = spine_span.get(key, (y, y))
+        spine_span[key] = (min(low, y), max(high, y))
 
     # tracks, vias and met1 drops
     for index, (name, tracks) in enumerate(channels):
@@ -381,42 +503,52 @@ def route():
         for net, (low, high) in extent.items():
             ty = track_y[net]
             if net in spine_x:
-                low = spine_x[net]
-                square(VIA2, low, ty, 0.2)
-                span = spine_span.get(net, (ty, ty))
-                spine_span[net] = (min(span[0], ty), max(span[1], ty))
+                low, high = min(low, spine_x[net]), max(high, spine_x[net])
+                square(VIA2, spine_x[net], ty, 0.2)
+                reach(net, ty)
             box(MET2, low - 0.2, ty - 0.15, high + 0.2, ty + 0.15)
 
-    # ring contacts
-    for net, y, x, via in connections:
+    # ring and resistor contacts
+    for key, y, x, via in connections:
         square(VIA1 if via == "via1" else VIA2, x, y, 0.15 if via == "via1" else 0.2)
-        square(VIA2, spine_x[net], y, 0.2)
-        box(MET2, spine_x[net] - 0.2, y - 0.15, x + 0.2, y + 0.15)
-        span = spine_span.get(net, (y, y))
-        spine_span[net] = (min(span[0], y), max(span[1], y))
+        square(VIA2, spine_x[key], y, 0.2)
+        box(MET2, min(spine_x[key], x) - 0.2, y - 0.15, max(spine_x[key], x) + 0.2, y + 0.15)
+        reach(key, y)
 
-    # top plates
-    for net, y, x in plates:
-        square(VIA3, spine_x[net], y, 0.2)
-        box(MET4, spine_x[net] - 0.25, y - 0.5, x, y + 0.5)
-        span = spine_span.get(net, (y, y))
-        spine_span[net] = (min(span[0], y), max(span[1], y))
+    # capacitor plates
+    for key, y, x in plates:
+        square(VIA3, spine_x[key], y, 0.2)
+        box(MET4, min(spine_x[key], x) - 0.25, y - 0.5, max(spine_x[key], x) + 0.25, y + 0.5)
+        reach(key, y)
+
+    # shields: full height, tied by a met2 bus under the substrate ring's bottom side
+    shields = [key for key in spine_x if key.startswith("VSS/")]
+    bus_y = p_box[1] + 0.205
+    top_y = max(high for _, high in spine_span.values())
+    for key in shields:
+        reach(key, bus_y)
+        reach(key, top_y)
+        square(VIA2, spine_x[key], bus_y, 0.2)
+    box(MET2, min(spine_x[key] for key in shields) - 0.2, bus_y - 0.15,
+        max(spine_x[key] for key in shields) + 0.2, bus_y + 0.15)
+    for x in (p_box[0] + 1.5, p_box[2] - 1.5):
+        square(VIA1, x, bus_y, 0.15)
 
     # spines and port labels
-    for net, (low, high) in spine_span.items():
-        x = spine_x[net]
+    for key, (low, high) in spine_span.items():
+        x = spine_x[key]
         if high - low < 2.0:
             high = low + 2.0
         box(MET3, x - 0.2, low - 0.2, x + 0.2, high + 0.2)
-        if net in PORTS:
-            top.shapes(layout.layer(*MET3_LABEL)).insert(db.DText(net, db.DTrans(db.DVector(x, (low + high) / 2))))
-    missing = [net for net in PORTS if net not in spine_span]
-    if missing:
-        sys.exit("core.py: ports without wiring: " + " ".join(missing))
+        if key in PORTS:
+            top.shapes(layout.layer(*MET3_LABEL)).insert(db.DText(key, db.DTrans(db.DVector(x, (low + high) / 2))))
+    missing = [key for key in PORTS if key not in spine_span]
+    idle = [key for key in spine_x if key not in spine_span]
+    if missing or idle:
+        sys.exit("core.py: spines without wiring: " + " ".join(missing + idle))
 
 
-build()
-route()
+route(build())
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
 bbox = top.dbbox()
 print(f"core.py: {bbox.width():.1f} x {bbox.height():.1f} um, {bbox.width() * bbox.height():.0f} um2")
