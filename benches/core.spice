@@ -1,10 +1,11 @@
-* Aggregation core alone, centroid at DC for the channel testbench's spots
+* Aggregation core alone, centroid at DC for the channel testbench's spots, and crosstalk
 
 .param ispot=50n
 
 * supply, ladder ends and core bias
 * The core's cascode bias sinks 0.5 uA and its active diodes 1 uA in fast mode into the
-* bias block in the channel. Here sources through 1 MOhm stand in for those nfets' outputs.
+* bias block in the channel. Ideal sinks stand in for those nfets here. A 1 MOhm across each
+* sink drew another 0.6 uA from the diodes, which put the 500 nA loops into a 10 MHz oscillation.
 VDD VDD 0 {vdd}
 VLADL LADL_S 0 0.885
 RLADL LADL_S VLADL 100
@@ -13,9 +14,7 @@ VLADH LADH_S 0 0.915
 RLADH LADH_S VLADH 100
 CLADH VLADH 0 100n
 IBC IBC 0 0.5u
-RBC IBC 0 1meg
 IBD IBD 0 1u
-RBD IBD 0 1meg
 
 * photodiode nodes
 ICOL0 COL0 0 {1.04*ispot}
@@ -30,6 +29,10 @@ CCOL2 COL2 0 0.15p
 CROW0 ROW0 0 0.15p
 CROW1 ROW1 0 0.15p
 CROW2 ROW2 0 0.15p
+
+* X spot step from column 0 to column 1 at 1 us, zero at every operating point
+ISTEP0 COL0 0 PWL(0 0 1u 0 1.1u {-0.98*ispot})
+ISTEP1 COL1 0 PWL(0 0 1u 0 1.1u {0.98*ispot})
 
 * each loop closed as in the channel
 XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC IBD VDD 0 core
@@ -78,6 +81,38 @@ if solved = count
   echo "error_pct = $&worst"
 else
   echo "core: $&solved of $&count spots solved"
+end
+
+* crosstalk: X spot steps from column 0 to column 1, Y spot held across rows 0 and 1
+alter ICOL0 dc = 1.04 * ispot
+alter ICOL1 dc = 0.06 * ispot
+alter ICOL2 dc = 0.06 * ispot
+alter IROW0 dc = 0.54 * ispot
+alter IROW1 dc = 0.54 * ispot
+alter IROW2 dc = 0.06 * ispot
+save cx cy
+tran 20n 21u
+meas tran cx_before find v(cx) at=0.95u
+meas tran cy_before find v(cy) at=0.95u
+meas tran cx_after find v(cx) at=21u
+meas tran cy_after find v(cy) at=21u
+meas tran cy_high max v(cy) from=1u to=21u
+meas tran cy_low min v(cy) from=1u to=21u
+
+* X must take its whole step up, and Y must hold its own target
+let ideal_step = 0.015 * 0.98 / 1.16
+let ideal_y = 0.9 + 0.015 * (0.06 - 0.54) / 1.14
+let step = cx_after - cx_before
+let y_error = 100 * abs(cy_before - ideal_y) / 0.015
+echo "crosstalk: cx step $&step V against $&ideal_step V, cy $&cy_before V against $&ideal_y V"
+if step > 0.9 * ideal_step & step < 1.1 * ideal_step & y_error < 10
+  let peak = max(cy_high - cy_before, cy_before - cy_low)
+  let crosstalk = 100 * peak / 0.015
+  let crosstalk_final = 100 * (cy_after - cy_before) / 0.015
+  echo "crosstalk_pct = $&crosstalk"
+  echo "crosstalk_final_pct = $&crosstalk_final"
+else
+  echo "core: the X step or the held Y spot missed its target, so no crosstalk figure"
 end
 .endc
 .end
