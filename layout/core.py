@@ -19,8 +19,8 @@ BIAS_N1 = dict(w=8, l=4, fingers=2)
 REPLICA = dict(w=27, l=2.25, fingers=4)
 REPLICA_CASCODE = dict(w=1.4, l=4, fingers=1)
 LADDER_L = 50
-ZERO_L = 70
-OUT_CAP = dict(w=12, l=12)
+ZERO_L = 55
+OUT_CAP = dict(w=16, l=16)
 NODE_CAP = dict(w=12, l=12)
 
 # networks: taps, tails, output, minus gates, side of the spines
