@@ -72,8 +72,8 @@ XRZ2 MIRR VDD VSS sky130_fd_pr__res_high_po_0p35 l=55
 * output capacitor
 * The bootstrapped amplifier input turns into a negative conductance near its own closed-loop
 * bandwidth (0.6 MHz fast), just under this loop's crossover. 0.51 pF brings the crossover
-* down to 0.8 MHz and holds 55 degrees at 500 nA (ff), where 0.29 pF gave 50.9 degrees, and
-* the fast step still settles in 7.5 us (ff, schematic).
+* down to 0.7 MHz and holds 53.6 degrees at 500 nA on the drawn core (ff), where 0.39 pF gave
+* 51.3 degrees. The fast step then settles in 9.5 us (ff, drawn), against 8.8 us with 0.39 pF.
 XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends agg3

@@ -60,6 +60,9 @@ Active diode offset starved the mirror cascode
 Output capacitor raised for the bootstrapped amplifier
    With the active diode in place, cutting the 0.29 pF MIM on OUT to 0.13 pF (8 x 8 um) lowered the centroid loop's margin at 500 nA from 57.5 to 53.1 degrees with the old mirror and from 55.7 to 50.2 degrees with the mirror at twice its area (stability, tt), so the MIM was not cut. The bootstrapped amplifier then took the margin to 52.1 degrees at tt and 50.9 degrees at ff with 0.29 pF, because its input turns into a negative conductance near its own closed-loop bandwidth. 0.39 pF gave 53.9 and 52.8 degrees, and 0.51 pF (16 x 16 um) 55.9 and 55.0 degrees with fast settling of 7.5 us at ff (stability and settle, schematic). The MIM is 0.51 pF. The loop noise at CX rose from 160 to 224 uV rms at tt, 50 nA, and to 261 uV at ff (.noise estimate), mostly from the amplifier's input.
 
+Margin and settling aims on the drawn core
+   On the redrawn core (area 41 600 um2, 2480 fF of wiring) the fast step overshoots 29 mV at the amplifier output against 16 mV on the schematic, and settles in 9.2 to 9.5 us at ff, where the schematic gave 7.5 us. Two output capacitors were tried on the drawn core (stability and settle, ``signoff sim``): 0.51 pF gives 53.6 degrees of loop margin (ff) and 9.5 us, 0.39 pF 51.3 degrees and 8.8 us. Both meet the 50 degree and 10 us limits, and neither meets the aims of 55 degrees and 8.5 us together. The 0.51 pF capacitor is kept, for the margin.
+
 Active diode zero resistor at high resistance
    With 130 kOhm in series with the summing-node MIM the local loop kept only 11 degrees at 500 nA at the crossing ff_passives_high (core_diode), because the resistor runs high there and the mirror's gm times the resistor approaches 1, so the loop crosses over above the zero. About 105 kOhm (two units of l=55) gives 57.7 degrees there and at least 45.6 degrees at every corner and crossing (ss_passives_low, 50 nA, slow).
 
