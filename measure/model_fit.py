@@ -8,6 +8,9 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 GAIN = 16.0
 
+# open-loop gain, over the ratio, that a sweep from its lowest frequency no longer resolves
+RESOLVED_GAIN = 1000.0
+
 
 def thermal_voltage(temp_c):
     """kT/q at a temperature in degrees C."""
@@ -212,8 +215,14 @@ def amplifier_from_response(freq, output, feedback):
     output = np.asarray(output, dtype=complex)
     feedback = np.asarray(feedback, dtype=complex)
     ratio = abs(output[0] / feedback[0])
-    inverse = (1.0 / (output[0] / (1.0 - feedback[0]))).real
+    gain = output[0] / (1.0 - feedback[0])
+    inverse = (1.0 / gain).real
     a0 = 1.0 / inverse if inverse > 0 else -1.0
+    # A slow doublet below the sweep can tip the real part of 1 / A below zero when A0 is
+    # far above what the lowest frequency resolves. The gain's magnitude there is then a
+    # lower bound on A0, and that is taken when it is large.
+    if a0 < 0 and abs(gain) > RESOLVED_GAIN * ratio:
+        a0 = abs(gain)
     if not (0.8 * GAIN < ratio < 1.2 * GAIN and a0 > 10.0 * ratio):
         raise SimulationOutputError(
             f"the amplifier shows a gain network of {ratio:.4g} and A0 of {a0:.4g}")

@@ -141,6 +141,28 @@ def test_amplifier_of_one_pole():
     assert gbw == pytest.approx(12e6, rel=0.01)
 
 
+def tipped(output, feedback, scale):
+    """The same loop with 1 / A given a small negative real part at every frequency."""
+    gain = output / (1.0 - feedback)
+    gain = 1.0 / (1.0 / gain - scale / abs(gain[0]))
+    difference = output / gain
+    return output, 1.0 - difference
+
+
+def test_amplifier_takes_an_unresolved_gain_as_its_magnitude():
+    output, feedback = tipped(*one_pole(FREQ, 200000.0, 16.0, 12e6), 1.5)
+    a0, ratio, _ = model_fit.amplifier_from_response(FREQ, output, feedback)
+    assert a0 == pytest.approx(abs(output[0] / (1.0 - feedback[0])), rel=1e-9)
+    assert 16000.0 < a0 < 200000.0
+    assert ratio == pytest.approx(16.0, rel=1e-3)
+
+
+def test_amplifier_refuses_a_low_gain_of_the_wrong_sign():
+    output, feedback = tipped(*one_pole(FREQ, 2000.0, 16.0, 12e6), 1.5)
+    with pytest.raises(SimulationOutputError):
+        model_fit.amplifier_from_response(FREQ, output, feedback)
+
+
 def test_amplifier_refuses_a_broken_gain_network():
     output, feedback = one_pole(FREQ, 20000.0, 16.0, 12e6)
     with pytest.raises(SimulationOutputError):
