@@ -5,8 +5,11 @@ beam monitor of a laser-processing head, in SKY130. Two subthreshold aggregation
 compute the X and Y centroids of the spot at the same time. Each network is three nfet
 differential pairs whose tails are the column (or row) photocurrents, with every plus
 branch summed into one cascoded pfet mirror and the output fed back to the minus gates, so
-the output settles at the intensity-weighted mean of the ladder taps. Two gain-of-16
-Miller amplifiers lift the centroids to the converter's range, and one 8-bit SAR with a
+the output settles at the intensity-weighted mean of the ladder taps. The mirror's gates are
+driven by a unity-gain OTA from the summing node (an active diode), so the large mirror
+that the offset needs does not slow the loop. Two gain-of-16 Miller amplifiers, whose input
+pairs sit in an isolated p-well with their body on their common source, lift the centroids
+to the converter's range, and one 8-bit SAR with a
 binary MIM DAC and a StrongARM comparator converts X and Y in turn. The wavefront loop
 reads two codes every 20 us (fast) or 500 us (slow) instead of whole frames.
 
@@ -15,7 +18,7 @@ reads two codes every 20 us (fast) or 500 us (slow) instead of whole frames.
    |    |    |                 |    |    |
  +-v----v----v-+            +--v----v----v--+
  |  agg3  X    |            |   agg3  Y     |   3 nfet pairs on the photocurrents,
- +------+------+            +------+--------+   one cascoded pfet mirror
+ +------+------+            +------+--------+   one cascoded pfet mirror, active diode
    VLADL -[ ladder: -15 | 0 | +15 mV ]- VLADH      shared res_high_po ladder (core)
         | CX                       | CY
    +----v----+                +----v----+
@@ -39,47 +42,48 @@ written by `layout/picture.py`), and every channel figure below is simulated wit
 core extracted by Magic (capacitance only) and the other blocks as schematics, at the
 corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C), with nominal devices
 except the offset and linearity rows. The worst corner is named. Each figure comes from
-run G, a clean-clone `.ci/run` of commit 3efeff9 with an empty HOME on 2026-12-23, which
-took 22.8 minutes and ended SIGNOFF OPEN for `channel.toml` (16 of 17 specification
-items, faults 2 and 4 caught) and SIGNOFF PASS for `core.toml` (faults 1 and 3 caught).
-Later commits changed documents, plots, the pending list and a shared figure reader;
-run H, a clean-clone `.ci/run` of commit 6a509f8, gave the same figures in 20.8 minutes.
+run J, a clean-clone `.ci/run` with an empty HOME on 2026-12-23, which ended SIGNOFF PASS
+for `channel.toml` (every specification row, faults 2, 4 and 5 caught) and SIGNOFF PASS
+for `core.toml` (faults 1 and 3 caught). Figures marked schematic come from
+`signoff sim ... --schematic` at the corner named.
 
 | Figure | Limit | Result | Testbench, worst corner |
 |---|---|---|---|
-| Core DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (45 devices) | core.toml |
-| Core centroid error, DC, 50 and 500 nA | at most 8 % of pitch | 1.39 % | core, ss 500 nA |
-| Centroid error, 50 and 500 nA | at most 8 % of pitch | 4.62 % | channel, ff 50 nA |
-| Centroid error at typical | at most 8 % of pitch | 2.67 % | channel, tt 50 nA |
-| Converter error against the sampled input | at most 1 LSB | 0.57 LSB | channel, ff 500 nA |
-| Fast settling, 50 nA step to the next pixel | at most 10 us | 9.56 us | settle, ff |
-| Slow settling, 2 nA | at most 200 us | 179.3 us | settle, ff |
-| Centroid loop phase margin, 2 to 500 nA | at least 50 deg | 52.4 deg (55 aimed) | stability, tt 500 nA |
-| Amplifier phase margin, beta 1/16 | at least 50 deg | 74.4 deg | stability, ff |
-| Fast start-up, 50 nA | at most 100 us | 56.3 us | startup, ff |
-| Slow start-up, 2 nA | at most 2000 us | 343 us | startup, ss |
-| Offset sigma before trim, largest of six positions, 30 samples | at most 2 mV | 2.14 mV, missed | offset, ff (2.09 mV at tt, 2.04 mV at ss) |
-| Fast-mode supply power | below 170 uW | 75.4 uW | power, tt: analog channel 71.9 uW, controller and pin buffers 3.5 uW |
-| Slow-mode power (stretch) | below 25 uW | 23.2 uW | power, tt, composed from short runs: analog track 20.3 uW, conversions 0.08 uW, controller and pin buffers 2.9 uW |
-| Model against the transistors, fast settling time | within 15 % | 4.1 % (model 8.03 us, transistors 8.37 us) | model, ss; 4.0 % at tt, 3.4 % at ff |
-| DNL on the model, 5 mismatch samples a corner | within 0.5 LSB | 0.19 LSB | linearity, ff; 0.16 at tt and ss |
-| SNDR on the model, 50 and 500 nA (stretch) | above 44 dB | 33.5 dB, missed | linearity, ff 50 nA; 37.0 dB at 500 nA |
-| Logic testbench: codes, order, VALID, reset and SPEED | 0 failures, at least 1000 conversions | 0 failures in 1957 conversions | logic |
+| Core DRC (KLayout and Magic), LVS | 0 errors, match | 0, match | core.toml |
+| Core centroid error, DC, 50 and 500 nA | at most 8 % of pitch | 1.56 % | core, ff 500 nA |
+| Core crosstalk, the other axis moved by a step on one axis (no limit) | | 1.27 % of pitch for 50 nA, 13.5 % for 500 nA, 0 once settled | core, ff |
+| Centroid error, 50 and 500 nA | at most 8 % of pitch | 3.64 % | channel, ff 50 nA |
+| Centroid error at typical | at most 8 % of pitch | 1.69 % | channel, tt |
+| Converter error against the sampled input | at most 1 LSB | 0.63 LSB | channel, ff 50 nA |
+| Fast settling, 50 nA step to the next pixel | at most 10 us (8.5 aimed) | 9.48 us, aim missed | settle, ff |
+| Slow settling, 2 nA | at most 200 us (180 aimed) | 175.3 us | settle, ff |
+| Centroid loop phase margin, 2 to 500 nA | at least 50 deg (55 aimed) | 53.6 deg, aim missed | stability, ff 500 nA |
+| Amplifier phase margin, beta 1/16 | at least 50 deg (60 aimed) | 64.3 deg | stability, ff |
+| Active diode loop margin, 2 to 500 nA (no limit) | | 45.6 deg | core_diode, ss_passives_low 50 nA slow, schematic |
+| Fast start-up, 50 nA, corner pixel | at most 100 us | 56.0 us | startup, ff |
+| Slow start-up, 2 nA, corner pixel | at most 2000 us | 611.7 us | startup, ss |
+| Offset sigma before trim, largest of six positions, 30 samples | at most 2 mV (1.6 aimed) | 1.38 mV | offset, tt (1.35 mV at ss and ff) |
+| Fast-mode supply power | below 170 uW | 114.9 uW | power, tt: analog channel 111.4 uW, controller and pin buffers 3.5 uW |
+| Slow-mode power (stretch) | below 25 uW | 18.1 uW | power, tt, composed from short runs: analog track 15.1 uW, conversions 0.08 uW, controller and pin buffers 2.9 uW |
+| Model against the transistors, fast settling time | within 15 % | 5.7 % (model 8.74 us, transistors 8.27 us) | model, ss; 3.5 % at tt, 1.9 % at ff |
+| Model's AC fit error (aimed 10 %, no limit) | | 18.3 %, aim missed | model, ff |
+| DNL on the model, 5 mismatch samples a corner | within 0.5 LSB | 0.22 LSB | linearity, ff |
+| SNDR on the model, 50 and 500 nA (stretch) | above 44 dB | 30.6 dB, missed | linearity, ff 50 nA; 33.1 dB at 500 nA |
+| Logic testbench: codes, order, VALID, control outputs, reset and SPEED | 0 failures, at least 1000 conversions | 0 failures in 1957 conversions | logic |
 | Outputs unknown after reset (Icarus) | 0 | 0 | logic |
 | Controller through the OpenROAD flow: violations | 0 | 0 | flow |
-| Controller: worst setup and hold slack, 5 % derate | at least 0 ns | setup 183.7 ns, hold 0.56 ns (slow); setup 185.5 ns, hold 0.20 ns (fast) | flow |
-| Slow-mode centroid error at 2 nA (no limit) | | 3.85 % | stability, ff |
-| Model's centroid error on the channel testbench's spots (no limit) | | 4.62 % | model, ff 50 nA |
-| Core saturation margin at 2 nA, 70 C (aimed, no limit) | at least 50 mV | 32.8 mV, missed | core_headroom, ff and the ff crossings, schematic core, `make crossings` |
+| Controller: worst setup and hold slack, 5 % derate | at least 0 ns | hold 0.20 ns at worst | flow |
+| Slow-mode centroid error at 2 nA (no limit) | | 4.02 % | stability, ff |
+| Loop noise at CX, 50 nA (estimate from .noise, no limit) | | 247 uV rms | stability, ff |
+| Core saturation margin at 2 nA, 70 C (aimed, no limit) | at least 50 mV | 32.6 mV, missed | core_headroom, ff and the crossings, schematic core, `make crossings` |
 
-The model and linearity testbenches changed after run G (the network's drain nodes in the
-model, and the SNDR's noise set at the amplifier output over ten periods), so their rows
-above are run G's. With the testbenches as they now are, `signoff sim` on the drawn core
-gave a model agreement of 9.2 % at worst (ss), a DNL of 0.219 LSB at worst (ff, 5 samples a
-corner), an SNDR of 32.5 dB at worst (ff, 50 nA; 34.8 dB at 500 nA) and a model centroid
-error of 6.57 % (ff, 50 nA). The SNDR misses its stretch row as the design review
-predicted, because the noise at the amplifier output (2.48 mV rms at tt and 50 nA, an
-estimate from .noise) is about 1 LSB at the converter.
+On the schematic the fast step settles in 7.5 us and the loop keeps 54.9 to 56.3 degrees
+at ff, ss and tt. The drawn core's wiring raises the step's overshoot from 16 to 29 mV,
+and with it the settling time, so the drawn channel misses the two aims of 8.5 us and 55
+degrees, while it keeps both limits. A smaller output capacitor trades one aim for the
+other (design failures). The SNDR misses its stretch row as the design review predicted:
+the noise at the amplifier output is about 1 LSB at the converter, and the bootstrapped
+amplifier's input raised the loop noise at CX from 150 to 250 uV rms.
 
 The power testbench (`benches/power.py`) is four transistor runs side by side. The fast
 figure is the sum of two: the analog channel with the extracted core and the controller
@@ -96,12 +100,12 @@ which counts 389 times, and the fast slots give that of a converting clock, whic
 cells' slot count. The fast kit-cell run is the longest, about 8 minutes at reltol 1e-4,
 and the others end within it.
 
-Each open row is listed in `signoff/pending` with its reason and best figure, and the
-design failures (`doc/failures.rst`) record the attempts made on each. Bench times and
-CPU minutes are in the design-review table (`doc/design_review.rst`). The crossings in
-`doc/crossings.rst` were run with 0.51 pF on each network output; of them, the loop
-testbench was run again with the 0.29 pF now drawn (worst loop margin 51.6 deg at
-ss_passives_low, schematic core).
+No specification row is open, so `signoff/pending` is empty. The design failures
+(`doc/failures.rst`) record every attempt, the aims missed included. Bench times and CPU
+minutes are in the design-review table (`doc/design_review.rst`). The crossings in
+`doc/crossings.rst` give each block's shortest testbench at the five crossings of the
+ranges; the active diode, headroom, amplifier and loop testbenches were run there again
+with the present core and amplifier.
 
 ## Getting started
 
@@ -163,8 +167,10 @@ equations:
 - Each device's current reaches the mirror or CX through its drain cascode, whose source
   node follows C_d dv_d/dt = i_cascode - i_device and so gives that current the pole
   C_d U_T / i.
-- The summing mirror's diode node gives the mirror current the pole C_m U_T / (kappa_p i),
-  carried as one capacitance `c_mirror_f` = C_m / kappa_p.
+- The summing mirror passes its current with one pole that scales with the current,
+  C_m U_T / (kappa_p i), carried as one capacitance `c_mirror_f` = C_m / kappa_p. With the
+  active diode C_m is the summing node's capacitance, not the mirror's gates, and the
+  local loop's own peaking is left out.
 - The output node follows (C_out + C_in) dv/dt = i_mirror - sum i_minus + (C_in / ratio)
   dv_AX/dt + C_gs sum dv_s/dt + i_noise. C_in is the amplifier's input pair, which its own
   loop bootstraps, and C_gs couples each tail into CX through its minus device. With every
@@ -297,7 +303,11 @@ inside the real-number model in Icarus. It compares every code with the quantisa
 model's sampled input and checks the X and Y order, VALID (one clock, only for a flagged
 code), the first unflagged code of each axis after each reset and each change of SPEED,
 and resets in the middle of a conversion, over random spots from 2 to 500 nA at both
-speeds. It prints `failures` and `checked`. The reset testbench (`tests/logic/reset_tb.sv`)
+speeds. It also checks every control output in the middle of each clock phase against the
+RTL's slot timing: BN against BP while CONV is high and both at 0 otherwise, CONV's clocks,
+eight strobe pulses inside CONV, PARK only with BP, BN and CONV at 0 and released before
+TRK rises, and the top-plate reset against TRK and the slot. It prints `failures` and
+`checked`, and planted fault 5 (BN held at 0) fails it. The reset testbench (`tests/logic/reset_tb.sv`)
 counts the outputs still unknown after a reset, with the clock running and stopped high
 and low, and prints `unknown_outputs`. Both take about 40 s.
 
@@ -328,6 +338,10 @@ the other testbenches).
 | `doc/` | the datasheet and its plot script, the design-review table, the design failures, the crossings and the layout picture |
 
 To run a block testbench outside signoff, use `tools/run_block.sh benches/blocks/NAME.spice tt`.
+The core's block testbenches load it with the amplifiers, bias and converter as the
+channel does (`benches/blocks/core_load.inc`). `core_diode` breaks the X active diode's
+loop at 2, 50 and 500 nA in both modes, prints its margin and the window between the
+summing node and the mirror gates, and steps SPEED at 50 nA.
 `make crossings` runs each block's shortest testbench at the five crossings of the
 corners outside CI (about 18 minutes on one thread), and `doc/crossings.rst` records
 the figures.
