@@ -10,8 +10,10 @@ each axis, three nfet differential pairs take the column (or row) photocurrents 
 tails, with their plus gates on a shared res_high_po ladder at -15, 0 and +15 mV around
 0.9 V. Every plus branch is summed into one cascoded pfet mirror whose output drives the
 minus gates, so the output settles at the intensity-weighted mean of the ladder taps
-with no division. A two-stage Miller amplifier with a gain of 16 lifts each centroid to
-the converter's range, and one 8-bit SAR with a binary MIM DAC and a StrongARM
+with no division. A unity-gain OTA drives the mirror's gates from its summing node, so
+the mirror can be large for matching without slowing the loop. A two-stage Miller
+amplifier with a gain of 16, its input pair in an isolated p-well with the body on its
+common source, lifts each centroid to the converter's range, and one 8-bit SAR with a binary MIM DAC and a StrongARM
 comparator converts X and Y in turn. The SPEED pin selects the current range, the
 amplifier bias and the conversion rate together.
 
@@ -155,8 +157,8 @@ Electrical characteristics
 Each figure is the worst over the testbench's own cases at one corner, and Min, Typ and
 Max are taken over the three sign-off corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 70 C, resistors and capacitors low). Typ
-is the tt figure. Unless a row says otherwise, every figure comes from run G, a
-clean-clone ``.ci/run`` of commit 3efeff9, with the aggregation core extracted by Magic
+is the tt figure. Unless a row says otherwise, every figure comes from run J, the final
+clean-clone ``.ci/run``, with the aggregation core extracted by Magic
 (capacitance only) and the other blocks simulated from their schematics, all on
 transistors and with nominal devices except the offset rows. The sign-off tool's own
 table calls this netlist "schematic", because not every block is drawn. The testbench is
@@ -174,161 +176,159 @@ named in the last column.
      - Limit
      - Testbench, source
    * - Centroid error, fast mode, 50 and 500 nA, a spot on one pixel or split across two
-     - 2.44
-     - 2.67
-     - 4.62
+     - 1.69
+     - 1.69
+     - 3.64
      - % of pitch
      - at most 8
-     - channel, run G, extracted core
+     - channel, run J, extracted core
    * - Code against the ideal quantisation of the sampled amplifier output
-     - 0.49
-     - 0.49
-     - 0.57
+     - 0.47
+     - 0.52
+     - 0.63
      - LSB
      - at most 1
-     - channel, run G, extracted core
+     - channel, run J, extracted core
    * - Centroid error, slow mode, 2 nA, static
-     - 0.52
-     - 1.50
-     - 3.85
+     - 0.58
+     - 1.58
+     - 4.02
      - % of pitch
      - none set
-     - stability, run G, extracted core
+     - stability, run J, extracted core
    * - Settling to 2 % of a step to the next pixel, fast mode, 50 nA
-     - 8.45
-     - 8.80
-     - 9.56
+     - 8.38
+     - 8.73
+     - 9.48
      - us
      - at most 10
-     - settle, run G, extracted core
+     - settle, run J, extracted core
    * - Settling to 2 %, slow mode, 2 nA
-     - 157.3
-     - 165.8
-     - 179.3
+     - 161.3
+     - 166.2
+     - 175.3
      - us
      - at most 200
-     - settle, run G, extracted core
+     - settle, run J, extracted core
    * - Centroid loop phase margin, 2 to 500 nA, both axes
-     - 52.4
-     - 52.4
-     - 53.0
+     - 53.6
+     - 54.0
+     - 54.1
      - deg
      - at least 50
-     - stability, run G, extracted core
+     - stability, run J, extracted core
    * - Amplifier phase margin at a gain of 16, with and without the converter load
-     - 74.4
-     - 74.8
-     - 75.1
+     - 64.3
+     - 66.1
+     - 68.1
      - deg
      - at least 50
-     - stability, run G, schematic amplifier
+     - stability, run J, schematic amplifier
    * - Start-up from the supply ramp, fast mode, 50 nA
-     - 56.1
-     - 56.1
-     - 56.3
+     - 55.9
+     - 55.9
+     - 56.0
      - us
      - at most 100
-     - startup, run G, extracted core
+     - startup, run J, extracted core, spot on pixel (0,0)
    * - Start-up from the supply ramp, slow mode, 2 nA
-     - 301.5
-     - 320.7
-     - 343.0
+     - 371.3
+     - 494.0
+     - 611.7
      - us
      - at most 2000
-     - startup, run G, extracted core
+     - startup, run J, extracted core, spot on pixel (2,2)
    * - Systematic offset at the ladder, centred spot, 50 nA
-     - -0.028
-     - 0.024
-     - 0.081
+     - -0.031
+     - 0.021
+     - 0.079
      - mV
      - none set
-     - stability, run G, extracted core
+     - stability, run J, extracted core
    * - Loop noise at the network output, 50 nA, 1 Hz to 100 MHz (an estimate from .noise)
-     - 130
-     - 145
-     - 166
+     - 186
+     - 212
+     - 247
      - uV rms
      - none set
-     - stability, run G, extracted core
+     - stability, run J, extracted core
    * - Offset sigma before trim, largest of the six single-pixel positions, 30 samples
-     - 2.03
-     - 2.09
-     - 2.14
+     - 1.35
+     - 1.38
+     - 1.38
      - mV
-     - at most 2, missed
-     - offset, run G, extracted core
+     - at most 2
+     - offset, run J, extracted core
    * - Offset 3 sigma after a zero calibration, worst edge position, 30 samples
-     - 2.56
-     - 2.57
-     - 2.57
+     - 2.41
+     - 2.42
+     - 2.42
      - mV
      - none set
-     - offset, run G, extracted core
+     - offset, run J, extracted core
    * - Supply power, fast mode, logic included
-     -
-     - 75.4
-     -
+     - 
+     - 114.9
+     - 
      - uW
      - below 170
-     - power, run G, extracted core
+     - power, run J, extracted core
    * - Supply power, slow mode, logic included (composed, see the note)
-     -
-     - 23.2
-     -
+     - 
+     - 18.1
+     - 
      - uW
      - below 25 (stretch)
-     - power, run G, extracted core
+     - power, run J, extracted core
    * - DNL, worst of 5 mismatch samples
      - 0.156
      - 0.156
-     - 0.188
+     - 0.219
      - LSB
      - at most 0.5
-     - linearity, run G, model
+     - linearity, run J, model
    * - SNDR, +-0.9 pitch at 1 kHz, 50 nA, worst of 5 mismatch samples
-     - 33.5
-     - 35.0
-     - 35.5
+     - 30.6
+     - 32.0
+     - 33.2
      - dB
      - at least 44 (stretch), missed
-     - linearity, run G, model
+     - linearity, run J, model
    * - SNDR as above, 500 nA
-     - 37.0
-     - 38.3
-     - 39.2
+     - 33.1
+     - 34.4
+     - 35.8
      - dB
      - none set
-     - linearity, run G, model
+     - linearity, run J, model
    * - Comparator input noise (an estimate from .noise), worst sample
-     - 139
-     - 139
-     - 259
+     - 143
+     - 145
+     - 278
      - uV rms
      - none set
-     - linearity, run G, schematic comparator
+     - linearity, run J, schematic comparator
    * - Model against the transistors on fast settling time
-     - 3.4
-     - 4.0
-     - 4.1
+     - 1.9
+     - 3.5
+     - 5.7
      - %
      - at most 15
-     - model, run G, model and extracted core
+     - model, run J, model and extracted core
 
-Power is given at tt alone,
-as the specification asks. Of the fast-mode power, the analog channel draws 71.9 uW
-and the controller with its pin buffers 3.5 uW, and the references and ladder ends
-deliver a net -0.05 uW.
+Power is given at tt alone, as the specification asks. Of the fast-mode power, the analog
+channel draws 111.4 uW and the controller with its pin buffers 3.5 uW, and the references
+and ladder ends deliver a net -0.04 uW. The two active diodes draw about 25 uA of it in
+fast mode.
 
 A slow slot is 250 us, too long to simulate whole at transistor level, so the slow-mode
-figure is composed from short runs. The analog channel, started from reset in
-slow mode, draws 20.28 uW in track once its bias has settled (36 clocks simulated). The
-energy that a fast slot draws above its own track power, which is the conversion, the
-mux kick and the park, adds 0.08 uW when spread over a slow slot. The controller in kit
-cells draws 2.85 uW in a clock of slow track and 3.71 uW in a clock that converts or
-starts a slot. Weighted by their counts in a slow slot (389 and 11), they add 2.77 and
-0.10 uW. The composition leaves out any change of the track power over the remaining
-354 clocks of a slow track phase, which the run saw flat to within 0.01 % over its last
-20 clocks.
+figure is composed from short runs. The analog channel, started from reset in slow mode,
+draws 15.12 uW in track once its bias has settled (36 clocks simulated). The energy that a
+fast slot draws above its own track power, which is the conversion, the mux kick and the
+park, adds 0.08 uW when spread over a slow slot. The controller in kit cells draws 2.85 uW
+in a clock of slow track and 3.71 uW in a clock that converts or starts a slot. Weighted by
+their counts in a slow slot (389 and 11), they add 2.77 and 0.10 uW. The composition leaves
+out any change of the track power over the remaining 354 clocks of a slow track phase.
 
 Slot timing
 -----------
@@ -396,7 +396,7 @@ CLK 15 of the third slot (29.4 us after the first slot starts in fast mode, 749 
 slow mode) and for Y one slot later.
 
 VALID marks the order of the slots only, not the settling of the analog chain. After
-power-up, wait the start-up time in the table (56 us in fast mode at 50 nA, 343 us in
+power-up, wait the start-up time in the table (56 us in fast mode at 50 nA, 612 us in
 slow mode at 2 nA) before you use a code. After the spot moves, a code taken within the
 settling time reflects a position still on its way. In fast mode the settling time
 (under 10 us) is shorter than the 20 us between two conversions of one axis, so the
@@ -406,13 +406,15 @@ Choosing the speed
 ^^^^^^^^^^^^^^^^^^
 
 Set SPEED high for spot currents of 50 to 500 nA and low for 2 to 50 nA. SPEED switches
-the amplifier bias (about 18 uA an amplifier in fast mode and 4 uA in slow mode) and the
-slot length together. Set SPEED before you release RST_N to start in that mode, because
+the amplifier bias (about 18 uA an amplifier in fast mode and 2 uA in slow mode), the
+active diodes' bias (about 12 uA each in fast mode and 0.7 uA in slow mode) and the slot
+length together. Set SPEED before you release RST_N to start in that mode, because
 the controller loads the pin while it synchronises the reset and the first slot runs
 in the pin's mode. A change of SPEED while the channel runs is synchronised by two
 flip-flops and takes effect at the next slot boundary, which in slow mode can be up to
-250 us later. The bias switches at that boundary, and the first code of each axis in the
-new mode is not flagged VALID.
+250 us later. The bias switches at that boundary, which kicks each network's output by
+up to 80 mV at the ladder for about 13 us (block testbench core_diode), and the first code
+of each axis in the new mode is not flagged VALID.
 
 Offset and zero calibration
 ---------------------------
@@ -422,7 +424,7 @@ networks and both amplifiers with a 50 nA spot on each diagonal pixel and adds t
 comparator's trip point divided by the amplifier gain, so it gives each of the six
 single-pixel positions an offset referred to the ladder (15 mV a pitch, so 1 mV is
 6.7 % of pitch). The table gives 3 sigma of each position over the 30 mismatch samples
-of run G, before any calibration and after a zero calibration.
+of run J, before any calibration and after a zero calibration.
 
 The zero calibration that the table assumes is the usual one at the system level. With
 the spot on the centre pixel, you store each axis's reading as its zero and subtract it
@@ -441,64 +443,64 @@ the edge positions keep what differs between their offset and the centre's.
      - Y row 1
      - Y row 2
    * - before trim, tt
-     - 4.16
-     - 4.72
-     - 4.40
-     - 3.43
-     - 3.41
-     - 3.75
+     - 2.36
+     - 2.14
+     - 2.34
+     - 2.81
+     - 2.53
+     - 2.81
    * - before trim, ss
-     - 4.04
-     - 4.60
-     - 4.28
-     - 3.32
-     - 3.31
-     - 3.65
+     - 2.28
+     - 2.05
+     - 2.27
+     - 2.79
+     - 2.50
+     - 2.80
    * - before trim, ff
-     - 4.32
-     - 4.89
-     - 4.57
-     - 3.57
-     - 3.52
-     - 3.87
+     - 2.43
+     - 2.24
+     - 2.39
+     - 2.87
+     - 2.60
+     - 2.87
    * - after the zero calibration, tt
-     - 2.10
+     - 2.21
      - 0
-     - 2.57
-     - 2.39
+     - 2.03
+     - 2.31
      - 0
-     - 2.01
+     - 2.42
    * - after the zero calibration, ss
-     - 2.10
+     - 2.22
      - 0
-     - 2.57
-     - 2.39
+     - 2.03
+     - 2.32
      - 0
-     - 2.01
+     - 2.42
    * - after the zero calibration, ff
-     - 2.09
+     - 2.20
      - 0
-     - 2.56
-     - 2.38
+     - 2.02
+     - 2.30
      - 0
-     - 2.00
+     - 2.41
 
 Before trim, the sign-off figure is the signed offset of largest magnitude among the six
-positions of each sample, and its 3 sigma is 6.26 mV at tt, 6.11 mV at ss and 6.42 mV at
-ff (sigma 2.09, 2.04 and 2.14 mV, above the 2 mV limit, so the row stays open). Most
-of the offset is common to the three positions of an axis, from the summing mirror and
-the amplifier, which is why the zero calibration removes about half of it. What remains
-at an edge, 2.57 mV (17 % of pitch) at 3 sigma, is each pair's own mismatch weighted by
-its share of the current. If your system needs less, calibrate each axis at all three
-single-pixel positions and correct each reading by the offset interpolated at its code.
-Sample n of the offset testbench uses the same seed at every corner, which is why the
-calibrated figures barely change between corners.
+positions of each sample, and its 3 sigma is 4.14 mV at tt, 4.06 mV at ss and 4.04 mV at
+ff (sigma 1.38, 1.35 and 1.35 mV, against the 2 mV limit). With the summing mirror and
+the amplifier's pair enlarged, most of what remains is each pair's own mismatch weighted
+by its share of the current, which differs between positions, so the zero calibration
+removes little: 2.42 mV (16 % of pitch) at 3 sigma remains at the worst edge. If your
+system needs less, calibrate each axis at all three single-pixel positions and correct
+each reading by the offset interpolated at its code. Sample n of the offset testbench
+uses the same seed at every corner, which is why the calibrated figures barely change
+between corners.
 
 Plots
 -----
 
 Every plot below was written by ``doc/plots.py`` from the finished build folder of run
-G (``python3 doc/plots.py build/signoff/channel --run "run G"``), and each names its run
+J (``python3 doc/plots.py build/signoff/channel --run "run J"``), and each names its run
 in its title. The PNG files are generated and committed with that script.
 
 .. figure:: plot_codes.png
@@ -506,14 +508,14 @@ in its title. The PNG files are generated and committed with that script.
 
    Code against the intensity-weighted spot position for the eleven spots of the channel
    testbench, both axes, 50 nA, at tt, ss and ff, and the distance of each code from the
-   ideal in % of pitch (run G, extracted core).
+   ideal in % of pitch (run J, extracted core).
 
 .. figure:: plot_settle.png
    :alt: fast and slow settling waveforms
 
    Amplifier output after the spot steps from an edge pixel to the centre, fast mode at
    50 nA and slow mode at 2 nA, with the converter held in track on the axis, at each
-   corner. The legend gives each 2 % settling time (settle testbench, run G, extracted
+   corner. The legend gives each 2 % settling time (settle testbench, run J, extracted
    core).
 
 .. figure:: plot_loop_margin.png
@@ -522,20 +524,20 @@ in its title. The PNG files are generated and committed with that script.
    Worst phase margin of the two centroid loops at each end of each range, with the
    spot on an edge or the centre pixel, fast bias (filled) and slow bias (open). Each
    loop is loaded by its amplifier, and the X loop also by the converter in track
-   (stability testbench, run G, extracted core).
+   (stability testbench, run J, extracted core).
 
 .. figure:: plot_offset.png
    :alt: offset histograms before and after a zero calibration
 
    Offsets of the six single-pixel positions over 30 mismatch samples at each corner,
    before trim, and of the four edge positions after a zero calibration with the spot
-   centred (offset testbench, run G, extracted core).
+   centred (offset testbench, run J, extracted core).
 
 .. figure:: plot_dnl.png
    :alt: DNL against code on the model
 
    DNL of codes 1 to 254 on the model, with the DAC weights and comparator noise of each
-   of the 5 mismatch samples at each corner (linearity testbench, run G, model).
+   of the 5 mismatch samples at each corner (linearity testbench, run J, model).
 
 Layout of the core
 ------------------
@@ -543,15 +545,16 @@ Layout of the core
 .. figure:: core_layout.png
    :alt: layout of the aggregation core
 
-   The aggregation core, both networks and the ladder in common centroid, 89.7 by
-   214.2 um (written by ``layout/picture.py`` from the GDS of ``make layout``).
+   The aggregation core, both networks with their active diodes and the ladder in common
+   centroid, 148.7 by 279.7 um (written by ``layout/picture.py`` from the GDS of ``make layout``).
 
 Open items
 ----------
 
-The offset sigma before trim misses its 2 mV limit by up to 0.14 mV, and the row is
-listed with its reason in ``signoff/pending``. The SNDR on the model misses its stretch
-target of 44 dB (33.5 dB at ff and 50 nA), because the loop noise at the network output
-is about 1 LSB at the converter. The core's devices keep 32.8 mV over saturation at 2 nA
+Every row of the specification is met, and ``signoff/pending`` is empty. The SNDR on the
+model misses its stretch target of 44 dB (30.6 dB at ff and 50 nA), because the noise at
+the amplifier output is about 1 LSB at the converter. On the drawn core the fast step
+settles in 9.48 us and the loop keeps 53.6 degrees at ff, which meet their limits but not
+the 8.5 us and 55 degrees aimed. The core's devices keep 32.6 mV over saturation at 2 nA
 and 70 C against the 50 mV aimed (block testbench core_headroom, schematic core,
 ``make crossings``).
