@@ -30,8 +30,36 @@ The set took 18 minutes on one thread. Note that ``core_headroom``
 sweeps the supply (1.62 and 1.98 V) and the temperature (0 and 70 C) itself,
 so at a crossing only its process and passives are the crossing's.
 
-Results
--------
+Results with the active diode and the bootstrapped amplifier
+------------------------------------------------------------
+
+The core now has its active diodes and the amplifier its bootstrapped pair. The
+testbenches that these changes bear on were run again at each crossing through
+``tools/run_block.sh`` on the schematic: the active diode's loop (core_diode), the
+core's headroom, the amplifier's loop and the channel's loop testbench. Their figures
+below replace those of the older core and amplifier in the next section. The bias,
+mux, DAC and comparator rows of the next section were not run again.
+
+================  ==================  ==============  ======================  ===============  ===============  ===============
+Crossing          core_diode margin   mode-change     core_headroom margin    amp_loop margin  amp_loop A0      stability loop
+                  (no limit)          kick at CX      (>= 50 mV aimed)        (>= 50 deg)      (>= 66 dB aimed) (>= 50 deg)
+================  ==================  ==============  ======================  ===============  ===============  ===============
+ff_low_supply     50.5 deg            79 mV           32.6 mV, missed         65.4 deg         72.6 dB          54.6 deg
+ss_high_supply    52.8 deg            62 mV           37.5 mV, missed         69.6 deg         85.5 dB          56.9 deg
+ss_hot            53.4 deg            70 mV           37.5 mV, missed         68.4 deg         59.1 dB, missed  57.2 deg
+ff_passives_high  57.7 deg            72 mV           32.6 mV, missed         69.7 deg         76.4 dB          59.1 deg
+ss_passives_low   45.6 deg            67 mV           37.6 mV, missed         63.5 deg         70.3 dB          51.8 deg
+================  ==================  ==============  ======================  ===============  ===============  ===============
+
+The stability testbench's worst amplifier margin at the crossings is 63.4 deg
+(ff_low_supply). At ss_hot the amplifier's open-loop gain falls to 59.1 dB in fast mode
+with its output at 1.14 V, because its second stage leaves little Vsd at 1.62 V and
+70 C, and its GBW there is 5.8 MHz against the 8 MHz aimed. At an edge spot this is a
+gain error of about 1.8 %, 1.5 % of pitch, inside the centroid budget. It is listed in
+the design failures and not mended.
+
+Results of the older core and amplifier
+---------------------------------------
 
 The figures below were printed by ``make crossings`` on the schematic of the
 core as first settled for layout (pairs at W/L 12 and a 0.51 pF MIM on each network

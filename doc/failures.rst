@@ -120,6 +120,9 @@ Centroid loop margin with the bootstrapped pair
 
    Inside the amplifier, the offset that the larger pair gives is paid in loop margin or in fast settling. The row stays missed with this amplifier until the centroid loop has more margin, such as the buffer on the summing mirror's gates that the design review proposes for fast settling.
 
+Open-loop gain of the bootstrapped amplifier at ss_hot
+   At the crossing ss_hot (ss, 1.62 V, 70 C) the amplifier's open-loop gain falls to 59.1 dB in fast mode with its output at 1.14 V, against the 66 dB aimed, and its GBW to 5.8 MHz (amp_loop). The second stage's lvt pfet keeps little Vsd there at 18 uA, and a wider device, which would give it room, triples the static error. The older amplifier kept 71.8 dB there. The gain error at an edge spot is about 1.5 % of pitch, so the aim is left open.
+
 Converter
 ---------
 

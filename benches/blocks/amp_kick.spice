@@ -9,8 +9,9 @@ CREF VREF 0 100n
 IBIAS VDD IBIAS 1u
 VSPEED SPEEDS 0 {vdd}
 RSPEED SPEEDS SPEED 1k
-XBIAS IBIAS SPEED IBX IBY IBC VDD 0 bias
+XBIAS IBIAS SPEED IBX IBY IBC IBD VDD 0 bias
 VIBC IBC 0 0.9
+VIBD IBD 0 0.9
 
 * centroid node as the core leaves it at 50 nA: 1.4 MOhm and 0.75 pF
 VINP INPS 0 0.915

@@ -10,8 +10,9 @@ RREF REFS VREF 100
 CREF VREF 0 100n
 IBIAS VDD IBIAS 1u
 RSPEED SPEEDS SPEED 1k
-XBIAS IBIAS SPEED IBX IBY IBC VDD 0 bias
+XBIAS IBIAS SPEED IBX IBY IBC IBD VDD 0 bias
 VIBC IBC 0 0.9
+VIBD IBD 0 0.9
 
 * centroid node, 1 MOhm source and 0.75 pF
 RINP INPS INP 1meg

@@ -12,8 +12,9 @@ IBIAS VDD IBIAS 1u
 VSPEED SPEEDS 0 {vdd}
 RSPEED SPEEDS SPEED 1k
 
-XBIAS IBIAS SPEED IBXA IBY IBC VDD 0 bias
+XBIAS IBIAS SPEED IBXA IBY IBC IBD VDD 0 bias
 VIBC IBC 0 0.9
+VIBD IBD 0 0.9
 
 * centroid node stepped through 100 kOhm and 0.75 pF
 * VAMPIN and VAMPSUP read the input and supply currents of amplifier X

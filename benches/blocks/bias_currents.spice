@@ -12,7 +12,7 @@ CREF VREF 0 100n
 VSPEED SPEEDS 0 pulse(0 {vdd} 5u 2n 2n 20u 40u)
 RSPEED SPEEDS SPEED 1k
 
-XBIAS IBIAS SPEED IBXO IBYO IBC VDD 0 bias
+XBIAS IBIAS SPEED IBXO IBYO IBC IBD VDD 0 bias
 
 * amplifiers as loads, ammeters in the bias lines
 VAMX IBXO IBX 0
@@ -23,9 +23,11 @@ CINP INP 0 0.75p
 XAMPX INP OUTX VREF IBX VDD 0 amp16
 XAMPY INP OUTY VREF IBY VDD 0 amp16
 
-* core cascode bias load
+* core cascode and active diode bias loads
 VAMC IBCS IBC 0
 VIBC IBCS 0 0.9
+VAMD IBDS IBD 0
+VIBD IBDS 0 0.9
 
 .control
 set noaskquit
@@ -35,7 +37,8 @@ op
 let ibx = i(vamx)*1e6
 let iby = i(vamy)*1e6
 let ibc = i(vamc)*1e6
-echo "bias_currents: slow ibx_ua $&ibx iby_ua $&iby ibc_ua $&ibc"
+let ibd = i(vamd)*1e6
+echo "bias_currents: slow ibx_ua $&ibx iby_ua $&iby ibc_ua $&ibc ibd_ua $&ibd"
 tran 10n 45u
 let ibxt = i(vamx)*1e6
 let settle = -1
@@ -44,10 +47,12 @@ let fastx = -1
 meas tran fastx find ibxt at=24u
 meas tran fastib find i(vamy) at=24u
 meas tran fastic find i(vamc) at=24u
+meas tran fastid find i(vamd) at=24u
 meas tran slowx find ibxt at=44u
 let fasty = fastib*1e6
 let fastc = fastic*1e6
-echo "bias_currents: fast ibx_ua $&fastx iby_ua $&fasty ibc_ua $&fastc (transient at 24 us)"
+let fastd = fastid*1e6
+echo "bias_currents: fast ibx_ua $&fastx iby_ua $&fasty ibc_ua $&fastc ibd_ua $&fastd (transient at 24 us)"
 echo "bias_currents: slow ibx_ua $&slowx (transient at 44 us)"
 
 * time for IBX to settle within 2 % after SPEED rises, then its drift
