@@ -161,7 +161,7 @@ Review of the built channel and of the active-diode plan
 The built channel was run again on a clean clone and its benches were tried on dead and
 wrong circuits, then the plan that adds the active diode and the bootstrapped amplifier
 pair was reviewed. "schematic" figures are ``signoff sim ... --schematic`` at the corner
-named, and "run I" is the final clean-clone ``.ci/run`` on the drawn core.
+named, and "run J" is the final clean-clone ``.ci/run`` on the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -181,12 +181,12 @@ named, and "run I" is the final clean-clone ``.ci/run`` on the drawn core.
      - Fast settling was held by the summing mirror's gate node, and the MIM credited with the crossover was a third of CX.
      - serious
      - An active diode in each network: an lvt-input OTA drives the mirror gates from the summing node, with its tail current scaled by SPEED through a new bias output and core port IBD. The summing node carries 0.29 pF with a 105 kOhm zero. The mirror's comment was corrected. The MIM on OUT could not be cut (design failures).
-     - settle at ff: 7.5 us fast and 81 us slow (schematic), against 8.9 and 179 us before. Loop margin at 500 nA: 55.7, 56.3 and 54.9 degrees at tt, ss and ff (stability, schematic), against 53.2 before. Run I gives the drawn figures.
+     - settle at ff: 7.5 us fast and 81 us slow (schematic), against 8.9 and 179 us before. Loop margin at 500 nA: 55.7, 56.3 and 54.9 degrees at tt, ss and ff (stability, schematic), against 53.2 before. On the drawn core (run J): 9.48 us fast and 175.3 us slow at ff, and 53.6 degrees at worst (ff), under the 8.5 us and 55 degrees aimed.
    * - R28
      - The offset row was held by devices that load the loop: 2.14 mV at ff.
      - serious
      - The summing mirror at twice its area behind the active diode, and the amplifier's input pair at four times its area in an isolated p-well with its body on its common source, its cascode gates from a pair replica on the tail and its load mirror at 5.7/20.
-     - offset, 30 samples: 1.62 mV at tt with the new mirror alone, 1.27 mV at ff with both (schematic). Run I gives the drawn figures at tt, ss and ff.
+     - offset, 30 samples: 1.62 mV at tt with the new mirror alone, 1.27 mV at ff with both (schematic). On the drawn core (run J): 1.38 mV at tt, 1.35 mV at ss and ff, so the row left the pending list.
    * - R29
      - The logic testbench read only BP, so BN held at 0, PARK or CONV never asserted and an ungated strobe each passed.
      - serious
@@ -196,7 +196,7 @@ named, and "run I" is the final clean-clone ``.ci/run`` on the drawn core.
      - The X and Y networks coupled through facing spines, the shared VMID and straps across the mirror well.
      - moderate
      - The core is redrawn with the X spines on one side and the Y spines on the other, VSS shields between the spine groups, between CX and CY and beside VMID, and the MIM straps off the n-well.
-     - ``benches/core.spice`` prints ``crosstalk_pct``, the move of CY for a 50 nA step on X in % of pitch (core.toml, run I).
+     - ``benches/core.spice`` prints ``crosstalk_pct``, the peak move of CY for a step on X in % of pitch, and ``crosstalk_final_pct`` (core.toml, run J): 1.20 to 1.27 % for a 50 nA step, against 1.8 % (275 uV) before, 13.4 to 13.5 % for a 500 nA step, 0 once settled.
    * - R31
      - The core's block testbenches loaded CX with an ideal 0.25 pF, the model's fit was loose and unreported, a missing plusarg took a tt value, the SNDR's noise was calibrated at CX over one period, ``linearity.py`` crashed without a seed, and the comparator made two wrong decisions at ff_passives_high.
      - moderate
@@ -300,7 +300,12 @@ sign-off ran sixteen runs at once. CPU minutes are runs times the time alone.
      - 1
      - 0.5
 
-Run G, the clean-clone ``.ci/run`` of commit 3efeff9, took 22.8 minutes, and run H, of
+Run J, the final clean-clone ``.ci/run`` with the active diodes, the bootstrapped
+amplifier and the redrawn core, took 21.7 minutes: 17.3 for the specification rows of
+``channel.toml``, 3.8 for its three faults, and under a minute for the build,
+``core.toml`` and pytest. Its per-testbench times were not taken, so the columns above
+are from run G and the single runs named, except the linearity row, whose ten-period
+record now takes about a minute a sample. Run G, the clean-clone ``.ci/run`` of commit 3efeff9, took 22.8 minutes, and run H, of
 commit 6a509f8 with the same testbenches, 20.8 minutes. Run G spent 21.5 minutes on the
 specification rows of ``channel.toml``, 0.8 for its two faults, and under a minute for
 the build, ``core.toml`` and pytest. The run before it (run F, the same testbenches with
