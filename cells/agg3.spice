@@ -39,8 +39,9 @@ XCB OUT VCP XB VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 * pole with the mirror's own gm. Its input pair is lvt pfet with the body on its tail, in its
 * own n-well: the input range runs from about 0.3 V (the nfet load plus the pair's Vsd) to
 * VDD - 0.45 V (tail Vsd plus lvt Vsg), which covers the gate's 0.67 V (ss, 1.62 V, 0 C,
-* 500 nA) to 1.47 V (ff, 1.98 V, 70 C, 2 nA). Its offset only moves MIR against the gate,
-* by -3 to +22 mV over tt, ss and ff, inside the -80 to +30 mV that the cascodes allow.
+* 500 nA) to 1.47 V (ff, 1.98 V, 70 C, 2 nA). Its offset only moves MIR against the gate.
+* The output side is two input units, which sets MIR 16 to 53 mV below the gate (corners and
+* crossings), inside the -80 to +30 mV that the cascodes allow and clear of XCA's limit.
 * A gate at 0 V at power-up pulls MIR to VDD, past the range, and the pair then turns the
 * whole tail into the gate, which lifts it until the mirror lets MIR fall.
 XDP1 DL MIR TAILB TAILB sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
