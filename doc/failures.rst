@@ -176,6 +176,9 @@ Linearity testbench without a seed
 Controller and testbenches
 --------------------------
 
+Block testbench mode lost at a reset
+   The core's block testbenches set the mode with ``alter`` on VSPEED. In core_settle the alter came before ``reset``, which restores every source, so its 2 nA case ran with the fast bias and settled in 77 us instead of 112 us (tt), and a PWL form of VSPEED would have ignored the alter in a transient too. The mode is now set after the reset, VSPEED is a dc source, and core_diode steps the mode through a PWL source in series with it.
+
 Co-simulation stalled on a wide output vector
    With the controller's 41 outputs in one port, ngspice hung at the first time step whenever one of bits 15 to 31 changed. Ports of 32 bits or fewer work, so the wrapper has one 24-bit and one 17-bit output port.
 

@@ -115,7 +115,8 @@ alter IPROBE acmag = 0
 alter ICOL0 dc = 52e-9
 alter ICOL1 dc = 3e-9
 alter ICOL2 dc = 3e-9
-alter @VSPEED[pwl] = [ 0 $supply 20u $supply 20.01u 0 120u 0 120.01u $supply ]
+alter VSPEED dc = $supply
+alter @VSPEED_STEP[pwl] = [ 0 0 20u 0 20.01u -$supply 120u -$supply 120.01u 0 ]
 tran 20n 220u 0 100n
 let window = 1000 * (v(xagx.mir) - v(gxm))
 meas tran cx_fast find v(cx) at=19.9u

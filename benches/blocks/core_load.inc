@@ -12,8 +12,11 @@ RREFN REFN_S VREFN 100
 CREFN VREFN 0 100n
 
 * bias current and mode
+* VSPEED's dc value sets the mode for op, ac and tran alike; a bench that steps the mode
+* gives VSPEED_STEP a waveform, because alter changes only the dc value of a PWL source.
 IBIAS VDD IBIAS 1u
-VSPEED SPEED 0 PWL(0 {vdd})
+VSPEED SPEED SPEED_STEP {vdd}
+VSPEED_STEP SPEED_STEP 0 PWL(0 0)
 
 * controller levels in the track phase of X
 VHIGH HIGH 0 {vdd}

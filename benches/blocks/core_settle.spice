@@ -50,16 +50,17 @@ let worst_slow = -1
 let k = 0
 while k < 2
   let ispot = spots[k]
-  * slow bias below the fast range
+  let tstop = stops[k]
+  let tmax = tstop / 3000
+  alterparam ispot = $&ispot
+  reset
+
+  * slow bias below the fast range, set after the reset, which restores every source
   if ispot < 10e-9
     alter VSPEED dc = 0
   else
     alter VSPEED dc = $supply
   end
-  let tstop = stops[k]
-  let tmax = tstop / 3000
-  alterparam ispot = $&ispot
-  reset
 
   * the transient starts from the operating point before the step
   tran $&tmax $&tstop 0 $&tmax
