@@ -51,10 +51,14 @@ build/logic/sar_ctrl_cells.spice: build/logic/sar_ctrl.json tools/netlist_spice.
 flow:
 	$(PYTHON) benches/flow.py
 
-# drawn aggregation core, redrawn on every call
+# drawn blocks, redrawn on every call
+DRAWN := core
+
 layout:
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/core.py build/gds/core.gds
+	@for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
 
 doc/core_layout.png: layout/picture.py layout
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds $@

@@ -75,8 +75,8 @@ let out_re = real(v(cx))
 let out_im = imag(v(cx))
 let amp_re = real(v(ax))
 let amp_im = imag(v(ax))
-let minus_re = real(v(xfx.xampx.inn))
-let minus_im = imag(v(xfx.xampx.inn))
+let minus_re = real(v(xfx.nx))
+let minus_im = imag(v(xfx.nx))
 wrdata model_out.dat out_re out_im amp_re amp_im minus_re minus_im
 
 * the same with the slow amplifier bias
@@ -86,8 +86,8 @@ let out_re = real(v(cx))
 let out_im = imag(v(cx))
 let amp_re = real(v(ax))
 let amp_im = imag(v(ax))
-let minus_re = real(v(xfx.xampx.inn))
-let minus_im = imag(v(xfx.xampx.inn))
+let minus_re = real(v(xfx.nx))
+let minus_im = imag(v(xfx.nx))
 wrdata model_slow.dat out_re out_im amp_re amp_im minus_re minus_im
 alter VSPEEDI dc = $supply
 alter IOUT acmag = 0

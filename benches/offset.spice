@@ -41,8 +41,8 @@ CROW2 ROW2 0 0.15p
 
 XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC IBD VDD 0 core
 XBIAS IBIAS SPEED IBX IBY IBC IBD VDD 0 bias
-XAMPX CX AX VREF IBX VDD 0 amp16
-XAMPY CY AY VREF IBY VDD 0 amp16
+XAMPX CX NX NX AX VREF IBX VDD 0 amp16
+XAMPY CY NY NY AY VREF IBY VDD 0 amp16
 
 * converter load at the sampling switch
 CLAX AX 0 0.1p

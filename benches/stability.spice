@@ -5,8 +5,8 @@
 * core. Each centroid loop is broken outside the core between CX and FBX (CY and
 * FBY) and carries the real amplifier, bias block and converter as in the
 * channel. The converter tracks the X amplifier, so the X loop carries the DAC
-* through the mux and the Y loop sees the open mux only. The X amplifier is
-* placed as its two halves so that its own loop can be broken at its minus gate.
+* through the mux and the Y loop sees the open mux only. The X amplifier's own
+* loop is broken between its ports INN and FB, which the channel joins.
 
 .include cells/core.spice
 
@@ -54,9 +54,8 @@ CROW2 ROW2 0 0.15p
 * core, bias, amplifiers and converter as in the channel
 XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX FBX CY FBY IBC IBD VDD 0 core
 XBIAS IBIAS SPEED IBX IBY IBC IBD VDD 0 bias
-XAMPXC CX INNG AX VREF IBX VDD 0 amp16_core
-XAMPXG AX INNF VREF 0 amp16_gain
-XAMPY CY AY VREF IBY VDD 0 amp16
+XAMPX CX INNG INNF AX VREF IBX VDD 0 amp16
+XAMPY CY NY NY AY VREF IBY VDD 0 amp16
 XMUX AX AY SELX LOW VIN VDD 0 mux2
 XDAC VIN TOP VREF VREFP VREFN HIGH HIGH LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
 + LOW LOW LOW LOW LOW LOW LOW LOW VDD 0 sar_dac

@@ -120,7 +120,9 @@ CWN INN VSS 10f
 .ends amp16_gain
 
 * Amplifier with its gain network
-.subckt amp16 INP OUT VREF IB VDD VSS
+* The minus gate INN and the network's tap FB are separate ports, joined by the
+* level above, so that a testbench can break the amplifier's own loop there.
+.subckt amp16 INP INN FB OUT VREF IB VDD VSS
 XCORE INP INN OUT VREF IB VDD VSS amp16_core
-XGAIN OUT INN VREF VSS amp16_gain
+XGAIN OUT FB VREF VSS amp16_gain
 .ends amp16

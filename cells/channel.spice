@@ -19,8 +19,8 @@ XP2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9
 XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC IBD VDD VSS core
 XBIAS IBIAS SPEEDI IBX IBY IBC IBD VDD VSS bias
 
-XAMPX CX AX VREF IBX VDD VSS amp16
-XAMPY CY AY VREF IBY VDD VSS amp16
+XAMPX CX NX NX AX VREF IBX VDD VSS amp16
+XAMPY CY NY NY AY VREF IBY VDD VSS amp16
 
 XMUX AX AY SELX SELY VIN VDD VSS mux2
 XDAC VIN TOP VREF VREFP VREFN RSTTOP TRK PARK CONV BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0

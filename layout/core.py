@@ -1,7 +1,8 @@
 # Aggregation core layout
 import sys
 
-import klayout.db as db
+from devices import (LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET3_LABEL, MET4, NSDM, NWELL, PSDM,
+                     VIA1, VIA2, VIA3, Canvas, column)
 
 # device sizes: total w, l (um) and fingers
 PAIR = dict(w=27, l=2.25, fingers=4)
@@ -41,77 +42,14 @@ SPINES_RIGHT = ["VDD", "VCN", "IBC", "IBD", "NB", "SR", "VSS/4",
                 "FBY", "CY", "Y.DL", "Y.GATE", "Y.TAILB", "Y.XA", "Y.XB", "Y.MIR", "Y.MIRC",
                 "VDD/Y", "VSS/5"]
 
-# layers
-DIFF, TAP, NWELL, LVTN = (65, 20), (65, 44), (64, 20), (125, 44)
-POLY, LICON, NPC, POLYRES, RPM = (66, 20), (66, 44), (95, 20), (66, 13), (86, 20)
-NSDM, PSDM = (93, 44), (94, 20)
-LI, MCON, MET1, VIA1, MET2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
-MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
-MET3_LABEL = (70, 5)
-
 TRACK_PITCH = 0.6
 SPINE_PITCH = 0.8
 FINGER_GAP = 0.27
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("core")
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(layer, cx, cy, size):
-    box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
-
-
-def column(start, stop, size, pitch):
-    """Centres of cuts of one size spread evenly over [start, stop]."""
-    count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
-    first = (start + stop) / 2 - (count - 1) * pitch / 2
-    return [first + index * pitch for index in range(count)]
-
-
-class Pin:
-    def __init__(self, net, x, y, side):
-        self.net, self.x, self.y, self.side = net, x, y, side
-
-
-# one MOS finger: diffusion 0..w, source left, drain right, gate contact above
-def mosfet(x, y, w, l, drain, gate, source):
-    sd = 0.3
-    box(DIFF, x, y, x + 2 * sd + l, y + w)
-    box(POLY, x + sd, y - 0.13, x + sd + l, y + w + 0.55)
-    pins = []
-    for net, cx in ((source, x + 0.15), (drain, x + 1.5 * sd + l)):
-        cuts = column(y + 0.06, y + w - 0.06, 0.17, 0.34)
-        for cy in cuts:
-            square(LICON, cx, cy, 0.17)
-        box(LI, cx - 0.085, cuts[0] - 0.165, cx + 0.085, cuts[-1] + 0.165)
-        vias = column(cuts[0] - 0.085, cuts[-1] + 0.085, 0.17, 0.36)
-        for cy in vias:
-            square(MCON, cx, cy, 0.17)
-        pins.append(Pin(net, cx, vias[-1] + 0.145, "bottom"))
-    gx, gy = x + sd + l / 2, y + w + 0.385
-    square(LICON, gx, gy, 0.17)
-    square(MCON, gx, gy, 0.17)
-    square(NPC, gx, gy, 0.37)
-    box(LI, gx - 0.085, gy - 0.165, gx + 0.085, gy + 0.215)
-    pins.append(Pin(gate, gx, gy - 0.145, "top"))
-    return pins, 2 * sd + l
-
-
-# resistor implants and markers around a poly body of the given box
-def resistor_body(x1, y1, x2, y2, body):
-    box(POLY, x1, y1, x2, y2)
-    box(POLYRES, *body)
-    box(PSDM, x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
-    box(NPC, x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
-    if x2 - x1 > y2 - y1:
-        box(RPM, x1 - 0.2, y1 + 0.175 - 0.635, x2 + 0.2, y1 + 0.175 + 0.635)
-    else:
-        box(RPM, x1 + 0.175 - 0.635, y1 - 0.2, x1 + 0.175 + 0.635, y2 + 0.2)
+canvas = Canvas("core")
+box, square = canvas.box, canvas.square
+mosfet, resistor_body, resistor_up = canvas.mosfet, canvas.resistor_body, canvas.resistor_up
+tap_strip, ring = canvas.tap_strip, canvas.ring
 
 
 # one res_high_po_0p35 unit lying along x; each head is wired straight to its net's spine
@@ -132,23 +70,6 @@ def resistor(x, y, length, left, right):
         middle = (vias[0] + vias[-1]) / 2
         box(MET1, middle - 0.13, cy - 0.13, middle + 0.13, cy + rise + 0.16)
         connections.append((net, cy + rise, middle, "via1"))
-
-
-# one res_high_po_0p35 unit standing along y about x; returns the mcon centres of each head
-def resistor_up(x, y, length):
-    head = 2.08
-    total = length + 2 * head
-    resistor_body(x - 0.175, y, x + 0.175, y + total, (x - 0.175, y + head, x + 0.175, y + head + length))
-    heads = []
-    for low in (y + 0.08, y + head + length):
-        box(LICON, x - 0.095, low, x + 0.095, low + 2.0)
-        box(LI, x - 0.175, low - 0.08, x + 0.175, low + 2.08)
-        vias = column(low, low + 2.0, 0.17, 0.36)
-        for cy in vias:
-            square(MCON, x, cy, 0.17)
-        box(MET1, x - 0.13, vias[0] - 0.145, x + 0.13, vias[-1] + 0.145)
-        heads.append(vias)
-    return heads
 
 
 class Finger:
@@ -190,15 +111,6 @@ all_pins = []   # (channel index, Pin)
 
 def track_count(nets):
     return len(nets) * TRACK_PITCH + 0.4
-
-
-def tap_strip(kind, x1, x2, y):
-    """A tap strip of 0.41 um whose tap and li run into the guard ring's sides."""
-    box(TAP, x1 - 0.2, y, x2 + 0.2, y + 0.41)
-    box(PSDM if kind == "p" else NSDM, x1 - 0.325, y - 0.125, x2 + 0.325, y + 0.535)
-    for cx in column(x1 + 0.3, x2 - 0.3, 0.17, 0.34):
-        square(LICON, cx, y + 0.205, 0.17)
-    box(LI, x1 - 0.4, y + 0.12, x2 + 0.4, y + 0.29)
 
 
 def place_row(row, y, x0, x_left, x_right):
@@ -249,30 +161,6 @@ def place_row(row, y, x0, x_left, x_right):
     for pin in pins:
         all_pins.append((below_index if pin.side == "bottom" else above_index, pin))
     return y + track_count(top_nets) + 0.4
-
-
-def ring(kind, x1, y1, x2, y2):
-    """Guard ring: tap, li and met1, 0.41 um wide, outer edge on the given box."""
-    for a, b, c, d in ((x1, y1, x2, y1 + 0.41), (x1, y2 - 0.41, x2, y2),
-                       (x1, y1, x1 + 0.41, y2), (x2 - 0.41, y1, x2, y2)):
-        box(TAP, a, b, c, d)
-        box(PSDM if kind == "p" else NSDM, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
-    inner = 0.205
-    for horizontal, fixed in ((True, y1 + inner), (True, y2 - inner)):
-        for cx in column(x1 + 0.6, x2 - 0.6, 0.17, 0.34):
-            square(LICON, cx, fixed, 0.17)
-        for cx in column(x1 + 0.6, x2 - 0.6, 0.17, 0.36):
-            square(MCON, cx, fixed, 0.17)
-    for fixed in (x1 + inner, x2 - inner):
-        for cy in column(y1 + 0.6, y2 - 0.6, 0.17, 0.34):
-            square(LICON, fixed, cy, 0.17)
-        for cy in column(y1 + 0.6, y2 - 0.6, 0.17, 0.36):
-            square(MCON, fixed, cy, 0.17)
-    for layer, half in ((LI, 0.085), (MET1, 0.13)):
-        box(layer, x1 + inner - half, y1 + inner - half, x2 - inner + half, y1 + inner + half)
-        box(layer, x1 + inner - half, y2 - inner - half, x2 - inner + half, y2 - inner + half)
-        box(layer, x1 + inner - half, y1 + inner - half, x1 + inner + half, y2 - inner + half)
-        box(layer, x2 - inner - half, y1 + inner - half, x2 - inner + half, y2 - inner + half)
 
 
 def region(kind, rows, y, x0=0.0):
@@ -408,11 +296,7 @@ def capacitor(x, y, w, l, away):
     top plate over a met3 bottom plate whose 2 um tab faces the spines; returns the tab's via
     point and the top plate's middle."""
     x1, x2 = (x - w, x) if away < 0 else (x, x + w)
-    box(CAPM, x1, y, x2, y + l)
-    box(MET4, x1, y, x2, y + l)
-    for cx in column(x1 + 0.14, x2 - 0.14, 0.2, 0.4):
-        for cy in column(y + 0.14, y + l - 0.14, 0.2, 0.4):
-            square(VIA3, cx, cy, 0.2)
+    canvas.mim(x1, y, w, l)
     if away < 0:
         box(MET3, x1 - 0.14, y - 0.14, x2 + 2.0, y + l + 0.14)
         tab = x2 + 1.0
@@ -541,7 +425,7 @@ def route(p_box):
             high = low + 2.0
         box(MET3, x - 0.2, low - 0.2, x + 0.2, high + 0.2)
         if key in PORTS:
-            top.shapes(layout.layer(*MET3_LABEL)).insert(db.DText(key, db.DTrans(db.DVector(x, (low + high) / 2))))
+            canvas.label(MET3_LABEL, key, x, (low + high) / 2)
     missing = [key for key in PORTS if key not in spine_span]
     idle = [key for key in spine_x if key not in spine_span]
     if missing or idle:
@@ -549,6 +433,6 @@ def route(p_box):
 
 
 route(build())
-layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
-bbox = top.dbbox()
+canvas.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
+bbox = canvas.top.dbbox()
 print(f"core.py: {bbox.width():.1f} x {bbox.height():.1f} um, {bbox.width() * bbox.height():.0f} um2")

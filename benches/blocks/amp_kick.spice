@@ -17,7 +17,7 @@ VIBD IBD 0 0.9
 VINP INPS 0 0.915
 RINP INPS INP 1.4meg
 CINP INP 0 0.75p
-XAMPX INP OUT VREF IBX VDD 0 amp16
+XAMPX INP NX NX OUT VREF IBX VDD 0 amp16
 
 * converter kick
 * The DAC returns to VREF after each conversion and meets OUT (1.14 V) at the
@@ -30,7 +30,7 @@ VKICK KICK 0 pwl(0 0 1u 0 1.002u -0.24)
 VINPY INPYS 0 0.9
 RINPY INPYS INPY 1meg
 CINPY INPY 0 0.75p
-XAMPY INPY OUTY VREF IBY VDD 0 amp16
+XAMPY INPY NY NY OUTY VREF IBY VDD 0 amp16
 
 .control
 set noaskquit

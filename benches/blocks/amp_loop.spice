@@ -19,15 +19,14 @@ RINP INPS INP 1meg
 CINP INP 0 0.75p
 
 * amplifier X, loop broken between the gain network and the gate
-XCORE INP INNG OUT VREF IBX VDD 0 amp16_core
-XGAIN OUT INNF VREF 0 amp16_gain
+XAMP INP INNG INNF OUT VREF IBX VDD 0 amp16
 VPROBE INNG INNF dc 0 ac {vac}
 IPROBE 0 INNF dc 0 ac {iac}
 
 * amplifier Y, closed, as the second bias load
 RINPY INPS INPY 1meg
 CINPY INPY 0 0.75p
-XAMPY INPY OUTY VREF IBY VDD 0 amp16
+XAMPY INPY NY NY OUTY VREF IBY VDD 0 amp16
 .ends loop_half
 
 * supply and bench sources

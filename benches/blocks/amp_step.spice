@@ -24,7 +24,7 @@ CINP INP 0 0.75p
 VAMPIN INP INPX 0
 VAMPSUP VDD VDDX 0
 VAMPIB IBXA IBX 0
-XAMPX INPX OUT VREF IBX VDDX 0 amp16
+XAMPX INPX NX NX OUT VREF IBX VDDX 0 amp16
 
 * converter load through the sampling switch
 RDAC OUT DAC 500
@@ -34,7 +34,7 @@ CDAC DAC 0 2.5p
 VINPY INPYS 0 0.9
 RINPY INPYS INPY 1meg
 CINPY INPY 0 0.75p
-XAMPY INPY OUTY VREF IBY VDD 0 amp16
+XAMPY INPY NY NY OUTY VREF IBY VDD 0 amp16
 
 .control
 set noaskquit

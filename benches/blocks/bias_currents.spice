@@ -20,8 +20,8 @@ VAMY IBYO IBY 0
 VINP INPS 0 0.9
 RINP INPS INP 1meg
 CINP INP 0 0.75p
-XAMPX INP OUTX VREF IBX VDD 0 amp16
-XAMPY INP OUTY VREF IBY VDD 0 amp16
+XAMPX INP NX NX OUTX VREF IBX VDD 0 amp16
+XAMPY INP NY NY OUTY VREF IBY VDD 0 amp16
 
 * core cascode and active diode bias loads
 VAMC IBCS IBC 0

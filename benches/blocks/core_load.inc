@@ -24,8 +24,8 @@ VLOW LOW 0 0
 
 * bias, amplifiers and converter
 XBIAS IBIAS SPEED IBX IBY IBC IBD VDD 0 bias
-XAMPX CX AX VREF IBX VDD 0 amp16
-XAMPY CY AY VREF IBY VDD 0 amp16
+XAMPX CX NX NX AX VREF IBX VDD 0 amp16
+XAMPY CY NY NY AY VREF IBY VDD 0 amp16
 XMUX AX AY HIGH LOW VIN VDD 0 mux2
 XDAC VIN TOP VREF VREFP VREFN HIGH HIGH LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
 + LOW LOW LOW LOW LOW LOW LOW LOW VDD 0 sar_dac
