@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Supply power of the channel, logic included, in fast and slow mode from transistor runs.
 
-The analog run (power_analog.cir) is the analog channel, with the extracted core from
-$SIGNOFF_NETLIST, driven by the controller co-simulated in Icarus; it gives the supply
+The analog run (power_analog.cir) is the analog channel, with every block from
+$SIGNOFF_NETLIST (the drawn ones extracted), driven by the controller co-simulated in Icarus; it gives the supply
 power over the first X and Y conversions flagged valid, and checks their codes. The
 fast logic run (power_logic.cir with power_logic_fast.cir) is the synthesised
 controller in kit cells with the pin buffers; it gives their supply power over one X
@@ -36,9 +36,6 @@ sys.path.insert(0, ROOT)
 
 from measure.conversion import ideal_code  # noqa: E402
 from measure.figures import figures, needed as needed_figures  # noqa: E402,F401
-
-# the analog blocks besides the core, which $SIGNOFF_NETLIST gives
-CELLS = ["amp16", "bias", "mux2", "sar_dac", "comp", "channel"]
 
 # codes of the spot on pixel (2, 1): +0.845 and 0 pitch
 CODE_X, CODE_Y = 214, 128
@@ -226,12 +223,12 @@ def main():
     with open(os.path.join(run, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
-    cells = [os.path.join(ROOT, "cells", f"{name}.spice") for name in CELLS]
     logic = os.path.join(ROOT, "build", "logic")
     nodes = " ".join(count_nodes(os.path.join(logic, "sar_ctrl.json"),
                                  os.path.join(logic, "sar_ctrl_cells.spice")))
     # every run at once, the longest first, so that the command takes no longer than it
     channel = [os.path.join(ROOT, "cells", "channel.spice")]
+    blocks = [netlist] + channel
     kit = {"ROOT/": ROOT + "/", "PDK/": pdk + "/", "COUNT_NODES": nodes}
     decks = {
         "logic": deck("Supply power, fast logic run", header, channel,
@@ -239,9 +236,9 @@ def main():
                       dict(kit, COMP_PWL=comparator_wave([CODE_X, CODE_Y], vdd))),
         "logic_slow": deck("Supply power, slow logic run", header, channel,
                            ["power_logic.cir", "power_logic_slow.cir"], dict(kit, COMP_PWL="0 0")),
-        "analog": deck("Supply power, analog run", header, [netlist] + cells,
+        "analog": deck("Supply power, analog run", header, blocks,
                        ["power_analog.cir"], {"ROOT/": ROOT + "/"}),
-        "slow": deck("Supply power, slow analog run", header, [netlist] + cells,
+        "slow": deck("Supply power, slow analog run", header, blocks,
                      ["power_slow.cir"], {"ROOT/": ROOT + "/"}),
     }
     status = run_side_by_side(decks, run, len(decks))
