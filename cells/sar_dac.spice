@@ -398,17 +398,4 @@ XC1_1 TOP B1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 XC0_0 TOP B0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 XCD TOP BD sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 
-* wire estimates
-CWTOP TOP VSS 100f
-CWVIN VIN VSS 100f
-CWB7 B7 VSS 42f
-CWB6 B6 VSS 26f
-CWB5 B5 VSS 18f
-CWB4 B4 VSS 14f
-CWB3 B3 VSS 12f
-CWB2 B2 VSS 11f
-CWB1 B1 VSS 10f
-CWB0 B0 VSS 10f
-CWBD BD VSS 10f
-
 .ends sar_dac

@@ -137,3 +137,10 @@ class Canvas:
         for cx in column(x1 + 0.14, x2 - 0.14, 0.2, 0.4):
             for cy in column(y1 + 0.14, y1 + l - 0.14, 0.2, 0.4):
                 self.square(VIA3, cx, cy, 0.2)
+
+
+def gate_pad(canvas, x, y, w, l):
+    """Poly head under the gate contact of a mosfet finger drawn at (x, y), for gates
+    narrower than the contact's enclosure needs."""
+    gx, gy = x + SOURCE_DRAIN + l / 2, y + w + 0.385
+    canvas.box(POLY, gx - 0.165, gy - 0.135, gx + 0.165, gy + 0.165)
