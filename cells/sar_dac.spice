@@ -73,7 +73,7 @@ XDNB0P GN0 BN0_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 
 * top-plate reset
 * lvt transmission gate, because a standard pair barely conducts at 0.9 V at ss, 1.62 V, 0 C.
-* About 15 kohm there gives TOP 35 ns against the 2.15 pF, and the small channel keeps the
+* About 15 kohm there gives TOP 35 ns against the 2.3 pF drawn, and the small channel keeps the
 * charge injected at the sampling instant near 0.1 mV.
 XRSTN TOP RST_E VREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRSTP TOP RST_B VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -140,7 +140,8 @@ XND BD CONV_E VREFN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * capacitor array
 * 1.85 um square units give 8 fF each, and every unit is its own instance so that
-* each group draws mismatch as 1/sqrt(units)
+* each group draws mismatch as 1/sqrt(units). Drawn, the top plate's straps and spines
+* add about 0.6 fF a unit to the unit's own bottom plate, 8.6 fF in all at tt.
 XC7_0 TOP B7 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 XC7_1 TOP B7 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 XC7_2 TOP B7 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85

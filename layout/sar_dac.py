@@ -11,8 +11,7 @@ PLATE = UNIT / 2 + 0.14
 TAB_VIA = 1.25
 LINE_PITCH = 0.4
 SHEET_MARGIN = 0.5
-SHIELD = 0.8
-SPINE_COLUMNS = (3, 7, 11)
+SPINE_COLUMNS = range(-1, 16)
 
 # transistor rows, channels and risers
 TRACK_PITCH = 0.6
@@ -162,6 +161,8 @@ pins += RING_PINS + [SHEET_PIN]
 
 
 # risers: one met3 line a net that spans channels, on a free slot near its pins' median
+# A bottom-plate riser keeps the slots beside it free: a control line beside the
+# floating dummy's riser kicked it by 0.1 V.
 def allocate_risers():
     spans = {}
     for net, px, channel in pins:
@@ -181,9 +182,10 @@ def allocate_risers():
         start = round(xs[len(xs) // 2] / RISER_PITCH)
         for step in range(200):
             slot = start + (step + 1) // 2 * (1 if step % 2 else -1)
-            if not any(s == slot and lo <= high and low <= hi for s, lo, hi in taken):
+            if not any(abs(s - slot) < (2 if plate or net in PROBED else 1) and lo <= high and low <= hi
+                       for s, lo, hi, plate in taken):
                 break
-        taken.append((slot, low, high))
+        taken.append((slot, low, high, net in PROBED))
         risers[net] = (slot * RISER_PITCH, low, high)
     return risers
 
@@ -279,7 +281,7 @@ def row_y(row):
 
 
 TOP_BAR = row_y(16) + PLATE + 1.0
-SHEET_TOP = row_y(16) + SHIELD
+SHEET_TOP = row_y(16) + 0.8
 
 
 # one unit: plates, a tab under the bottom plate, and its via down to a line or the sheet
@@ -313,19 +315,21 @@ def draw_array():
                 key = (column, net)
                 tops[key] = max(tops.get(key, row_y(row)), row_y(row))
 
-    # grounded met2 shield under the top plate's straps and spines, clear of the vias
+    # grounded met2 shield between the lines and the top plate, open only along the vias
     # Strips are drawn in place of one sheet with holes, whose narrow bridges between
-    # the holes broke Magic's spacing rule for wide met2.
+    # the holes broke Magic's spacing rule for wide met2. Strips under the straps alone
+    # left the lines bare between the rows, and the top plate's spines reached them:
+    # 0.07 fF more a unit on the small groups, whose lines are longest for their units.
     right = column_x(16) + PLATE + SHEET_MARGIN
     box(MET2, SHEET_LEFT, SHEET_BOTTOM, SHEET_LEFT + 1.0, SHEET_TOP)
     for row in range(-1, 17):
-        low = row_y(row) - (1.6 if row in (-1, 16) else SHIELD)
-        box(MET2, SHEET_LEFT, low, right, row_y(row) + SHIELD)
-    for column in range(-1, 17):
-        if column in (-1, 16):
-            for row in range(16):
-                cx = column_x(column)
-                box(MET2, cx - 0.8, row_y(row) - 1.6, cx - 0.2, row_y(row))
+        low = {-1: SHEET_BOTTOM, 16: row_y(row) - 1.6}.get(row, row_y(row) - 0.8)
+        high = SHEET_TOP if row == 16 else row_y(row) + PITCH - TAB_VIA - 0.5
+        box(MET2, SHEET_LEFT, low, right, high)
+    for column in (-1, 16):
+        for row in range(16):
+            cx = column_x(column)
+            box(MET2, cx - 0.8, row_y(row) - 1.8, cx - 0.2, row_y(row))
     for column in SPINE_COLUMNS:
         sx = column_x(column) + PITCH / 2
         box(MET2, sx - 0.5, SHEET_BOTTOM, sx + 0.5, SHEET_TOP)
@@ -336,12 +340,14 @@ def draw_array():
         top = tops[(column, net)] - TAB_VIA + 0.2
         box(MET1, lx - 0.13, track_y[(("bus", ""), net)] - 0.16, lx + 0.13, top)
 
-    # top plate: a strap along each row, spines up to the bar
-    for row in range(16):
-        box(MET4, column_x(0) - UNIT / 2, row_y(row) - 0.3, column_x(15) + UNIT / 2, row_y(row) + 0.3)
+    # top plate: a strap along each row and a spine in every gap, up to the bar
+    # Every unit sees the same straps and spines on both sides. Spines in three gaps
+    # alone added 0.05 fF a unit to the groups beside them, which cost 0.2 LSB of DNL.
     spines = [column_x(column) + PITCH / 2 for column in SPINE_COLUMNS]
+    for row in range(16):
+        box(MET4, spines[0] - 0.3, row_y(row) - 0.3, spines[-1] + 0.3, row_y(row) + 0.3)
     for sx in spines:
-        box(MET4, sx - 0.3, row_y(0) - 0.3, sx + 0.3, TOP_BAR + 0.4)
+        box(MET4, sx - 0.3, row_y(-1), sx + 0.3, TOP_BAR + 0.4)
     box(MET4, X_TOP - 0.3, TOP_BAR - 0.4, spines[-1] + 0.3, TOP_BAR + 0.4)
     square(VIA3, X_TOP, TOP_BAR, 0.2)
     canvas.label(MET4_LABEL, "TOP", (X_TOP + spines[0]) / 2, TOP_BAR)

@@ -27,6 +27,27 @@ def dac_weights(charges):
     return weights
 
 
+def dnl_from_weights(weights):
+    """DNL in LSB of codes 1 to 255 of the binary DAC from the weights of bits 7..0.
+
+    Code k's level is the sum of the weights of its set bits, and each step is
+    taken against the mean step over the whole range. Returns an array indexed
+    by code (code 0 is zero).
+    """
+    try:
+        weights = np.asarray(weights, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise SimulationOutputError("the DAC's bit weights are not numbers") from error
+    if weights.shape != (BITS,) or not np.all(np.isfinite(weights)) or np.any(weights <= 0):
+        raise SimulationOutputError("the DNL needs eight finite positive bit weights")
+    codes = np.arange(CODES)
+    bits = (codes[:, None] >> np.arange(BITS - 1, -1, -1)) & 1
+    steps = np.diff(bits @ weights)
+    dnl = np.zeros(CODES)
+    dnl[1:] = steps / steps.mean() - 1.0
+    return dnl
+
+
 def dnl_from_codes(codes, least_hits=16):
     """DNL in LSB of codes 1 to 254 from the code histogram of a linear ramp.
 

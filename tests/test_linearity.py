@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from measure.centroid import ideal_position
-from measure.linearity import (dac_weights, dnl_from_codes, sampled_noise_rms, sndr_db,
-                               swinging_spot, worst_dnl)
+from measure.linearity import (dac_weights, dnl_from_codes, dnl_from_weights, sampled_noise_rms,
+                               sndr_db, swinging_spot, worst_dnl)
 from measure.wrdata import SimulationOutputError
 
 NOMINAL = [128, 64, 32, 16, 8, 4, 2, 1, 1]
@@ -29,6 +29,45 @@ def test_weights_of_an_msb_one_unit_short():
 def test_weights_refuse_a_wrong_array(charges):
     with pytest.raises(SimulationOutputError):
         dac_weights(charges)
+
+
+BITS_NOMINAL = NOMINAL[:8]
+
+
+def test_dnl_of_nominal_weights_is_zero():
+    assert dnl_from_weights(BITS_NOMINAL) == pytest.approx(np.zeros(256), abs=1e-12)
+    assert dnl_from_weights(2 * np.array(BITS_NOMINAL, dtype=float)) == pytest.approx(
+        np.zeros(256), abs=1e-12)
+
+
+def test_dnl_of_weights_with_an_msb_one_unit_short():
+    code, value = worst_dnl(dnl_from_weights([127] + BITS_NOMINAL[1:]))
+    assert code == 128
+    assert value == pytest.approx(-1.0)
+
+
+def test_dnl_of_weights_with_an_msb_one_unit_long():
+    dnl = dnl_from_weights([129] + BITS_NOMINAL[1:])
+    assert worst_dnl(dnl) == (128, pytest.approx(2 * 255 / 256 - 1))
+    assert dnl[127] == pytest.approx(255 / 256 - 1)
+
+
+@pytest.mark.parametrize("bit6, bit7, code, value", [
+    (64.5, 128.8, 64, 1.5 * 255 / 256.3 - 1),
+    (64.3, 128.8, 128, 1.5 * 255 / 256.1 - 1),
+])
+def test_dnl_of_weights_picks_the_larger_step(bit6, bit7, code, value):
+    worst_code, worst_value = worst_dnl(dnl_from_weights([bit7, bit6] + BITS_NOMINAL[2:]))
+    assert worst_code == code
+    assert worst_value == pytest.approx(value)
+
+
+@pytest.mark.parametrize("weights", [BITS_NOMINAL[:7], NOMINAL, BITS_NOMINAL[:7] + [np.nan],
+                                     BITS_NOMINAL[:7] + [0.0], [-128] + BITS_NOMINAL[1:],
+                                     ["x"] * 8, []])
+def test_dnl_of_weights_refuses_a_wrong_input(weights):
+    with pytest.raises(SimulationOutputError):
+        dnl_from_weights(weights)
 
 
 def ramp_codes(hits):
