@@ -1,7 +1,7 @@
 # Converter DAC layout
 import sys
 
-from devices import (CAPM, LVTN, MET1, MET2, MET2_LABEL, MET3, MET4, MET4_LABEL, NSDM, NWELL, PSDM,
+from devices import (LVTN, MET1, MET2, MET2_LABEL, MET3, MET4, MET4_LABEL, NSDM, NWELL, PSDM,
                      VIA1, VIA2, VIA3, Canvas, gate_pad)
 
 # capacitor array: units on a square grid with a ring of dummies at -1 and 16
@@ -10,7 +10,7 @@ PITCH = 3.8
 PLATE = UNIT / 2 + 0.14
 TAB_VIA = 1.25
 LINE_PITCH = 0.4
-SHEET_MARGIN = 0.5
+SHIELD_MARGIN = 0.5
 SPINE_COLUMNS = range(-1, 16)
 
 # transistor rows, channels and risers
@@ -28,9 +28,9 @@ SWITCHES = {7: (2.0, 4, 4.0, 3.0), 6: (1.0, 2, 4.0, 1.5), 5: (0.5, 1, 4.0, 0.75)
 
 PORTS = ("VIN VREF VREFP VREFN RST TRK PARK CONV BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 "
          "BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VDD VSS").split()
-PROBED = ["B7", "B6", "B5", "B4", "B3", "B2", "B1", "B0", "BD"]
+PLATES = ["B7", "B6", "B5", "B4", "B3", "B2", "B1", "B0", "BD"]
 
-# rows from the bottom, each with its well kind and threshold
+# rows from the bottom: device type and threshold
 ROWS = [("nlvt", "n", True), ("nstd", "n", False), ("pstd", "p", False), ("plvt", "p", True)]
 CHANNELS = [(row, side) for row, _, _ in ROWS for side in ("below", "above")] + [("bus", "")]
 
@@ -145,19 +145,19 @@ def column_x(column):
 lines = {}
 for column in range(16):
     nets = sorted({grid[r][column] for r in range(16) if grid[r][column]},
-                  key=lambda net: PROBED.index(net))
+                  key=lambda net: PLATES.index(net))
     for index, net in enumerate(nets):
         offset = (index - (len(nets) - 1) / 2) * LINE_PITCH
         lines[(column, net)] = column_x(column) + offset
         pins.append((net, column_x(column) + offset, ("bus", "")))
 
-# rings reach their nets through a via on their left side, the VSS sheet through a met1 drop
+# rings reach their nets through a via on their left side, the shield through a met1 drop
 X_RING = -1.9
-SHEET_LEFT = column_x(-1) - PLATE - SHEET_MARGIN
-X_TOP = min(X_RING, SHEET_LEFT) - 1.5
+SHIELD_LEFT = column_x(-1) - PLATE - SHIELD_MARGIN
+X_TOP = min(X_RING, SHIELD_LEFT) - 1.5
 RING_PINS = [("VSS", X_RING + 0.205, ("nlvt", "below")), ("VDD", X_RING + 0.205, ("pstd", "below"))]
-SHEET_PIN = ("VSS", SHEET_LEFT + 0.5, ("bus", ""))
-pins += RING_PINS + [SHEET_PIN]
+SHIELD_PIN = ("VSS", SHIELD_LEFT + 0.5, ("bus", ""))
+pins += RING_PINS + [SHIELD_PIN]
 
 
 # risers: one met3 line a net that spans channels, on a free slot near its pins' median
@@ -182,10 +182,12 @@ def allocate_risers():
         start = round(xs[len(xs) // 2] / RISER_PITCH)
         for step in range(200):
             slot = start + (step + 1) // 2 * (1 if step % 2 else -1)
-            if not any(abs(s - slot) < (2 if plate or net in PROBED else 1) and lo <= high and low <= hi
+            if not any(abs(s - slot) < (2 if plate or net in PLATES else 1) and lo <= high and low <= hi
                        for s, lo, hi, plate in taken):
                 break
-        taken.append((slot, low, high, net in PROBED))
+        else:
+            sys.exit(f"sar_dac.py: no free riser slot for {net}")
+        taken.append((slot, low, high, net in PLATES))
         risers[net] = (slot * RISER_PITCH, low, high)
     return risers
 
@@ -272,8 +274,8 @@ def region(kind, rows, y):
 substrate_top = region("n", ROWS[:2], 0.0)
 well_top = region("p", ROWS[2:], substrate_top + 2.5)
 bus_top = place_channel(("bus", ""), well_top + 1.0)
-SHEET_BOTTOM = bus_top + 0.3
-Y_ARRAY = SHEET_BOTTOM + 1.6
+SHIELD_BOTTOM = bus_top + 0.3
+Y_ARRAY = SHIELD_BOTTOM + 1.6
 
 
 def row_y(row):
@@ -281,10 +283,10 @@ def row_y(row):
 
 
 TOP_BAR = row_y(16) + PLATE + 1.0
-SHEET_TOP = row_y(16) + 0.8
+SHIELD_TOP = row_y(16) + 0.8
 
 
-# one unit: plates, a tab under the bottom plate, and its via down to a line or the sheet
+# one unit: plates, a tab under the bottom plate, and its via down to a line or the shield
 def unit(column, row, net, line_x):
     cx, cy = column_x(column), row_y(row)
     canvas.mim(cx - UNIT / 2, cy - UNIT / 2, UNIT, UNIT)
@@ -292,15 +294,14 @@ def unit(column, row, net, line_x):
     tab = cy - TAB_VIA
     box(MET3, cx - PLATE, tab - 0.2, cx + PLATE, cy - PLATE)
     if net is None:
-        # dummy: both plates on the sheet
+        # dummy: both plates on the shield
         square(VIA2, cx - 0.5, tab, 0.2)
         square(VIA3, cx + 0.5, tab, 0.2)
         box(MET4, cx + 0.2, tab - 0.2, cx + 0.8, cy - UNIT / 2)
-        return None
-    square(VIA2, line_x, tab, 0.2)
-    square(VIA1, line_x, tab, 0.15)
-    box(MET2, line_x - 0.2, tab - 0.2, line_x + 0.2, tab + 0.2)
-    return cy
+    else:
+        square(VIA2, line_x, tab, 0.2)
+        square(VIA1, line_x, tab, 0.15)
+        box(MET2, line_x - 0.2, tab - 0.2, line_x + 0.2, tab + 0.2)
 
 
 def draw_array():
@@ -311,7 +312,8 @@ def draw_array():
             net = grid[row][column] if inside else None
             if inside and net is None:
                 continue
-            if unit(column, row, net, lines.get((column, net))) is not None:
+            unit(column, row, net, lines.get((column, net)))
+            if net:
                 key = (column, net)
                 tops[key] = max(tops.get(key, row_y(row)), row_y(row))
 
@@ -320,20 +322,20 @@ def draw_array():
     # the holes broke Magic's spacing rule for wide met2. Strips under the straps alone
     # left the lines bare between the rows, and the top plate's spines reached them:
     # 0.07 fF more a unit on the small groups, whose lines are longest for their units.
-    right = column_x(16) + PLATE + SHEET_MARGIN
-    box(MET2, SHEET_LEFT, SHEET_BOTTOM, SHEET_LEFT + 1.0, SHEET_TOP)
+    right = column_x(16) + PLATE + SHIELD_MARGIN
+    box(MET2, SHIELD_LEFT, SHIELD_BOTTOM, SHIELD_LEFT + 1.0, SHIELD_TOP)
     for row in range(-1, 17):
-        low = {-1: SHEET_BOTTOM, 16: row_y(row) - 1.6}.get(row, row_y(row) - 0.8)
-        high = SHEET_TOP if row == 16 else row_y(row) + PITCH - TAB_VIA - 0.5
-        box(MET2, SHEET_LEFT, low, right, high)
+        low = {-1: SHIELD_BOTTOM, 16: row_y(row) - 1.6}.get(row, row_y(row) - 0.8)
+        high = SHIELD_TOP if row == 16 else row_y(row) + PITCH - TAB_VIA - 0.5
+        box(MET2, SHIELD_LEFT, low, right, high)
     for column in (-1, 16):
         for row in range(16):
             cx = column_x(column)
             box(MET2, cx - 0.8, row_y(row) - 1.8, cx - 0.2, row_y(row))
     for column in SPINE_COLUMNS:
         sx = column_x(column) + PITCH / 2
-        box(MET2, sx - 0.5, SHEET_BOTTOM, sx + 0.5, SHEET_TOP)
-    square(VIA1, SHEET_LEFT + 0.5, SHEET_BOTTOM + 0.5, 0.15)
+        box(MET2, sx - 0.5, SHIELD_BOTTOM, sx + 0.5, SHIELD_TOP)
+    square(VIA1, SHIELD_LEFT + 0.5, SHIELD_BOTTOM + 0.5, 0.15)
 
     # bottom-plate lines up each column
     for (column, net), lx in lines.items():
@@ -362,8 +364,8 @@ def draw_wiring():
     for net, px, channel in pins:
         if channel == ("bus", "") or (net, px, channel) in RING_PINS:
             square(VIA1, px, track_y[(channel, net)], 0.15)
-    net, px, channel = SHEET_PIN
-    box(MET1, px - 0.13, track_y[(channel, net)] - 0.16, px + 0.13, SHEET_BOTTOM + 0.66)
+    net, px, channel = SHIELD_PIN
+    box(MET1, px - 0.13, track_y[(channel, net)] - 0.16, px + 0.13, SHIELD_BOTTOM + 0.66)
 
     # tracks
     for channel, (tracks, _) in packed.items():
@@ -380,8 +382,8 @@ def draw_wiring():
         top = TOP_BAR if net == "TOP" else max(ys)
         box(MET3, rx - 0.2, min(ys) - 0.2, rx + 0.2, top + 0.2)
 
-    # labels of the ports and the probed bottom plates, on a track of each
-    for net in PORTS + PROBED:
+    # labels of the ports and of the bottom plates that benches probe, on a track of each
+    for net in PORTS + PLATES:
         placed_tracks = [(channel, span) for channel, (tracks, _) in packed.items()
                          for name, span in tracks.items() if name == net]
         if not placed_tracks:
