@@ -52,7 +52,7 @@ flow:
 	$(PYTHON) benches/flow.py
 
 # drawn blocks, redrawn on every call
-DRAWN := core
+DRAWN := core amp16
 
 layout:
 	@mkdir -p build/gds

@@ -137,3 +137,24 @@ class Canvas:
         for cx in column(x1 + 0.14, x2 - 0.14, 0.2, 0.4):
             for cy in column(y1 + 0.14, y1 + l - 0.14, 0.2, 0.4):
                 self.square(VIA3, cx, cy, 0.2)
+
+    def deep_nwell(self, x1, y1, x2, y2):
+        """Isolated p-well for a p guard ring whose outer edge is the given box: deep n-well,
+        an nwell ring over its edge and an n-tap ring in that nwell. Returns the boxes of the
+        nwell hole (the p-well), the deep n-well and the n-tap ring."""
+        dnwell = (64, 18)
+        hole = (x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+
+        # nwell ring: 1.1 um inside the deep n-well's edge (nwell.6), 0.5 um outside (nwell.5a)
+        deep = (hole[0] - 1.1, hole[1] - 1.1, hole[2] + 1.1, hole[3] + 1.1)
+        outer = (deep[0] - 0.5, deep[1] - 0.5, deep[2] + 0.5, deep[3] + 0.5)
+        self.box(dnwell, *deep)
+        self.box(NWELL, outer[0], outer[1], outer[2], hole[1])
+        self.box(NWELL, outer[0], hole[3], outer[2], outer[3])
+        self.box(NWELL, outer[0], hole[1], hole[0], hole[3])
+        self.box(NWELL, hole[2], hole[1], outer[2], hole[3])
+
+        # n-tap ring 0.4 um inside the nwell ring
+        taps = (hole[0] - 0.81, hole[1] - 0.81, hole[2] + 0.81, hole[3] + 0.81)
+        self.ring("n", *taps)
+        return hole, deep, taps
