@@ -63,6 +63,9 @@ layout:
 doc/core_layout.png: layout/picture.py layout
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds $@
 
+doc/amp16_layout.png: layout/picture.py layout
+	$(PYTHON_EXE) layout/picture.py build/gds/amp16.gds $@
+
 # datasheet plots from a finished sign-off of channel.toml
 # Name the run for the plots' titles with RUN="run F".
 plots:

@@ -8,32 +8,26 @@
 * W/L 12 holds it near weak inversion (gm/Id about 24).
 * Each body is the common source, so gate-to-body charge follows the input
 * with the gate-to-source charge and the pair has no body effect.
-XM1 S1 INP TAIL TAIL sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM2 S2 INN TAIL TAIL sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM1 S1 INP TAIL TAIL sky130_fd_pr__nfet_01v8 w=48 l=4 ad=14.4 as=14.4 pd=98.4 ps=98.4
+XM2 S2 INN TAIL TAIL sky130_fd_pr__nfet_01v8 w=48 l=4 ad=14.4 as=14.4 pd=98.4 ps=98.4
 
 * isolated p-well
-* The pair (eight 12/4 fingers and dummies) needs a p-well of about 24 x 30 um
-* over deep n-well, its tap on TAIL; the junction areas below are that estimate.
-* The deep n-well (dnwell 64/18) is about 26 x 32 um, tied to VDD through an
-* nwell ring that overlaps it 0.4 um outside and 1.03 um inside (nwell.5a,
-* nwell.6). Other nwells stay 4.5 um away (nwell.7), other deep n-wells 6.3 um
-* (dnwell.3); the deep n-well is at least 3 um wide (dnwell.2) and no p+ diff
-* straddles its edge (dnwell.5).
-* The kit's pw2dn subcircuit carries a series resistance of about 1e-12 ohm in
-* ngspice, which makes the matrix singular on TAIL. Its junction is repeated here
-* with the kit's parameters and without that resistance.
-DPW TAIL VDD pw2dn_junction area=720 pj=108
-XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=838 perim=116
-.model pw2dn_junction d level=3
-+ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
-+ cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
-+ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675 tlevc=1
-+ js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 xti=3 tref=30
+* The pair (eight 12/4 fingers between two dummies) sits in a p-well of 52.5 x 22.7 um
+* over deep n-well, its tap ring on TAIL. The deep n-well (dnwell 64/18), 54.7 x 24.9 um,
+* is tied to VDD through an nwell ring that overlaps it 0.5 um outside and 1.1 um
+* inside (nwell.5a, nwell.6). Other nwells stay 4.5 um away (nwell.7), other deep
+* n-wells 6.3 um (dnwell.3); no p+ diff straddles its edge (dnwell.5).
+* The well junctions are not instanced here. LVS refuses the pw2dn junction as a
+* local diode model, and Magic extracts neither junction as a device. Its netlist
+* holds their zero-bias charge as wiring capacitance (160 fF from TAIL to VDD).
+* Instanced at the drawn areas, they raised the loop margin at tt by 0.5 degrees
+* (fast) and 0.2 degrees (slow) and left the closed-loop gain unchanged.
 
 * cascodes
 * Wide lvt devices keep Vgs low; L = 1 for cascode gain.
-XM1C X VC S1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM2C D2 VC S2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* Each is four 15/1 fingers, ABBA twice with the other between dummies.
+XM1C X VC S1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=18 as=18 pd=122.4 ps=122.4
+XM2C D2 VC S2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=18 as=18 pd=122.4 ps=122.4
 
 * cascode gate replica
 * XMRD copies a pair device at the pair's current density with its body on VSS,
@@ -41,11 +35,11 @@ XM2C D2 VC S2 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58
 * pair then keeps the 0.13 to 0.17 V of Vds that VREF gave it before its body
 * was tied to TAIL, and its drains follow the input common mode.
 * IB / 16 through a pfet mirror feeds it, and XM5C returns that current from TAIL.
-XMRN PR IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMRP PR PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRS VC PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRD VC VC TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM5C TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRN PR IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XMRP PR PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMRS VC PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMRD VC VC TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.9 as=0.9 pd=6.6 ps=6.6
+XM5C TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * mirror load
 * At a fixed current the mirror's input-referred term falls as 1/L whatever
@@ -53,26 +47,26 @@ XM5C TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58
 * to hold Vsg.
 * It adds 0.19 mV sigma (0.28 mV at 4/14).
 * lvt is needed for the cascode to fit under 1.62 V at the slow corner.
-XM3 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.7 l=20 ad=1.653 as=1.653 pd=11.98 ps=11.98
-XM4 X D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.7 l=20 ad=1.653 as=1.653 pd=11.98 ps=11.98
+XM3 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.7 l=20 ad=1.71 as=1.71 pd=12 ps=12
+XM4 X D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.7 l=20 ad=1.71 as=1.71 pd=12 ps=12
 
 * second stage
 * W/L 1.5 puts Vsg within 0.1 V of the mirror diode's, so both mirror halves
 * see nearly the same Vsd. A wider device raises X for the cascode at ss but
 * triples the static error.
-XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.45 as=0.45 pd=3.6 ps=3.6
 
 * bias mirror from IB
 * unit W/L 2 leaves the tail device saturated at 0.32 V (ss corner)
 * tail 2 units, stage 2 five units, replica IB / 8: 8.1 x IB in all
-XM8 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM5A TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM5B TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7A OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7B OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7C OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7D OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7E OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM8 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM5A TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM5B TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM7A OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM7B OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM7C OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM7D OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM7E OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * compensation capacitor
 * Cc returns to the cascode source S1 rather than to X (indirect compensation).
@@ -82,11 +76,6 @@ XM7E OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 * gate-to-tail charge pulls INP along on a 0.75 pF source and costs about 3 dB
 * of loop gain near crossover, which the smaller Cc gives back.
 XCC S1 OUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-
-* wire estimates
-CWX X VSS 20f
-CWO OUT VSS 30f
-CWT TAIL VSS 10f
 .ends amp16_core
 
 * Gain network
@@ -113,10 +102,8 @@ XR16 INN VREF VSS sky130_fd_pr__res_high_po_0p35 l=120
 * lead capacitor
 * 50 fF across the 15 feedback units cancels the pole that INN's gate and
 * resistor capacitance make with the 112 kOhm divider (11 degrees at tt)
-XCF OUT INN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-* wire estimate
-CWN INN VSS 10f
+* Its top plate is the tap, so the bottom plate's charge to the substrate loads OUT.
+XCF INN OUT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends amp16_gain
 
 * Amplifier with its gain network
