@@ -1,8 +1,8 @@
 # Gain-of-16 amplifier layout
 import sys
 
-from devices import (LVTN, MCON, MET1, MET2, MET3, MET3_LABEL, MET4, NSDM, NWELL, PSDM, VIA1, VIA2,
-                     VIA3, Canvas)
+from devices import (LVTN, MET1, MET2, MET3, MET3_LABEL, MET4, NSDM, NWELL, PSDM, RESISTOR_HEAD, VIA1,
+                     VIA2, VIA3, Canvas)
 
 # finger sizes: w, l (um)
 PAIR = (12, 4)
@@ -136,8 +136,7 @@ def transistors():
     # isolated p-well: the input pair ABBA twice between dummies on the tail
     pair = {"A": Finger(PAIR, "S1", "INP", "TAIL"), "B": Finger(PAIR, "S2", "INN", "TAIL")}
     pair_row = with_dummies(pattern("ABBAABBA", pair), "TAIL")
-    x_pair = 0.0
-    p_well = region("n", [(pair_row, False)], substrate[3] + 3.0, x_pair, "TAIL")
+    p_well = region("n", [(pair_row, False)], substrate[3] + 3.0, 0.0, "TAIL")
     hole, deep, taps = canvas.deep_nwell(*p_well)
     stubs.append(("VDD", taps[0] + 0.205, taps[1] + 1.205))
     well_outer = (deep[0] - 0.5, deep[1] - 0.5, deep[2] + 0.5, deep[3] + 0.5)
@@ -166,7 +165,8 @@ def capacitors(x, y):
 
 def gain_row(x, y):
     """The 16 units in one row between dummies, the VREF unit in the middle. Heads of neighbours
-    are joined in met1; every other join drops to a met2 track below or above the row."""
+    are joined in met1; every other join drops to a met2 track below or above the row.
+    Returns the top of the upper tracks' band."""
     # unit order and the nets of each unit's bottom and top head
     chain = {}
     for index in range(1, 16):
@@ -176,13 +176,12 @@ def gain_row(x, y):
     chain[16] = ("VREF", "FB")
     order = ["dummy"] + list(range(1, 9)) + [16] + list(range(9, 16)) + ["dummy"]
     heads = {}
-    top = y
     for place, unit in enumerate(order):
         ux = x + place * UNIT_PITCH
         bottom_vias, top_vias = canvas.resistor_up(ux, y, GAIN_L)
         nets = ("VSS", "VSS") if unit == "dummy" else chain[unit]
         heads[place] = (ux, nets, bottom_vias, top_vias)
-        top = y + GAIN_L + 2 * 2.08
+    top = y + GAIN_L + 2 * RESISTOR_HEAD
 
     # neighbours on one node joined at their heads
     joined = set()
@@ -218,7 +217,7 @@ def gain_row(x, y):
             runs.append((net, ty, low, high))
         else:
             box(MET2, low - 0.2, ty - 0.15, high + 0.2, ty + 0.15)
-    return x + (len(order) - 1) * UNIT_PITCH, y - 3.0, top + 2.0
+    return top + 2.0
 
 
 def route(x_first):
@@ -273,9 +272,8 @@ def main():
     print("amp16.py: drawing the gain row")
     x_first = left - 2.0
     x_last = x_first - (len(SPINES) - 1) * SPINE_PITCH
-    units = 2 + 16
-    x_row = x_last - 3.0 - (units - 1) * UNIT_PITCH
-    _, row_bottom, row_top = gain_row(x_row, substrate[1] - 0.5)
+    x_row = x_last - 3.0 - 17 * UNIT_PITCH
+    row_top = gain_row(x_row, substrate[1] - 0.5)
     if row_top - 2.0 < n_well[3]:
         sys.exit("amp16.py: the gain row's upper tracks cross the transistors' tracks")
 
