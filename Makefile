@@ -52,7 +52,7 @@ flow:
 	$(PYTHON) benches/flow.py
 
 # drawn blocks, redrawn on every call
-DRAWN := core sar_dac
+DRAWN := core amp16 sar_dac
 
 layout:
 	@mkdir -p build/gds
@@ -62,6 +62,9 @@ layout:
 
 doc/core_layout.png: layout/picture.py layout
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds $@
+
+doc/amp16_layout.png: layout/picture.py layout
+	$(PYTHON_EXE) layout/picture.py build/gds/amp16.gds $@
 
 doc/sar_dac_layout.png: layout/picture.py layout
 	$(PYTHON_EXE) layout/picture.py build/gds/sar_dac.gds $@
