@@ -159,6 +159,7 @@ class Canvas:
         self.ring("n", *taps)
         return hole, deep, taps
 
+
 def gate_pad(canvas, x, y, w, l):
     """Poly head under the gate contact of a mosfet finger drawn at (x, y), for gates
     narrower than the contact's enclosure needs."""
