@@ -1,10 +1,11 @@
-# Aggregation core picture
+# Layout picture of a drawn block
 import sys
 
 import klayout.lay as lay
 
 # layers shown, bottom first, with their colours
 LAYERS = [
+    ("dnwell", 64, 18, 0xeef4ff),
     ("nwell", 64, 20, 0xd8e8ff),
     ("diff", 65, 20, 0x30a030),
     ("tap", 65, 44, 0x80c080),
@@ -14,6 +15,7 @@ LAYERS = [
     ("met2", 69, 20, 0xe09020),
     ("met3", 70, 20, 0x20b0b0),
     ("met4", 71, 20, 0xb03090),
+    ("capm", 89, 44, 0x602060),
     ("rpm", 86, 20, 0x808080),
 ]
 
