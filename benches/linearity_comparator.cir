@@ -13,12 +13,13 @@ RVREF VREF_SRC VREF 100
 CVREF VREF 0 100n
 
 * input, the DAC's top plate reset to VREF and then floating, its bottom plate stepped
-* The top plate is built as in sar_dac (256 units of 1.85 um MIM, 100 fF of wiring and its lvt
-* transmission gate), so that it follows the MIM corner as the array does.
+* The top plate is built as in sar_dac (256 units of 1.85 um MIM, the drawn array's 113 fF
+* of wiring to ground at tt and its lvt transmission gate), so that it follows the MIM
+* corner as the array does.
 VDRV DRV_SRC 0 dc 0 ac 1 PWL(0 0 10n 0 12n 0.02)
 RDRV DRV_SRC DRV 50 noisy=0
 XCINP INP DRV sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=256
-CWINP INP 0 100f
+CWINP INP 0 113f
 VRSTI RSTI 0 PWL(0 {vdd} 5n {vdd} 7n 0)
 VRSTB RSTB 0 PWL(0 0 5n 0 7n {vdd})
 XRSTN INP RSTI VREF 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,8 +2,9 @@
 * The comparator's trip point, as in the offset testbench: TOPN floats on
 * the DAC's top-plate capacitance during each strobe, and a bisection on its
 * static level finds where the decision flips. The top plate is built as in
-* sar_dac (256 units of 1.85 um MIM to its stiff bottom plates and 100 fF of
-* wiring), so that the kick on it follows the MIM corner as the array's does.
+* sar_dac (256 units of 1.85 um MIM to its stiff bottom plates and the drawn
+* array's 113 fF of wiring to ground at tt), so that the kick on it follows the
+* MIM corner as the array's does.
 
 VDD VDD 0 {vdd}
 VREF REF_S 0 0.9
@@ -15,7 +16,7 @@ RSTROBE STROBE_S STROBE 1k
 VTOP TOP_S 0 0.9
 RTOP TOP_S TOPN 10meg
 XCTOP TOPN 0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=256
-CWTOP TOPN 0 100f
+CWTOP TOPN 0 113f
 XCOMP TOPN VREF STROBE COMPOUT VDD 0 comp
 
 * breakpoints every 2 ns over the first 24 ns after each strobe edge

@@ -153,6 +153,39 @@ Implant notches between rows of fingers
 Ring vias at an inner corner
    The via1 that ties each guard ring to its rail sat at the ring's inner corner, where met1 enclosed it by only 0.055 um on two sides (KLayout via.5a, Magic via.4a and via.5a). It was moved 1 um along the ring.
 
+Layout of the amplifier
+-----------------------
+
+Well junctions refused by LVS
+   The amplifier's schematic carried the p-well to deep n-well junction as a diode with a local model and the deep n-well to substrate junction as the kit's ps2dn diode. LVS refuses the first as an ideal element, and Magic extracts no ps2dn device outside the photodiode layer. Both left the schematic. Magic keeps their zero-bias charge as wiring capacitance (160 fF from TAIL to VDD), so the extracted amplifier lacks only their bias dependence and leakage. Placed at the drawn areas, the junctions raised the schematic's margin at tt by 0.5 degrees (fast) and 0.2 degrees (slow), with the gain unchanged (amp16 testbench, schematic).
+
+Gain read through the reference's source resistance
+   The first amp16 testbench stepped both amplifiers' inputs and took the gain from the testbench input. Both gain networks' currents moved VREF through its 100 ohm, which read as -0.20 % at tt against -0.045 % for the amplifier itself. The Y amplifier now has its own fixed input, and the gain is taken from INP - VREF to OUT - VREF. It agrees with 1/T at 66.5 dB (-0.047 %).
+
+Crossover floor above the slow bias
+   The testbench's check for a live loop first asked for a crossover above 100 kHz. The slow bias crosses at 99 to 107 kHz, so the extracted amplifier at ss would have failed while working. The floor is now 10 kHz, and a dead amplifier (IBIAS at 0) still shows no crossover.
+
+Layout of the DAC
+-----------------
+
+Dummy ring too close to the units
+   Magic requires a MIM to keep 1.34 um from other metal3 and its via2 0.1 um from the MIM, where KLayout's deck asks 0.5 um. At a 3.6 um pitch the via tab of the row above came 1.11 um from the next unit (1247 errors in Magic). The pitch is 3.8 um, with the tab's via 1.25 um below the unit's centre.
+
+Shield drawn as one sheet with holes
+   Magic's wide-metal2 spacing rule (0.28 um) flagged the narrow bridges between holes at different heights. The shield is now separate met2 strips, joined by a bar on the left and by strips under the spines.
+
+Top-plate spines in three gaps only
+   The groups in the columns next to a spine drew 0.05 fF more a unit, which cost 0.21 LSB of DNL at code 128 (sar_dac testbench, tt). A spine runs in every gap, with straps out to the outer spines, so every unit sees the same top-plate wiring on both sides.
+
+Bottom-plate lines bare between the rows
+   With shield strips only under the straps, the spines coupled to the bit lines between the rows. The small groups have the longest lines for their unit count, so their coupling a unit rose from 0.59 to 0.66 fF, and the DNL reached 0.34 LSB. The strips now cover all but the via rows, which gives 0.086 LSB at tt.
+
+Top dummy row floating
+   One shield strip stopped above the top dummy row's vias, so those dummies floated. LVS still matched, because both plates shared one net and were dropped as shorted dummies, but the small groups drew charge of the wrong sign and the testbench refused the run. The strip now reaches over the vias.
+
+Dummy LSB riser between its two drivers' risers
+   The dummy unit's riser ran between the BP0 and BN0 risers (2.2 fF to each), and its weight read 1.196 units. The bottom-plate risers now keep the slots beside them free, and the weight reads 1.08 units. The rest comes from BD floating between track and CONV, where the BP edges lift it by 40 mV. The weight moves no code's DNL.
+
 Real-number model
 -----------------
 

@@ -14,15 +14,15 @@ CVREF VREF 0 100n
 * input, the DAC's top plate reset to VREF and then floating, with its bottom plate stepped
 * The steps alternate in sign, so that OUT toggles on every strobe: -5 mV first, which sets the
 * latch whatever state the operating point left it in, then +-0.6 mV (1/4 LSB) and +-5 mV.
-* The top plate is built as in sar_dac: 256 units of 1.85 um MIM, its 100 fF wiring estimate and
-* its lvt transmission gate, so that its capacitance follows the MIM corner as the array does and
-* its reset injects what the DAC's does. The units share one instance, as a nominal bench allows.
+* The top plate is built as in sar_dac: 256 units of 1.85 um MIM, the drawn array's 113 fF of
+* wiring and its lvt transmission gate, so that its capacitance follows the MIM corner as the
+* array does and its reset injects what the DAC's does. The units share one instance, as a nominal bench allows.
 VDRV DRV_SRC 0 dc 0 ac 1 PWL(0 0 10n {vdiff} 0.51u {vdiff} 0.52u -0.005 1u -0.005 1.01u 0.0006
 + 1.6u 0.0006 1.61u -0.0006
 + 2.225u -0.0006 2.235u 0.0006 2.85u 0.0006 2.86u -0.0006 3.475u -0.0006 3.485u 0.005 4.1u 0.005 4.11u -0.005)
 RDRV DRV_SRC DRV 50 noisy=0
 XCINP INP DRV sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=256
-CWINP INP 0 100f
+CWINP INP 0 113f
 VRSTI RSTI 0 PWL(0 {vdd} 0.5u {vdd} 0.502u 0)
 VRSTB RSTB 0 PWL(0 0 0.5u 0 0.502u {vdd})
 XRSTN INP RSTI VREF 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
