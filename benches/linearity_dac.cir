@@ -33,9 +33,13 @@ ITOP 0 TOP dc 0 ac 0
 * charge meter: QM carries the charge drawn through VTOPH, 1 V a pC
 * The simulator's own integration of the current into CQ tracks the charge
 * exactly, where a measured integral of the current spikes lost 1 %.
+* The meter starts from zero. Left to its operating point, 0.18 pA of leakage into
+* TOP held it near -180 V on the extracted DAC at ss, where the simulator resolves
+* it only to about 0.02 pC, four units' charge.
 FQ 0 QM VTOPH 1
 CQ QM 0 1p
 RQ QM 0 1e15
+.ic v(qm)=0
 
 * control levels through 1 kohm: track until 0.5 us, every bit to VREFP at 0.6 us,
 * the dummy to VREFN with CONV at 0.8 us, then bit 0 up to bit 7 to VREFN

@@ -96,7 +96,7 @@ def slices():
         inverter(rows, f"GP{bit}", f"BP{bit}")
         inverter(rows, f"BN{bit}_B", f"BN{bit}")
         inverter(rows, f"GN{bit}", f"BN{bit}_B")
-        rows["nstd"].append((down, 0.15, bottom, f"GN{bit}", "VREFN"))
+        rows["nlvt"].append((down, 0.15, bottom, f"GN{bit}", "VREFN"))
         rows["pstd"] += [(up, 0.15, bottom, f"GP{bit}", "VREFP")] * count
         rows["nlvt"] += [(track, 0.15, bottom, "TRK_E", "VIN"), (0.42, 0.15, bottom, "PARK_E", "VREF")]
         rows["plvt"] += [(track, 0.35, bottom, "TRK_B", "VIN"), (0.42, 0.35, bottom, "PARK_B", "VREF")]
@@ -105,7 +105,7 @@ def slices():
     dummy = {row: [] for row, _, _ in ROWS}
     dummy["nlvt"] += [(0.42, 0.15, "BD", "TRK_E", "VIN"), (0.42, 0.15, "BD", "PARK_E", "VREF")]
     dummy["plvt"] += [(0.42, 0.35, "BD", "TRK_B", "VIN"), (0.42, 0.35, "BD", "PARK_B", "VREF")]
-    dummy["nstd"].append((0.42, 0.15, "BD", "CONV_E", "VREFN"))
+    dummy["nlvt"].append((0.42, 0.15, "BD", "CONV_E", "VREFN"))
     result.append(dummy)
     return result
 
