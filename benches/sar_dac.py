@@ -43,7 +43,10 @@ def main():
     code, value = worst_dnl(dnl_from_weights(weights[:8]))
     print(f"sar_dac: worst DNL {value:+.4f} LSB at code {code}")
     print(f"dnl_lsb = {abs(value):.4f}")
-    print(f"top_share = {share:.4f}")
+    # The model's share is the array's part of the top plate's capacitance. The figure is
+    # the rest, the wiring and the comparator's input, against the array.
+    print(f"sar_dac: the array holds {share:.4f} of the top plate's capacitance")
+    print(f"top_share = {1.0 / share - 1.0:.4f}")
 
 
 if __name__ == "__main__":

@@ -37,8 +37,10 @@ The core now has its active diodes and the amplifier its bootstrapped pair. The
 testbenches that these changes bear on were run again at each crossing through
 ``tools/run_block.sh`` on the schematic: the active diode's loop (core_diode), the
 core's headroom, the amplifier's loop and the channel's loop testbench. Their figures
-below replace those of the older core and amplifier in the next section. The bias,
-mux, DAC and comparator rows of the next section were not run again.
+below replace those of the older core and amplifier in the next section. After the DAC
+was drawn, its VREFN switches became lvt and its wire estimates left the schematic, so
+mux_settle and dac_convert were run again at each crossing, and their rows in the next
+section are those figures. The bias and comparator rows were not run again.
 
 ================  ==================  ==============  ======================  ===============  ===============  ===============
 Crossing          core_diode margin   mode-change     core_headroom margin    amp_loop margin  amp_loop A0      stability loop
@@ -79,7 +81,7 @@ amp16                     amp_loop       ff_low_supply     worst phase margin at
 amp16                     amp_loop       ff_low_supply     worst open-loop gain, 0.66 to 1.14 V                                   71.0 dB          >= 66 dB
 bias                      bias_currents  ff_low_supply     fast IBX                                                               2.22 uA          none set (2.25 uA by design)
 bias                      bias_currents  ff_low_supply     IBC                                                                    0.51 uA          none set (0.5 uA by design)
-mux2                      mux_settle     ff_low_supply     slowest settling to 0.1 LSB                                            83 ns            <= 500 ns
+mux2                      mux_settle     ff_low_supply     slowest settling to 0.1 LSB                                            80 ns            <= 500 ns
 sar_dac                   dac_convert    ff_low_supply     wrong codes of 3                                                       0                0
 comp                      comp_noise     ff_low_supply     wrong decisions of 7 (+-0.6, +-5 mV)                                   0                0
 comp                      comp_noise     ff_low_supply     input noise with kT/C (estimate from .noise)                           345 uV rms       <= 500 uV rms
@@ -92,7 +94,7 @@ amp16                     amp_loop       ss_high_supply    worst phase margin at
 amp16                     amp_loop       ss_high_supply    worst open-loop gain, 0.66 to 1.14 V                                   88.0 dB          >= 66 dB
 bias                      bias_currents  ss_high_supply    fast IBX                                                               2.23 uA          none set (2.25 uA by design)
 bias                      bias_currents  ss_high_supply    IBC                                                                    0.51 uA          none set (0.5 uA by design)
-mux2                      mux_settle     ss_high_supply    slowest settling to 0.1 LSB                                            85 ns            <= 500 ns
+mux2                      mux_settle     ss_high_supply    slowest settling to 0.1 LSB                                            83 ns            <= 500 ns
 sar_dac                   dac_convert    ss_high_supply    wrong codes of 3                                                       0                0
 comp                      comp_noise     ss_high_supply    wrong decisions of 7 (+-0.6, +-5 mV)                                   0                0
 comp                      comp_noise     ss_high_supply    input noise with kT/C (estimate from .noise)                           118 uV rms       <= 500 uV rms
@@ -105,7 +107,7 @@ amp16                     amp_loop       ss_hot            worst phase margin at
 amp16                     amp_loop       ss_hot            worst open-loop gain, 0.66 to 1.14 V                                   71.8 dB          >= 66 dB
 bias                      bias_currents  ss_hot            fast IBX                                                               2.21 uA          none set (2.25 uA by design)
 bias                      bias_currents  ss_hot            IBC                                                                    0.51 uA          none set (0.5 uA by design)
-mux2                      mux_settle     ss_hot            slowest settling to 0.1 LSB                                            257 ns           <= 500 ns
+mux2                      mux_settle     ss_hot            slowest settling to 0.1 LSB                                            251 ns           <= 500 ns
 sar_dac                   dac_convert    ss_hot            wrong codes of 3                                                       0                0
 comp                      comp_noise     ss_hot            wrong decisions of 7 (+-0.6, +-5 mV)                                   0                0
 comp                      comp_noise     ss_hot            input noise with kT/C (estimate from .noise)                           189 uV rms       <= 500 uV rms
@@ -118,7 +120,7 @@ amp16                     amp_loop       ff_passives_high  worst phase margin at
 amp16                     amp_loop       ff_passives_high  worst open-loop gain, 0.66 to 1.14 V                                   79.1 dB          >= 66 dB
 bias                      bias_currents  ff_passives_high  fast IBX                                                               2.27 uA          none set (2.25 uA by design)
 bias                      bias_currents  ff_passives_high  IBC                                                                    0.51 uA          none set (0.5 uA by design)
-mux2                      mux_settle     ff_passives_high  slowest settling to 0.1 LSB                                            43 ns            <= 500 ns
+mux2                      mux_settle     ff_passives_high  slowest settling to 0.1 LSB                                            42 ns            <= 500 ns
 sar_dac                   dac_convert    ff_passives_high  wrong codes of 3                                                       0                0
 comp                      comp_noise     ff_passives_high  wrong decisions of 7 (+-0.6, +-5 mV)                                   0                0
 comp                      comp_noise     ff_passives_high  input noise with kT/C (estimate from .noise)                           262 uV rms       <= 500 uV rms
@@ -131,7 +133,7 @@ amp16                     amp_loop       ss_passives_low   worst phase margin at
 amp16                     amp_loop       ss_passives_low   worst open-loop gain, 0.66 to 1.14 V                                   78.0 dB          >= 66 dB
 bias                      bias_currents  ss_passives_low   fast IBX                                                               2.18 uA          none set (2.25 uA by design)
 bias                      bias_currents  ss_passives_low   IBC                                                                    0.51 uA          none set (0.5 uA by design)
-mux2                      mux_settle     ss_passives_low   slowest settling to 0.1 LSB                                            198 ns           <= 500 ns
+mux2                      mux_settle     ss_passives_low   slowest settling to 0.1 LSB                                            192 ns           <= 500 ns
 sar_dac                   dac_convert    ss_passives_low   wrong codes of 3                                                       0                0
 comp                      comp_noise     ss_passives_low   wrong decisions of 7 (+-0.6, +-5 mV)                                   0                0
 comp                      comp_noise     ss_passives_low   input noise with kT/C (estimate from .noise)                           156 uV rms       <= 500 uV rms

@@ -157,11 +157,11 @@ Electrical characteristics
 Each figure is the worst over the testbench's own cases at one corner, and Min, Typ and
 Max are taken over the three sign-off corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 70 C, resistors and capacitors low). Typ
-is the tt figure. Unless a row says otherwise, every figure comes from run J, the final
-clean-clone ``.ci/run``, with the aggregation core extracted by Magic
-(capacitance only) and the other blocks simulated from their schematics, all on
-transistors and with nominal devices except the offset rows. The sign-off tool's own
-table calls this netlist "schematic", because not every block is drawn. The testbench is
+is the tt figure. Unless a row says otherwise, every figure comes from run L, the final
+clean-clone ``.ci/run``, with the aggregation core, the amplifiers and the DAC extracted
+by Magic (capacitance only) and the bias block, mux and comparator simulated from their
+schematics, all on transistors and with nominal devices except the offset rows. The
+sign-off tool's own table calls this netlist "schematic", because not every block is drawn. The testbench is
 named in the last column.
 
 .. list-table::
@@ -181,151 +181,151 @@ named in the last column.
      - 3.64
      - % of pitch
      - at most 8
-     - channel, run J, extracted core
+     - channel, run L, extracted blocks
    * - Code against the ideal quantisation of the sampled amplifier output
      - 0.47
      - 0.52
-     - 0.63
+     - 0.60
      - LSB
      - at most 1
-     - channel, run J, extracted core
+     - channel, run L, extracted blocks
    * - Centroid error, slow mode, 2 nA, static
      - 0.58
      - 1.58
      - 4.02
      - % of pitch
      - none set
-     - stability, run J, extracted core
+     - stability, run L, extracted blocks
    * - Settling to 2 % of a step to the next pixel, fast mode, 50 nA
-     - 8.38
-     - 8.73
+     - 8.36
+     - 8.72
      - 9.48
      - us
      - at most 10
-     - settle, run J, extracted core
+     - settle, run L, extracted blocks
    * - Settling to 2 %, slow mode, 2 nA
-     - 161.3
-     - 166.2
+     - 161.4
+     - 166.3
      - 175.3
      - us
      - at most 200
-     - settle, run J, extracted core
+     - settle, run L, extracted blocks
    * - Centroid loop phase margin, 2 to 500 nA, both axes
-     - 53.6
-     - 54.0
-     - 54.1
+     - 52.6
+     - 53.2
+     - 53.7
      - deg
      - at least 50
-     - stability, run J, extracted core
+     - stability, run L, extracted blocks
    * - Amplifier phase margin at a gain of 16, with and without the converter load
-     - 64.3
-     - 66.1
-     - 68.1
+     - 62.6
+     - 64.4
+     - 66.5
      - deg
      - at least 50
-     - stability, run J, schematic amplifier
+     - stability, run L, extracted amplifier
    * - Start-up from the supply ramp, fast mode, 50 nA
      - 55.9
      - 55.9
      - 56.0
      - us
      - at most 100
-     - startup, run J, extracted core, spot on pixel (0,0)
+     - startup, run L, extracted blocks, spot on pixel (0,0)
    * - Start-up from the supply ramp, slow mode, 2 nA
-     - 371.3
-     - 494.0
-     - 611.7
+     - 374.7
+     - 499.9
+     - 619.1
      - us
      - at most 2000
-     - startup, run J, extracted core, spot on pixel (2,2)
+     - startup, run L, extracted blocks, spot on pixel (2,2)
    * - Systematic offset at the ladder, centred spot, 50 nA
      - -0.031
      - 0.021
      - 0.079
      - mV
      - none set
-     - stability, run J, extracted core
+     - stability, run L, extracted blocks
    * - Loop noise at the network output, 50 nA, 1 Hz to 100 MHz (an estimate from .noise)
-     - 186
-     - 212
-     - 247
+     - 189
+     - 213
+     - 245
      - uV rms
      - none set
-     - stability, run J, extracted core
+     - stability, run L, extracted blocks
    * - Offset sigma before trim, largest of the six single-pixel positions, 30 samples
-     - 1.35
-     - 1.38
-     - 1.38
+     - 1.62
+     - 1.66
+     - 1.71
      - mV
      - at most 2
-     - offset, run J, extracted core
+     - offset, run L, extracted blocks
    * - Offset 3 sigma after a zero calibration, worst edge position, 30 samples
-     - 2.41
-     - 2.42
-     - 2.42
+     - 2.44
+     - 2.45
+     - 2.45
      - mV
      - none set
-     - offset, run J, extracted core
+     - offset, run L, extracted blocks
    * - Supply power, fast mode, logic included
      - 
-     - 114.9
+     - 115.2
      - 
      - uW
      - below 170
-     - power, run J, extracted core
+     - power, run L, extracted blocks
    * - Supply power, slow mode, logic included (composed, see the note)
      - 
      - 18.1
      - 
      - uW
      - below 25 (stretch)
-     - power, run J, extracted core
+     - power, run L, extracted blocks
    * - DNL, worst of 5 mismatch samples
-     - 0.156
-     - 0.156
+     - 0.157
      - 0.219
+     - 0.251
      - LSB
      - at most 0.5
-     - linearity, run J, model
+     - linearity, run L, model
    * - SNDR, +-0.9 pitch at 1 kHz, 50 nA, worst of 5 mismatch samples
-     - 30.6
-     - 32.0
+     - 30.9
+     - 32.1
      - 33.2
      - dB
      - at least 44 (stretch), missed
-     - linearity, run J, model
+     - linearity, run L, model
    * - SNDR as above, 500 nA
-     - 33.1
-     - 34.4
-     - 35.8
+     - 33.3
+     - 34.7
+     - 36.1
      - dB
      - none set
-     - linearity, run J, model
+     - linearity, run L, model
    * - Comparator input noise (an estimate from .noise), worst sample
      - 143
-     - 145
-     - 278
+     - 146
+     - 280
      - uV rms
      - none set
-     - linearity, run J, schematic comparator
+     - linearity, run L, schematic comparator
    * - Model against the transistors on fast settling time
-     - 1.9
+     - 1.7
      - 3.5
-     - 5.7
+     - 6.0
      - %
      - at most 15
-     - model, run J, model and extracted core
+     - model, run L, model and extracted blocks
 
 Power is given at tt alone, as the specification asks. Of the fast-mode power, the analog
-channel draws 111.4 uW and the controller with its pin buffers 3.5 uW, and the references
-and ladder ends deliver a net -0.04 uW. The two active diodes draw about 25 uA of it in
+channel draws 111.7 uW and the controller with its pin buffers 3.5 uW, and the references
+and ladder ends deliver a net -0.01 uW. The two active diodes draw about 25 uA of it in
 fast mode.
 
 A slow slot is 250 us, too long to simulate whole at transistor level, so the slow-mode
 figure is composed from short runs. The analog channel, started from reset in slow mode,
 draws 15.12 uW in track once its bias has settled (36 clocks simulated). The energy that a
 fast slot draws above its own track power, which is the conversion, the mux kick and the
-park, adds 0.08 uW when spread over a slow slot. The controller in kit cells draws 2.85 uW
+park, adds 0.09 uW when spread over a slow slot. The controller in kit cells draws 2.85 uW
 in a clock of slow track and 3.71 uW in a clock that converts or starts a slot. Weighted by
 their counts in a slow slot (389 and 11), they add 2.77 and 0.10 uW. The composition leaves
 out any change of the track power over the remaining 354 clocks of a slow track phase.
@@ -424,7 +424,7 @@ networks and both amplifiers with a 50 nA spot on each diagonal pixel and adds t
 comparator's trip point divided by the amplifier gain, so it gives each of the six
 single-pixel positions an offset referred to the ladder (15 mV a pitch, so 1 mV is
 6.7 % of pitch). The table gives 3 sigma of each position over the 30 mismatch samples
-of run J, before any calibration and after a zero calibration.
+of run L, before any calibration and after a zero calibration.
 
 The zero calibration that the table assumes is the usual one at the system level. With
 the spot on the centre pixel, you store each axis's reading as its zero and subtract it
@@ -443,64 +443,71 @@ the edge positions keep what differs between their offset and the centre's.
      - Y row 1
      - Y row 2
    * - before trim, tt
-     - 2.36
-     - 2.14
-     - 2.34
-     - 2.81
-     - 2.53
-     - 2.81
+     - 3.18
+     - 2.93
+     - 3.18
+     - 3.00
+     - 2.76
+     - 2.46
    * - before trim, ss
-     - 2.28
-     - 2.05
-     - 2.27
-     - 2.79
-     - 2.50
-     - 2.80
+     - 3.12
+     - 2.86
+     - 3.13
+     - 2.91
+     - 2.66
+     - 2.34
    * - before trim, ff
-     - 2.43
-     - 2.24
-     - 2.39
-     - 2.87
-     - 2.60
-     - 2.87
+     - 3.27
+     - 3.04
+     - 3.27
+     - 3.08
+     - 2.83
+     - 2.55
    * - after the zero calibration, tt
-     - 2.21
+     - 2.24
      - 0
-     - 2.03
-     - 2.31
+     - 2.00
+     - 2.29
      - 0
-     - 2.42
+     - 2.45
    * - after the zero calibration, ss
-     - 2.22
+     - 2.25
      - 0
-     - 2.03
-     - 2.32
-     - 0
-     - 2.42
-   * - after the zero calibration, ff
-     - 2.20
-     - 0
-     - 2.02
+     - 2.00
      - 2.30
      - 0
-     - 2.41
+     - 2.45
+   * - after the zero calibration, ff
+     - 2.24
+     - 0
+     - 2.00
+     - 2.28
+     - 0
+     - 2.44
 
 Before trim, the sign-off figure is the signed offset of largest magnitude among the six
-positions of each sample, and its 3 sigma is 4.14 mV at tt, 4.06 mV at ss and 4.04 mV at
-ff (sigma 1.38, 1.35 and 1.35 mV, against the 2 mV limit). With the summing mirror and
-the amplifier's pair enlarged, most of what remains is each pair's own mismatch weighted
-by its share of the current, which differs between positions, so the zero calibration
-removes little: 2.42 mV (16 % of pitch) at 3 sigma remains at the worst edge. If your
-system needs less, calibrate each axis at all three single-pixel positions and correct
-each reading by the offset interpolated at its code. Sample n of the offset testbench
-uses the same seed at every corner, which is why the calibrated figures barely change
-between corners.
+positions of each sample, and its 3 sigma is 4.98 mV at tt, 4.86 mV at ss and 5.11 mV at
+ff (sigma 1.66, 1.62 and 1.71 mV, against the 2 mV limit). Most of what remains after the
+zero calibration is each pair's own mismatch weighted by its share of the current, which
+differs between positions, so the calibration removes the amplifier's and comparator's
+share and little else: 2.45 mV (16 % of pitch) at 3 sigma remains at the worst edge. If
+your system needs less, calibrate each axis at all three single-pixel positions and
+correct each reading by the offset interpolated at its code. Sample n of the offset
+testbench uses the same seed at every corner, which is why the calibrated figures barely
+change between corners.
+
+With 30 samples the figure moves with the draws by more than its statistical error
+suggests. Run J, with the amplifier's schematic still carrying its ps2dn junction, gave
+1.38 mV at tt. The junction's instance draws random numbers of its own, and without it
+every later device gets other draws. On the same build with the amplifier from its
+schematic, the figure was 1.63 mV at tt without the instance and 1.42 mV with it, nothing
+else changed (``signoff sim`` on a local copy of ``channel.toml``).
 
 Plots
 -----
 
 Every plot below was written by ``doc/plots.py`` from the finished build folder of run
-J (``python3 doc/plots.py build/signoff/channel --run "run J"``), and each names its run
+L (``python3 doc/plots.py build/signoff/channel --run "run L"``), and each names its run
 in its title. The PNG files are generated and committed with that script.
 
 .. figure:: plot_codes.png
@@ -508,15 +515,15 @@ in its title. The PNG files are generated and committed with that script.
 
    Code against the intensity-weighted spot position for the eleven spots of the channel
    testbench, both axes, 50 nA, at tt, ss and ff, and the distance of each code from the
-   ideal in % of pitch (run J, extracted core).
+   ideal in % of pitch (run L, extracted blocks).
 
 .. figure:: plot_settle.png
    :alt: fast and slow settling waveforms
 
    Amplifier output after the spot steps from an edge pixel to the centre, fast mode at
    50 nA and slow mode at 2 nA, with the converter held in track on the axis, at each
-   corner. The legend gives each 2 % settling time (settle testbench, run J, extracted
-   core).
+   corner. The legend gives each 2 % settling time (settle testbench, run L, extracted
+   blocks).
 
 .. figure:: plot_loop_margin.png
    :alt: loop phase margin against spot current
@@ -524,37 +531,142 @@ in its title. The PNG files are generated and committed with that script.
    Worst phase margin of the two centroid loops at each end of each range, with the
    spot on an edge or the centre pixel, fast bias (filled) and slow bias (open). Each
    loop is loaded by its amplifier, and the X loop also by the converter in track
-   (stability testbench, run J, extracted core).
+   (stability testbench, run L, extracted blocks).
 
 .. figure:: plot_offset.png
    :alt: offset histograms before and after a zero calibration
 
    Offsets of the six single-pixel positions over 30 mismatch samples at each corner,
    before trim, and of the four edge positions after a zero calibration with the spot
-   centred (offset testbench, run J, extracted core).
+   centred (offset testbench, run L, extracted blocks).
 
 .. figure:: plot_dnl.png
    :alt: DNL against code on the model
 
    DNL of codes 1 to 254 on the model, with the DAC weights and comparator noise of each
-   of the 5 mismatch samples at each corner (linearity testbench, run J, model).
+   of the 5 mismatch samples at each corner (linearity testbench, run L, model).
 
-Layout of the core
-------------------
+Layout
+------
+
+Three blocks are drawn, each by its own short script under ``layout/`` on the device
+primitives of ``layout/devices.py``, and ``make layout`` draws them all. Each passes DRC
+with zero errors in KLayout's deck and Magic's full rules and matches its schematic in LVS.
+Every channel figure above is simulated with the three drawn blocks extracted by Magic
+(capacitance only), and the bias block, mux, comparator and controller as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 16 14 16
+
+   * - Block
+     - Drawing
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+   * - core
+     - Both networks with their active diodes, input pairs ABBA in four rows, the ladder in common centroid, spines shielded between X and Y
+     - 148.7 x 279.7
+     - 41 600
+     - 2482
+   * - amp16
+     - Input pair ABBA with dummies in an isolated p-well over deep n-well, cascodes, mirror and second stage beside it, Cc and the lead capacitor as one MIM each, the 16 gain units interleaved in one row between dummies
+     - 110.0 x 129.0
+     - 14 181
+     - 856
+   * - sar_dac
+     - 256 unit MIMs in a 16 x 16 common-centroid array inside a ring of dummy units, the top plate over the array above a grounded met2 shield, switches and drivers in bit slices below
+     - 73.7 x 143.5
+     - 10 574
+     - 2169
+
+Each drawn block has a row of its own, judged on its extracted netlist at tt, ss and ff
+with nominal devices. The amplifier's loop is broken between its ports INN and FB, which
+the channel joins, and it carries the bias block and the converter in track as in the
+channel. The DAC's DNL comes from the charge that each bit group draws from a held top
+plate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - Amplifier loop phase margin, beta 1/16, converter in track, fast bias
+     - 65.5
+     - 68.3
+     - 69.6
+     - deg
+     - at least 50
+   * - The same, slow bias
+     - 65.1
+     - 66.7
+     - 68.7
+     - deg
+     - at least 50
+   * - Closed-loop DC gain against 16, fast bias
+     - -0.070
+     - -0.045
+     - +0.026
+     - %
+     - none set
+   * - The same, slow bias
+     - -0.237
+     - -0.101
+     - -0.084
+     - %
+     - none set
+   * - DAC DNL from the group charges, nominal devices
+     - 0.072
+     - 0.086
+     - 0.103
+     - LSB
+     - at most 0.5
+   * - Top plate's parasitic capacitance against the array's, the comparator's input included
+     - 0.047
+     - 0.058
+     - 0.071
+     -
+     - none set
+
+The amplifier figures come from ``signoff/amp16.toml`` and the DAC figures from
+``signoff/sar_dac.toml`` in run L. The gain error follows the loop gain (about -1/T at
+66.5 dB) and the input pair's offset moving with the common mode, which is why it turns
+positive at ss in fast bias. The extracted amplifier carries no well junctions as devices,
+because Magic extracts none. Their zero-bias charge is kept as wiring capacitance (160 fF
+from the pair's tail to VDD), and on the schematic the junctions moved the margin by at
+most 0.5 degrees.
 
 .. figure:: core_layout.png
    :alt: layout of the aggregation core
 
-   The aggregation core, both networks with their active diodes and the ladder in common
-   centroid, 148.7 by 279.7 um (written by ``layout/picture.py`` from the GDS of ``make layout``).
+   The aggregation core, 148.7 by 279.7 um (written by ``layout/picture.py`` from the GDS
+   of ``make layout``).
+
+.. figure:: amp16_layout.png
+   :alt: layout of the amplifier
+
+   The amplifier, 110.0 by 129.0 um: the gain row on the left, the Miller and lead
+   capacitors at the top, the isolated p-well of the input pair below them.
+
+.. figure:: sar_dac_layout.png
+   :alt: layout of the DAC
+
+   The DAC, 73.7 by 143.5 um: the array with its dummy ring at the top, the switch and
+   driver slices below.
 
 Open items
 ----------
 
-Every row of the specification is met, and ``signoff/pending`` is empty. The SNDR on the
-model misses its stretch target of 44 dB (30.6 dB at ff and 50 nA), because the noise at
-the amplifier output is about 1 LSB at the converter. On the drawn core the fast step
-settles in 9.48 us and the loop keeps 53.6 degrees at ff, which meet their limits but not
-the 8.5 us and 55 degrees aimed. The core's devices keep 32.6 mV over saturation at 2 nA
+Every row of the specification is met on the three drawn blocks, and ``signoff/pending``
+is empty. The SNDR on the model misses its stretch target of 44 dB (30.9 dB at ff and
+50 nA), because the noise at the amplifier output is about 1 LSB at the converter. The
+fast step settles in 9.48 us and the loop keeps 52.6 degrees at ff, which meet their limits
+but not the 8.5 us and 55 degrees aimed. The offset sigma of 1.71 mV at ff meets its limit
+of 2 mV but not the 1.6 mV aimed. The core's devices keep 32.6 mV over saturation at 2 nA
 and 70 C against the 50 mV aimed (block testbench core_headroom, schematic core,
 ``make crossings``).

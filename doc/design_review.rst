@@ -215,18 +215,28 @@ named, and "run J" is the final clean-clone ``.ci/run`` on the drawn core.
    * - R34
      - The drawn amplifier's loop could not be broken.
      - serious
-     - Taken with the amplifier's drawing.
-     - Not built yet.
+     - The minus gate INN and the gain network's tap FB are separate ports of ``amp16``, each labelled in the drawn top cell, and ``channel.spice`` joins them. The amp16 and stability testbenches place a Tian probe between them.
+     - amp16.toml on the extracted amplifier with the converter in track: pm_deg at tt, ss and ff, fast and slow bias, 65.1 to 69.6 degrees (run L). stability on the extracted core, amplifier and DAC: amplifier 62.6 degrees and centroid loop 52.6 degrees at worst (ff, run L).
    * - R35
-     - Fault 2 would stop being caught once the DAC is drawn.
+     - Fault 2 would stop being caught once the DAC is drawn, and the linearity testbench probes B7, B0 and BD inside it.
      - serious
-     - Taken with the DAC's drawing.
-     - Not built yet.
+     - The fault's patch leaves one MSB unit out of ``layout/sar_dac.py`` as well as the schematic, and the fault rebuilds the layout. B7 to B0 and BD are labelled on metal in the DAC's top cell, and the extracted netlist keeps their names.
+     - channel.toml: dac_msb_unit_short caught by dnl on the extracted DAC (run L). The sar_dac testbench read 1.09 LSB at tt on a patched copy, and its probes read the bottom plates at VREFN on the extracted netlist.
    * - R36
      - The offset budget left out the amplifier's 4/14 load mirror (0.35 mV).
      - moderate
      - The load mirror is 5.7/20, the longest the lvt model covers.
      - Amplifier offset sigma 0.38 mV at tt over 200 samples (pair 0.32, mirror 0.19, a scratch copy of amp_step), against 0.77 mV before.
+   * - R37
+     - The amplifier's well junctions (a local pw2dn diode model and the kit's ps2dn) are refused by LVS, and Magic extracts neither.
+     - minor
+     - Both left the schematic. Magic keeps their zero-bias charge as wiring capacitance (160 fF from TAIL to VDD).
+     - amp16 testbench on the schematic at tt: the junctions at the drawn areas raised the margin by 0.5 degrees (fast) and 0.2 degrees (slow), gain unchanged.
+   * - R38
+     - A wiring slip in the drawn amplifier's gain row or in the DAC's array leaves the schematic unchanged, so only LVS can see it.
+     - moderate
+     - Fault 6 joins one gain unit's terminal to its neighbour's node in ``layout/amp16.py``, and fault 7 joins one unit of bit 6 to bit 5's bottom-plate line in ``layout/sar_dac.py``. Both rebuild the layout.
+     - amp16.toml: gain_unit_joined caught by LVS. sar_dac.toml: bit6_unit_on_bit5 caught by LVS (run L).
 
 Testbench times
 ---------------
@@ -299,9 +309,26 @@ sign-off ran sixteen runs at once. CPU minutes are runs times the time alone.
      - 0.5
      - 1
      - 0.5
+   * - amp16.toml (DRC, LVS, extraction, six AC runs, fault 6)
+     - 0.2 in all
+     - 0.3
+     - 1
+     - 0.2
+   * - sar_dac.toml (DRC, LVS, extraction, three charge runs, fault 7)
+     - 0.2 in all
+     - 0.3
+     - 1
+     - 0.2
 
-Run J, the final clean-clone ``.ci/run`` with the active diodes, the bootstrapped
-amplifier and the redrawn core, took 21.7 minutes: 17.3 for the specification rows of
+Run L, the final clean-clone ``.ci/run`` with the core, the amplifier and the DAC drawn,
+took 21.2 minutes: 16.8 for the specification rows of ``channel.toml``, 3.6 for its three
+faults (the DAC fault now redraws the layout and extracts it again), under half a minute
+for each of ``amp16.toml``, ``core.toml`` and ``sar_dac.toml``, and under a minute for the
+build and pytest. The channel testbench on the extracted amplifier and DAC took 6.3
+minutes at tt for its two runs (``signoff sim``, little else on the machine), so the
+extraction did not slow it past its share. Run J, the final
+clean-clone ``.ci/run`` with the active diodes, the bootstrapped amplifier and the
+redrawn core, took 21.7 minutes: 17.3 for the specification rows of
 ``channel.toml``, 3.8 for its three faults, and under a minute for the build,
 ``core.toml`` and pytest. Its per-testbench times were not taken, so the columns above
 are from run G and the single runs named, except the linearity row, whose ten-period

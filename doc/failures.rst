@@ -165,6 +165,9 @@ Gain read through the reference's source resistance
 Crossover floor above the slow bias
    The testbench's check for a live loop first asked for a crossover above 100 kHz. The slow bias crosses at 99 to 107 kHz, so the extracted amplifier at ss would have failed while working. The floor is now 10 kHz, and a dead amplifier (IBIAS at 0) still shows no crossover.
 
+Offset aim missed after the amplifier was drawn
+   The offset figure rose from 1.38 mV (run J) to 1.71 mV at ff (run L), above the 1.6 mV aimed and within the 2 mV limit. The amplifier's extraction is not the cause: with its schematic the same build gave 1.63 mV at tt. Its schematic lost the ps2dn junction instance, which draws random numbers of its own, so every later device drew other values. With only that instance put back the figure was 1.42 mV at tt. The six positions' own sigmas in run L spread from 0.78 to 1.09 mV between X and Y, which are the same circuit, so 30 samples place the figure only within about 15 %. The aim is left open. The drawn amplifier also costs the centroid loop one degree (52.6 degrees at ff against 53.6 in run J).
+
 Layout of the DAC
 -----------------
 
@@ -185,6 +188,12 @@ Top dummy row floating
 
 Dummy LSB riser between its two drivers' risers
    The dummy unit's riser ran between the BP0 and BN0 risers (2.2 fF to each), and its weight read 1.196 units. The bottom-plate risers now keep the slots beside them free, and the weight reads 1.08 units. The rest comes from BD floating between track and CONV, where the BP edges lift it by 40 mV. The weight moves no code's DNL.
+
+VREFN switches in subthreshold at ss
+   With the drawn DAC, two of the five ss mismatch samples of the linearity testbench stopped, because one group's charge spilled into the next group's window (bit 4 read 6.4 units and bit 5 38.8 units). The standard 0.42 um nfet that pulls bits 0 to 4 to VREFN has its source at 0.6 V, and in one sample its threshold was 1.05 V against 1.02 V of gate drive, so B4 fell with a time constant near 100 ns. The VREFN switches and the dummy's are lvt now, and the same sample reads 16.0 units for bit 4 (linearity, ss, 5 samples: DNL 0.157 LSB at worst). The schematic DAC had the same devices, and its samples happened to pass.
+
+Charge meter resolution
+   The linearity testbench's charge meter started from its operating point, where 0.18 pA of leakage into the held top plate through 1 POhm put it near -180 V. The simulator then resolved it only to about 0.02 pC, the charge of four units. The meter now starts from zero (``.ic``), and the same sample's groups read within 0.1 % of each other's binary ratios.
 
 Real-number model
 -----------------

@@ -37,56 +37,66 @@ reads two codes every 20 us (fast) or 500 us (slow) instead of whole frames.
 The datasheet (`doc/datasheet.rst`) is the user guide: pins, operating conditions,
 electrical characteristics over the corners, slot timing, offset and plots.
 
-The aggregation core is drawn (`layout/core.py`, picture in `doc/core_layout.png`,
-written by `layout/picture.py`), and every channel figure below is simulated with the
-core extracted by Magic (capacitance only) and the other blocks as schematics, at the
+Three blocks are drawn: the aggregation core (`layout/core.py`), the amplifier
+(`layout/amp16.py`) and the DAC (`layout/sar_dac.py`), with pictures in `doc/` written by
+`layout/picture.py`. Every channel figure below is simulated with these three extracted by
+Magic (capacitance only) and the bias block, mux and comparator as schematics, at the
 corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C), with nominal devices
 except the offset and linearity rows. The worst corner is named. Each figure comes from
-run J, a clean-clone `.ci/run` with an empty HOME on 2026-12-23, which ended SIGNOFF PASS
-for `channel.toml` (every specification row, faults 2, 4 and 5 caught) and SIGNOFF PASS
-for `core.toml` (faults 1 and 3 caught). Figures marked schematic come from
-`signoff sim ... --schematic` at the corner named.
+run L, a clean-clone `.ci/run` with an empty HOME on 2026-12-23 (21.2 minutes), which
+ended SIGNOFF PASS for `channel.toml` (every specification row, faults 2, 4 and 5 caught),
+`core.toml` (faults 1 and 3), `amp16.toml` (fault 6) and `sar_dac.toml` (fault 7).
+Figures marked schematic come from `signoff sim ... --schematic` at the corner named.
 
 | Figure | Limit | Result | Testbench, worst corner |
 |---|---|---|---|
-| Core DRC (KLayout and Magic), LVS | 0 errors, match | 0, match | core.toml |
-| Core centroid error, DC, 50 and 500 nA | at most 8 % of pitch | 1.56 % | core, ff 500 nA |
+| DRC (KLayout and Magic), LVS of the core, amplifier and DAC | 0 errors, match | 0, match | core.toml, amp16.toml, sar_dac.toml |
+| Amplifier phase margin alone, extracted, converter in track, fast and slow bias | at least 50 deg | 65.1 deg | amp16, ff slow bias |
+| Amplifier closed-loop gain against 16 (no limit) | | -0.24 % | amp16, ff slow bias |
+| DAC DNL from its group charges, extracted, nominal devices | at most 0.5 LSB | 0.10 LSB | sar_dac, ff |
+| DAC top plate's parasitic capacitance against the array's (no limit) | | 0.071 | sar_dac, ff |
+| Core centroid error, DC, 50 and 500 nA | at most 8 % of pitch | 1.56 % | core, ss 500 nA |
 | Core crosstalk, the other axis moved by a step on one axis (no limit) | | 1.27 % of pitch for 50 nA, 13.5 % for 500 nA, 0 once settled | core, ff |
 | Centroid error, 50 and 500 nA | at most 8 % of pitch | 3.64 % | channel, ff 50 nA |
 | Centroid error at typical | at most 8 % of pitch | 1.69 % | channel, tt |
-| Converter error against the sampled input | at most 1 LSB | 0.63 LSB | channel, ff 50 nA |
+| Converter error against the sampled input | at most 1 LSB | 0.60 LSB | channel, ff 50 nA |
 | Fast settling, 50 nA step to the next pixel | at most 10 us (8.5 aimed) | 9.48 us, aim missed | settle, ff |
 | Slow settling, 2 nA | at most 200 us (180 aimed) | 175.3 us | settle, ff |
-| Centroid loop phase margin, 2 to 500 nA | at least 50 deg (55 aimed) | 53.6 deg, aim missed | stability, ff 500 nA |
-| Amplifier phase margin, beta 1/16 | at least 50 deg (60 aimed) | 64.3 deg | stability, ff |
+| Centroid loop phase margin, 2 to 500 nA | at least 50 deg (55 aimed) | 52.6 deg, aim missed | stability, ff 500 nA |
+| Amplifier phase margin, beta 1/16 | at least 50 deg (60 aimed) | 62.6 deg | stability, ff |
 | Active diode loop margin, 2 to 500 nA (no limit) | | 45.6 deg | core_diode, ss_passives_low 50 nA slow, schematic |
 | Fast start-up, 50 nA, corner pixel | at most 100 us | 56.0 us | startup, ff |
-| Slow start-up, 2 nA, corner pixel | at most 2000 us | 611.7 us | startup, ss |
-| Offset sigma before trim, largest of six positions, 30 samples | at most 2 mV (1.6 aimed) | 1.38 mV | offset, tt (1.35 mV at ss and ff) |
-| Fast-mode supply power | below 170 uW | 114.9 uW | power, tt: analog channel 111.4 uW, controller and pin buffers 3.5 uW |
-| Slow-mode power (stretch) | below 25 uW | 18.1 uW | power, tt, composed from short runs: analog track 15.1 uW, conversions 0.08 uW, controller and pin buffers 2.9 uW |
-| Model against the transistors, fast settling time | within 15 % | 5.7 % (model 8.74 us, transistors 8.27 us) | model, ss; 3.5 % at tt, 1.9 % at ff |
+| Slow start-up, 2 nA, corner pixel | at most 2000 us | 619.1 us | startup, ss |
+| Offset sigma before trim, largest of six positions, 30 samples | at most 2 mV (1.6 aimed) | 1.71 mV, aim missed | offset, ff (1.66 mV at tt, 1.62 mV at ss) |
+| Fast-mode supply power | below 170 uW | 115.2 uW | power, tt: analog channel 111.7 uW, controller and pin buffers 3.5 uW |
+| Slow-mode power (stretch) | below 25 uW | 18.1 uW | power, tt, composed from short runs: analog track 15.1 uW, conversions 0.09 uW, controller and pin buffers 2.9 uW |
+| Model against the transistors, fast settling time | within 15 % | 6.0 % (model 8.75 us, transistors 8.25 us) | model, ss; 3.5 % at tt, 1.7 % at ff |
 | Model's AC fit error (aimed 10 %, no limit) | | 18.3 %, aim missed | model, ff |
-| DNL on the model, 5 mismatch samples a corner | within 0.5 LSB | 0.22 LSB | linearity, ff |
-| SNDR on the model, 50 and 500 nA (stretch) | above 44 dB | 30.6 dB, missed | linearity, ff 50 nA; 33.1 dB at 500 nA |
+| DNL on the model, 5 mismatch samples a corner | within 0.5 LSB | 0.25 LSB | linearity, ff |
+| SNDR on the model, 50 and 500 nA (stretch) | above 44 dB | 30.9 dB, missed | linearity, ff 50 nA; 33.3 dB at 500 nA |
 | Logic testbench: codes, order, VALID, control outputs, reset and SPEED | 0 failures, at least 1000 conversions | 0 failures in 1957 conversions | logic |
 | Outputs unknown after reset (Icarus) | 0 | 0 | logic |
 | Controller through the OpenROAD flow: violations | 0 | 0 | flow |
 | Controller: worst setup and hold slack, 5 % derate | at least 0 ns | hold 0.20 ns at worst | flow |
 | Slow-mode centroid error at 2 nA (no limit) | | 4.02 % | stability, ff |
-| Loop noise at CX, 50 nA (estimate from .noise, no limit) | | 247 uV rms | stability, ff |
+| Loop noise at CX, 50 nA (estimate from .noise, no limit) | | 245 uV rms | stability, ff |
 | Core saturation margin at 2 nA, 70 C (aimed, no limit) | at least 50 mV | 32.6 mV, missed | core_headroom, ff and the crossings, schematic core, `make crossings` |
 
 On the schematic the fast step settles in 7.5 us and the loop keeps 54.9 to 56.3 degrees
 at ff, ss and tt. The drawn core's wiring raises the step's overshoot from 16 to 29 mV,
 and with it the settling time, so the drawn channel misses the two aims of 8.5 us and 55
 degrees, while it keeps both limits. A smaller output capacitor trades one aim for the
-other (design failures). The SNDR misses its stretch row as the design review predicted:
+other (design failures). The drawn amplifier costs the centroid loop another degree (53.6
+degrees in run J with its schematic). The offset figure moved from 1.38 mV in run J to
+1.71 mV, mostly with the mismatch draws: the amplifier's schematic lost its ps2dn junction
+instance, which drew random numbers of its own, and with that instance put back the same
+build gave 1.42 mV at tt against 1.63 mV without it (datasheet, offset and zero
+calibration). The SNDR misses its stretch row as the design review predicted:
 the noise at the amplifier output is about 1 LSB at the converter, and the bootstrapped
 amplifier's input raised the loop noise at CX from 150 to 250 uV rms.
 
 The power testbench (`benches/power.py`) is four transistor runs side by side. The fast
-figure is the sum of two: the analog channel with the extracted core and the controller
+figure is the sum of two: the analog channel with the extracted blocks and the controller
 co-simulated in Icarus, over the first X and Y conversions flagged VALID, and the
 synthesised controller in kit cells with the pin buffers, over reset and one X and one Y
 slot, with a comparator stand-in that gives the same codes. Each run checks the codes it
@@ -121,14 +131,15 @@ python3 -m pytest
 
 `make all` writes the model headers for the block testbenches, compiles the controller
 for ngspice's d_cosim, synthesises it into sky130_fd_sc_hd cells for the power testbench,
-draws the aggregation core into `build/gds/core.gds` (`make layout`, under a second),
+draws the core, the amplifier and the DAC into `build/gds/` (`make layout`, a few seconds),
 and writes the testbenches' spot schedules. `.ci/run` installs what apt serves, checks
 each tool's version and the feature the project uses, and does the whole check.
 
 The project needs `signoff`, the sign-off tool installed on the machine. It runs every
 testbench at the corners and holds each figure to the specification's limits in
-`signoff/channel.limits.toml`, and checks the drawn core's DRC, LVS and extracted
-centroid with `signoff/core.toml`. Only its last line `SIGNOFF PASS` is a sign-off. Until the
+`signoff/channel.limits.toml`. It checks each drawn block's DRC, LVS and its own row on
+the extracted netlist with `signoff/core.toml` (centroid), `signoff/amp16.toml` (phase
+margin) and `signoff/sar_dac.toml` (DNL). Only its last line `SIGNOFF PASS` is a sign-off. Until the
 whole specification is built it ends `SIGNOFF OPEN`, with the open items listed in
 `signoff/pending`.
 
@@ -329,13 +340,13 @@ the other testbenches).
 | `rtl/` | the SAR controller in SystemVerilog |
 | `sim/` | the controller's wrapper for ngspice d_cosim |
 | `logic/` | the controller's Yosys script, and its OpenROAD flow configuration, constraints and timing script |
-| `layout/` | the klayout.db script that draws the aggregation core, and its picture script |
+| `layout/` | the klayout.db scripts of the core, the amplifier and the DAC, their shared device primitives and the picture script |
 | `model/` | the real-number model of the channel |
 | `benches/` | the sign-off testbenches and the model's testbenches, with block testbenches in `benches/blocks/` |
 | `measure/` | the Python measurements that the testbenches' post scripts use |
 | `tools/` | generators and the block testbench runner |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its plot script, the design-review table, the design failures, the crossings and the layout picture |
+| `doc/` | the datasheet and its plot script, the design-review table, the design failures, the crossings and the layout pictures |
 
 To run a block testbench outside signoff, use `tools/run_block.sh benches/blocks/NAME.spice tt`.
 The core's block testbenches load it with the amplifiers, bias and converter as the
