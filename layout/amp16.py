@@ -88,11 +88,7 @@ def draw_row(units, kind, y, x0, x_left, x_right, lvt=False):
     for pin in pins:
         tracks = low_tracks if pin.side == "bottom" else high_tracks
         ty = tracks[pin.net]
-        square(VIA1, pin.x, ty, 0.15)
-        if pin.side == "bottom":
-            box(MET1, pin.x - 0.13, ty - 0.16, pin.x + 0.13, pin.y)
-        else:
-            box(MET1, pin.x - 0.13, pin.y, pin.x + 0.13, ty + 0.16)
+        canvas.drop(pin.x, pin.y, ty)
         low, high = reach.get((pin.net, ty), (pin.x, pin.x))
         reach[(pin.net, ty)] = (min(low, pin.x), max(high, pin.x))
     for (net, ty), (low, high) in reach.items():

@@ -376,12 +376,7 @@ def route(p_box):
         for channel, pin in all_pins:
             if channel != index:
                 continue
-            ty = track_y[pin.net]
-            square(VIA1, pin.x, ty, 0.15)
-            if pin.side == "bottom":
-                box(MET1, pin.x - 0.13, ty - 0.16, pin.x + 0.13, pin.y)
-            else:
-                box(MET1, pin.x - 0.13, pin.y, pin.x + 0.13, ty + 0.16)
+            canvas.drop(pin.x, pin.y, track_y[pin.net])
             low, high = extent.get(pin.net, (pin.x, pin.x))
             extent[pin.net] = (min(low, pin.x), max(high, pin.x))
         for net, (low, high) in extent.items():

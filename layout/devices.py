@@ -128,6 +128,11 @@ class Canvas:
             self.box(layer, x1 + inner - half, y1 + inner - half, x1 + inner + half, y2 - inner + half)
             self.box(layer, x2 - inner - half, y1 + inner - half, x2 - inner + half, y2 - inner + half)
 
+    def drop(self, x, pin_y, track_y):
+        """met1 from a pin's mcon at pin_y to a horizontal met2 track at track_y, with its via1."""
+        self.square(VIA1, x, track_y, 0.15)
+        self.box(MET1, x - 0.13, min(pin_y, track_y - 0.16), x + 0.13, max(pin_y, track_y + 0.16))
+
     def mim(self, x1, y1, w, l):
         """cap_mim_m3_1 of w x l at (x1, y1): capm with via3 to its met4 top plate. The met3
         bottom plate under it is left to the caller, 0.14 um larger on every side at least."""

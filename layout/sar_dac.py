@@ -358,9 +358,7 @@ def draw_array():
 def draw_wiring():
     # met1 from each pin to its track, with a via1 there
     for net, px, py, channel in drawn_pins:
-        ty = track_y[(channel, net)]
-        square(VIA1, px, ty, 0.15)
-        box(MET1, px - 0.13, min(py, ty - 0.16), px + 0.13, max(py, ty + 0.16))
+        canvas.drop(px, py, track_y[(channel, net)])
     for net, px, channel in pins:
         if channel == ("bus", "") or (net, px, channel) in RING_PINS:
             square(VIA1, px, track_y[(channel, net)], 0.15)
