@@ -157,7 +157,7 @@ Electrical characteristics
 Each figure is the worst over the testbench's own cases at one corner, and Min, Typ and
 Max are taken over the three sign-off corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 70 C, resistors and capacitors low). Typ
-is the tt figure. Unless a row says otherwise, every figure comes from run L, the final
+is the tt figure. Unless a row says otherwise, every figure comes from run M, the final
 clean-clone ``.ci/run``, with the aggregation core, the amplifiers and the DAC extracted
 by Magic (capacitance only) and the bias block, mux and comparator simulated from their
 schematics, all on transistors and with nominal devices except the offset rows. The
@@ -181,140 +181,140 @@ named in the last column.
      - 3.64
      - % of pitch
      - at most 8
-     - channel, run L, extracted blocks
+     - channel, run M, extracted blocks
    * - Code against the ideal quantisation of the sampled amplifier output
      - 0.47
      - 0.52
      - 0.60
      - LSB
      - at most 1
-     - channel, run L, extracted blocks
+     - channel, run M, extracted blocks
    * - Centroid error, slow mode, 2 nA, static
      - 0.58
      - 1.58
      - 4.02
      - % of pitch
      - none set
-     - stability, run L, extracted blocks
+     - stability, run M, extracted blocks
    * - Settling to 2 % of a step to the next pixel, fast mode, 50 nA
      - 8.36
      - 8.72
      - 9.48
      - us
      - at most 10
-     - settle, run L, extracted blocks
+     - settle, run M, extracted blocks
    * - Settling to 2 %, slow mode, 2 nA
      - 161.4
      - 166.3
      - 175.3
      - us
      - at most 200
-     - settle, run L, extracted blocks
+     - settle, run M, extracted blocks
    * - Centroid loop phase margin, 2 to 500 nA, both axes
      - 52.6
      - 53.2
      - 53.7
      - deg
      - at least 50
-     - stability, run L, extracted blocks
+     - stability, run M, extracted blocks
    * - Amplifier phase margin at a gain of 16, with and without the converter load
      - 62.6
      - 64.4
      - 66.5
      - deg
      - at least 50
-     - stability, run L, extracted amplifier
+     - stability, run M, extracted amplifier
    * - Start-up from the supply ramp, fast mode, 50 nA
      - 55.9
      - 55.9
      - 56.0
      - us
      - at most 100
-     - startup, run L, extracted blocks, spot on pixel (0,0)
+     - startup, run M, extracted blocks, spot on pixel (0,0)
    * - Start-up from the supply ramp, slow mode, 2 nA
      - 374.7
      - 499.9
      - 619.1
      - us
      - at most 2000
-     - startup, run L, extracted blocks, spot on pixel (2,2)
+     - startup, run M, extracted blocks, spot on pixel (2,2)
    * - Systematic offset at the ladder, centred spot, 50 nA
      - -0.031
      - 0.021
      - 0.079
      - mV
      - none set
-     - stability, run L, extracted blocks
+     - stability, run M, extracted blocks
    * - Loop noise at the network output, 50 nA, 1 Hz to 100 MHz (an estimate from .noise)
      - 189
      - 213
      - 245
      - uV rms
      - none set
-     - stability, run L, extracted blocks
+     - stability, run M, extracted blocks
    * - Offset sigma before trim, largest of the six single-pixel positions, 30 samples
      - 1.62
      - 1.66
      - 1.71
      - mV
      - at most 2
-     - offset, run L, extracted blocks
+     - offset, run M, extracted blocks
    * - Offset 3 sigma after a zero calibration, worst edge position, 30 samples
      - 2.44
      - 2.45
      - 2.45
      - mV
      - none set
-     - offset, run L, extracted blocks
+     - offset, run M, extracted blocks
    * - Supply power, fast mode, logic included
      - 
      - 115.2
      - 
      - uW
      - below 170
-     - power, run L, extracted blocks
+     - power, run M, extracted blocks
    * - Supply power, slow mode, logic included (composed, see the note)
      - 
      - 18.1
      - 
      - uW
      - below 25 (stretch)
-     - power, run L, extracted blocks
+     - power, run M, extracted blocks
    * - DNL, worst of 5 mismatch samples
      - 0.157
      - 0.219
      - 0.251
      - LSB
      - at most 0.5
-     - linearity, run L, model
+     - linearity, run M, model
    * - SNDR, +-0.9 pitch at 1 kHz, 50 nA, worst of 5 mismatch samples
      - 30.9
      - 32.1
      - 33.2
      - dB
      - at least 44 (stretch), missed
-     - linearity, run L, model
+     - linearity, run M, model
    * - SNDR as above, 500 nA
      - 33.3
      - 34.7
      - 36.1
      - dB
      - none set
-     - linearity, run L, model
+     - linearity, run M, model
    * - Comparator input noise (an estimate from .noise), worst sample
      - 143
      - 146
      - 280
      - uV rms
      - none set
-     - linearity, run L, schematic comparator
+     - linearity, run M, schematic comparator
    * - Model against the transistors on fast settling time
      - 1.7
      - 3.5
      - 6.0
      - %
      - at most 15
-     - model, run L, model and extracted blocks
+     - model, run M, model and extracted blocks
 
 Power is given at tt alone, as the specification asks. Of the fast-mode power, the analog
 channel draws 111.7 uW and the controller with its pin buffers 3.5 uW, and the references
@@ -424,7 +424,7 @@ networks and both amplifiers with a 50 nA spot on each diagonal pixel and adds t
 comparator's trip point divided by the amplifier gain, so it gives each of the six
 single-pixel positions an offset referred to the ladder (15 mV a pitch, so 1 mV is
 6.7 % of pitch). The table gives 3 sigma of each position over the 30 mismatch samples
-of run L, before any calibration and after a zero calibration.
+of run M, before any calibration and after a zero calibration.
 
 The zero calibration that the table assumes is the usual one at the system level. With
 the spot on the centre pixel, you store each axis's reading as its zero and subtract it
@@ -496,8 +496,8 @@ correct each reading by the offset interpolated at its code. Sample n of the off
 testbench uses the same seed at every corner, which is why the calibrated figures barely
 change between corners.
 
-With 30 samples the figure moves with the draws by more than its statistical error
-suggests. Run J, with the amplifier's schematic still carrying its ps2dn junction, gave
+With 30 samples the figure's standard error is about 13 %, and it moves by that much
+when the draws change. Run J, with the amplifier's schematic still carrying its ps2dn junction, gave
 1.38 mV at tt. The junction's instance draws random numbers of its own, and without it
 every later device gets other draws. On the same build with the amplifier from its
 schematic, the figure was 1.63 mV at tt without the instance and 1.42 mV with it, nothing
@@ -507,7 +507,7 @@ Plots
 -----
 
 Every plot below was written by ``doc/plots.py`` from the finished build folder of run
-L (``python3 doc/plots.py build/signoff/channel --run "run L"``), and each names its run
+L (``python3 doc/plots.py build/signoff/channel --run "run M"``), and each names its run
 in its title. The PNG files are generated and committed with that script.
 
 .. figure:: plot_codes.png
@@ -515,14 +515,14 @@ in its title. The PNG files are generated and committed with that script.
 
    Code against the intensity-weighted spot position for the eleven spots of the channel
    testbench, both axes, 50 nA, at tt, ss and ff, and the distance of each code from the
-   ideal in % of pitch (run L, extracted blocks).
+   ideal in % of pitch (run M, extracted blocks).
 
 .. figure:: plot_settle.png
    :alt: fast and slow settling waveforms
 
    Amplifier output after the spot steps from an edge pixel to the centre, fast mode at
    50 nA and slow mode at 2 nA, with the converter held in track on the axis, at each
-   corner. The legend gives each 2 % settling time (settle testbench, run L, extracted
+   corner. The legend gives each 2 % settling time (settle testbench, run M, extracted
    blocks).
 
 .. figure:: plot_loop_margin.png
@@ -531,20 +531,20 @@ in its title. The PNG files are generated and committed with that script.
    Worst phase margin of the two centroid loops at each end of each range, with the
    spot on an edge or the centre pixel, fast bias (filled) and slow bias (open). Each
    loop is loaded by its amplifier, and the X loop also by the converter in track
-   (stability testbench, run L, extracted blocks).
+   (stability testbench, run M, extracted blocks).
 
 .. figure:: plot_offset.png
    :alt: offset histograms before and after a zero calibration
 
    Offsets of the six single-pixel positions over 30 mismatch samples at each corner,
    before trim, and of the four edge positions after a zero calibration with the spot
-   centred (offset testbench, run L, extracted blocks).
+   centred (offset testbench, run M, extracted blocks).
 
 .. figure:: plot_dnl.png
    :alt: DNL against code on the model
 
    DNL of codes 1 to 254 on the model, with the DAC weights and comparator noise of each
-   of the 5 mismatch samples at each corner (linearity testbench, run L, model).
+   of the 5 mismatch samples at each corner (linearity testbench, run M, model).
 
 Layout
 ------
@@ -634,7 +634,7 @@ plate.
      - none set
 
 The amplifier figures come from ``signoff/amp16.toml`` and the DAC figures from
-``signoff/sar_dac.toml`` in run L. The gain error follows the loop gain (about -1/T at
+``signoff/sar_dac.toml`` in run M. The gain error follows the loop gain (about -1/T at
 66.5 dB) and the input pair's offset moving with the common mode, which is why it turns
 positive at ss in fast bias. The extracted amplifier carries no well junctions as devices,
 because Magic extracts none. Their zero-bias charge is kept as wiring capacitance (160 fF

@@ -216,12 +216,12 @@ named, and "run J" is the final clean-clone ``.ci/run`` on the drawn core.
      - The drawn amplifier's loop could not be broken.
      - serious
      - The minus gate INN and the gain network's tap FB are separate ports of ``amp16``, each labelled in the drawn top cell, and ``channel.spice`` joins them. The amp16 and stability testbenches place a Tian probe between them.
-     - amp16.toml on the extracted amplifier with the converter in track: pm_deg at tt, ss and ff, fast and slow bias, 65.1 to 69.6 degrees (run L). stability on the extracted core, amplifier and DAC: amplifier 62.6 degrees and centroid loop 52.6 degrees at worst (ff, run L).
+     - amp16.toml on the extracted amplifier with the converter in track: pm_deg at tt, ss and ff, fast and slow bias, 65.1 to 69.6 degrees (run M). stability on the extracted core, amplifier and DAC: amplifier 62.6 degrees and centroid loop 52.6 degrees at worst (ff, run M).
    * - R35
      - Fault 2 would stop being caught once the DAC is drawn, and the linearity testbench probes B7, B0 and BD inside it.
      - serious
      - The fault's patch leaves one MSB unit out of ``layout/sar_dac.py`` as well as the schematic, and the fault rebuilds the layout. B7 to B0 and BD are labelled on metal in the DAC's top cell, and the extracted netlist keeps their names.
-     - channel.toml: dac_msb_unit_short caught by dnl on the extracted DAC (run L). The sar_dac testbench read 1.09 LSB at tt on a patched copy, and its probes read the bottom plates at VREFN on the extracted netlist.
+     - channel.toml: dac_msb_unit_short caught by dnl on the extracted DAC (run M). The sar_dac testbench read 1.09 LSB at tt on a patched copy, and its probes read the bottom plates at VREFN on the extracted netlist.
    * - R36
      - The offset budget left out the amplifier's 4/14 load mirror (0.35 mV).
      - moderate
@@ -236,7 +236,7 @@ named, and "run J" is the final clean-clone ``.ci/run`` on the drawn core.
      - A wiring slip in the drawn amplifier's gain row or in the DAC's array leaves the schematic unchanged, so only LVS can see it.
      - moderate
      - Fault 6 joins one gain unit's terminal to its neighbour's node in ``layout/amp16.py``, and fault 7 joins one unit of bit 6 to bit 5's bottom-plate line in ``layout/sar_dac.py``. Both rebuild the layout.
-     - amp16.toml: gain_unit_joined caught by LVS. sar_dac.toml: bit6_unit_on_bit5 caught by LVS (run L).
+     - amp16.toml: gain_unit_joined caught by LVS. sar_dac.toml: bit6_unit_on_bit5 caught by LVS (run M).
 
 Testbench times
 ---------------
@@ -320,8 +320,10 @@ sign-off ran sixteen runs at once. CPU minutes are runs times the time alone.
      - 1
      - 0.2
 
-Run L, the final clean-clone ``.ci/run`` with the core, the amplifier and the DAC drawn,
-took 21.2 minutes: 16.8 for the specification rows of ``channel.toml``, 3.6 for its three
+Run M, the final clean-clone ``.ci/run`` with the core, the amplifier and the DAC drawn,
+took 25.2 minutes: 19.7 for the specification rows of ``channel.toml``, 4.5 for its
+three faults, and its figures equal those of run L, the run before it with the same
+testbenches, which took 21.2 minutes: 16.8 for the specification rows of ``channel.toml``, 3.6 for its three
 faults (the DAC fault now redraws the layout and extracts it again), under half a minute
 for each of ``amp16.toml``, ``core.toml`` and ``sar_dac.toml``, and under a minute for the
 build and pytest. The channel testbench on the extracted amplifier and DAC took 6.3

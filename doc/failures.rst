@@ -166,7 +166,7 @@ Crossover floor above the slow bias
    The testbench's check for a live loop first asked for a crossover above 100 kHz. The slow bias crosses at 99 to 107 kHz, so the extracted amplifier at ss would have failed while working. The floor is now 10 kHz, and a dead amplifier (IBIAS at 0) still shows no crossover.
 
 Offset aim missed after the amplifier was drawn
-   The offset figure rose from 1.38 mV (run J) to 1.71 mV at ff (run L), above the 1.6 mV aimed and within the 2 mV limit. The amplifier's extraction is not the cause: with its schematic the same build gave 1.63 mV at tt. Its schematic lost the ps2dn junction instance, which draws random numbers of its own, so every later device drew other values. With only that instance put back the figure was 1.42 mV at tt. The six positions' own sigmas in run L spread from 0.78 to 1.09 mV between X and Y, which are the same circuit, so 30 samples place the figure only within about 15 %. The aim is left open. The drawn amplifier also costs the centroid loop one degree (52.6 degrees at ff against 53.6 in run J).
+   The offset figure rose from 1.38 mV (run J) to 1.71 mV at ff (run M), above the 1.6 mV aimed and within the 2 mV limit. The amplifier's extraction is not the cause: with its schematic the same build gave 1.63 mV at tt. Its schematic lost the ps2dn junction instance, which draws random numbers of its own, so every later device drew other values. With only that instance put back the figure was 1.42 mV at tt. The six positions' own sigmas in run M spread from 0.78 to 1.09 mV between X and Y, which are the same circuit, so 30 samples place the figure only within about 13 % (one standard error). The aim is left open. The drawn amplifier also costs the centroid loop one degree (52.6 degrees at ff against 53.6 in run J).
 
 Layout of the DAC
 -----------------

@@ -43,7 +43,7 @@ Three blocks are drawn: the aggregation core (`layout/core.py`), the amplifier
 Magic (capacitance only) and the bias block, mux and comparator as schematics, at the
 corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C), with nominal devices
 except the offset and linearity rows. The worst corner is named. Each figure comes from
-run L, a clean-clone `.ci/run` with an empty HOME on 2026-12-23 (21.2 minutes), which
+run M, a clean-clone `.ci/run` with an empty HOME on 2026-12-23 (25.2 minutes), which
 ended SIGNOFF PASS for `channel.toml` (every specification row, faults 2, 4 and 5 caught),
 `core.toml` (faults 1 and 3), `amp16.toml` (fault 6) and `sar_dac.toml` (fault 7).
 Figures marked schematic come from `signoff sim ... --schematic` at the corner named.
