@@ -497,8 +497,8 @@ testbench uses the same seed at every corner, which is why the calibrated figure
 change between corners.
 
 With 30 samples the figure's standard error is about 13 %, and it moves by that much
-when the draws change. Run J, with the amplifier's schematic still carrying its ps2dn junction, gave
-1.38 mV at tt. The junction's instance draws random numbers of its own, and without it
+when the draws change. Run J, with the amplifier's schematic still carrying its ps2dn
+junction, gave 1.38 mV at tt. The junction's instance draws random numbers of its own, and without it
 every later device gets other draws. On the same build with the amplifier from its
 schematic, the figure was 1.63 mV at tt without the instance and 1.42 mV with it, nothing
 else changed (``signoff sim`` on a local copy of ``channel.toml``).
@@ -507,7 +507,7 @@ Plots
 -----
 
 Every plot below was written by ``doc/plots.py`` from the finished build folder of run
-L (``python3 doc/plots.py build/signoff/channel --run "run M"``), and each names its run
+M (``python3 doc/plots.py build/signoff/channel --run "run M"``), and each names its run
 in its title. The PNG files are generated and committed with that script.
 
 .. figure:: plot_codes.png
