@@ -201,11 +201,10 @@ def gain_row(x, y):
             net = nets[side]
             if side == 0:
                 ty = low_tracks[net]
-                box(MET1, ux - 0.13, ty - 0.16, ux + 0.13, bottom_vias[0])
+                canvas.drop(ux, bottom_vias[0], ty)
             else:
                 ty = high_tracks[net]
-                box(MET1, ux - 0.13, top_vias[-1], ux + 0.13, ty + 0.16)
-            square(VIA1, ux, ty, 0.15)
+                canvas.drop(ux, top_vias[-1], ty)
             low, high = reach.get((net, ty), (ux, ux))
             reach[(net, ty)] = (min(low, ux), max(high, ux))
     for (net, ty), (low, high) in reach.items():
