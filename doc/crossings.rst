@@ -53,8 +53,10 @@ ff_passives_high  57.7 deg            72 mV           32.6 mV, missed         69
 ss_passives_low   45.6 deg            67 mV           37.6 mV, missed         63.5 deg         70.3 dB          51.8 deg
 ================  ==================  ==============  ======================  ===============  ===============  ===============
 
-The stability testbench's worst amplifier margin at the crossings is 63.4 deg
-(ff_low_supply). At ss_hot the amplifier's open-loop gain falls to 59.1 dB in fast mode
+The stability column was run on the schematic core. On the drawn core the X centroid
+loop misses 50 degrees at 500 nA at ss_passives_low (49.5 deg). The stability
+testbench's worst amplifier margin at the crossings is 63.4 deg (ff_low_supply), with a
+52 nA spot. At ss_hot the amplifier's open-loop gain falls to 59.1 dB in fast mode
 with its output at 1.14 V, because its second stage leaves little Vsd at 1.62 V and
 70 C, and its GBW there is 5.8 MHz against the 8 MHz aimed. At an edge spot this is a
 gain error of about 1.8 %, 1.5 % of pitch, inside the centroid budget. It is listed in

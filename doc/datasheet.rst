@@ -196,28 +196,28 @@ named in the last column.
      - % of pitch
      - none set
      - stability, run M, extracted blocks
-   * - Settling to 2 % of a step to the next pixel, fast mode, 50 nA
+   * - Settling to 2 % of a step to the next pixel, fast mode, 50 nA (over 10 us at ss, 1.62 V, 70 C and ff, 1.98 V, 70 C, both with high passives)
      - 8.36
      - 8.72
      - 9.48
      - us
      - at most 10
      - settle, run M, extracted blocks
-   * - Settling to 2 %, slow mode, 2 nA
+   * - Settling to 2 %, slow mode, 2 nA (over 200 us at ss, 1.62 V, 70 C, high passives)
      - 161.4
      - 166.3
      - 175.3
      - us
      - at most 200
      - settle, run M, extracted blocks
-   * - Centroid loop phase margin, 2 to 500 nA, both axes
+   * - Centroid loop phase margin, 2 to 500 nA, both axes (49.5 for X at 500 nA at ss, 1.62 V, 0 C, low passives)
      - 52.6
      - 53.2
      - 53.7
      - deg
      - at least 50
      - stability, run M, extracted blocks
-   * - Amplifier phase margin at a gain of 16, with and without the converter load
+   * - Amplifier phase margin at a gain of 16, with and without the converter load, 50 nA spot (lower at 500 nA in fast bias, under 50 at ss with low passives)
      - 62.6
      - 64.4
      - 66.5
@@ -583,7 +583,8 @@ Every channel figure above is simulated with the three drawn blocks extracted by
 Each drawn block has a row of its own, judged on its extracted netlist at tt, ss and ff
 with nominal devices. The amplifier's loop is broken between its ports INN and FB, which
 the channel joins, and it carries the bias block and the converter in track as in the
-channel. The DAC's DNL comes from the charge that each bit group draws from a held top
+channel. INP is fed through 1 MOhm and 0.75 pF rather than by the network, so these rows
+are the amplifier's own margin, not its margin in the channel. The DAC's DNL comes from the charge that each bit group draws from a held top
 plate.
 
 .. list-table::
@@ -662,8 +663,11 @@ most 0.5 degrees.
 Open items
 ----------
 
-Every row of the specification is met on the three drawn blocks, and ``signoff/pending``
-is empty. The SNDR on the model misses its stretch target of 44 dB (30.9 dB at ff and
+Every row of the specification is met on the three drawn blocks at the sign-off corners,
+and ``signoff/pending`` is empty. Three rows are missed at crossings that those corners do
+not run: fast settling at ss, 1.62 V, 70 C and at ff, 1.98 V, 70 C, slow settling at ss,
+1.62 V, 70 C (both with high passives), and the amplifier's and the X centroid loop's
+margins at 500 nA at ss with low passives. The SNDR on the model misses its stretch target of 44 dB (30.9 dB at ff and
 50 nA), because the noise at the amplifier output is about 1 LSB at the converter. The
 fast step settles in 9.48 us and the loop keeps 52.6 degrees at ff, which meet their limits
 but not the 8.5 us and 55 degrees aimed. The offset sigma of 1.71 mV at ff meets its limit

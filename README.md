@@ -60,10 +60,10 @@ Figures marked schematic come from `signoff sim ... --schematic` at the corner n
 | Centroid error, 50 and 500 nA | at most 8 % of pitch | 3.64 % | channel, ff 50 nA |
 | Centroid error at typical | at most 8 % of pitch | 1.69 % | channel, tt |
 | Converter error against the sampled input | at most 1 LSB | 0.60 LSB | channel, ff 50 nA |
-| Fast settling, 50 nA step to the next pixel | at most 10 us (8.5 aimed) | 9.48 us, aim missed | settle, ff |
-| Slow settling, 2 nA | at most 200 us (180 aimed) | 175.3 us | settle, ff |
-| Centroid loop phase margin, 2 to 500 nA | at least 50 deg (55 aimed) | 52.6 deg, aim missed | stability, ff 500 nA |
-| Amplifier phase margin, beta 1/16 | at least 50 deg (60 aimed) | 62.6 deg | stability, ff |
+| Fast settling, 50 nA step to the next pixel | at most 10 us (8.5 aimed) | 9.48 us, aim missed; missed at ss, 1.62 V, 70 C and ff, 1.98 V, 70 C, both with high passives | settle, ff |
+| Slow settling, 2 nA | at most 200 us (180 aimed) | 175.3 us; missed at ss, 1.62 V, 70 C with high passives | settle, ff |
+| Centroid loop phase margin, 2 to 500 nA | at least 50 deg (55 aimed) | 52.6 deg, aim missed; 49.5 deg at ss, 1.62 V, 0 C with low passives | stability, ff 500 nA |
+| Amplifier phase margin, beta 1/16, 50 nA spot | at least 50 deg (60 aimed) | 62.6 deg; lower at 500 nA in fast bias, under 50 deg at ss with low passives | stability, ff |
 | Active diode loop margin, 2 to 500 nA (no limit) | | 45.6 deg | core_diode, ss_passives_low 50 nA slow, schematic |
 | Fast start-up, 50 nA, corner pixel | at most 100 us | 56.0 us | startup, ff |
 | Slow start-up, 2 nA, corner pixel | at most 2000 us | 619.1 us | startup, ss |
@@ -110,7 +110,10 @@ which counts 389 times, and the fast slots give that of a converting clock, whic
 cells' slot count. The fast kit-cell run is the longest, about 8 minutes at reltol 1e-4,
 and the others end within it.
 
-No specification row is open, so `signoff/pending` is empty. The design failures
+Every row is met at the three sign-off corners, and `signoff/pending` is empty. Three rows
+are missed at crossings that these corners do not run: fast settling (ss, 1.62 V, 70 C and
+ff, 1.98 V, 70 C, high passives), slow settling (ss, 1.62 V, 70 C, high passives), and the
+amplifier and X loop margins at 500 nA (ss, low passives). The design failures
 (`doc/failures.rst`) record every attempt, the aims missed included. Bench times and CPU
 minutes are in the design-review table (`doc/design_review.rst`). The crossings in
 `doc/crossings.rst` give each block's shortest testbench at the five crossings of the
