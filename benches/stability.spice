@@ -219,64 +219,75 @@ else
 end
 
 * amplifiers at beta 1/16, both speeds, converter load on and off
-* The spot sets the amplifier input: column 0, centred, column 2 at 50 nA.
+* The spot sets the amplifier input: column 0, centred, column 2, at 50 nA and,
+* in fast bias, at 500 nA, where the network holds CX hardest near the
+* amplifier's own crossover.
 alter VPX acmag = 0
 alter IPX acmag = 0
 alter VPY acmag = 0
 alter IPY acmag = 0
 foreach speed 1 0
-  foreach load 1 0
-    foreach column 0 1 2
-      if $speed = 1
-        alter VSPEED dc = $supply
-      else
-        alter VSPEED dc = 0
-      end
-      if $load = 1
-        alter VSELX dc = $supply
-      else
-        alter VSELX dc = 0
-      end
-      alter ICOL0 dc = 3e-9
-      alter ICOL1 dc = 3e-9
-      alter ICOL2 dc = 3e-9
-      if $column = 0
-        alter ICOL0 dc = 52e-9
-      end
-      if $column = 1
-        alter ICOL1 dc = 52e-9
-      end
-      if $column = 2
-        alter ICOL2 dc = 52e-9
-      end
+  if $speed = 1
+    set currents = ( 50e-9 500e-9 )
+  else
+    set currents = ( 50e-9 )
+  end
+  foreach current $currents
+    foreach load 1 0
+      foreach column 0 1 2
+        if $speed = 1
+          alter VSPEED dc = $supply
+        else
+          alter VSPEED dc = 0
+        end
+        if $load = 1
+          alter VSELX dc = $supply
+        else
+          alter VSELX dc = 0
+        end
+        let lit = 1.04 * $current
+        let dark = 0.06 * $current
+        alter ICOL0 dc = dark
+        alter ICOL1 dc = dark
+        alter ICOL2 dc = dark
+        if $column = 0
+          alter ICOL0 dc = lit
+        end
+        if $column = 1
+          alter ICOL1 dc = lit
+        end
+        if $column = 2
+          alter ICOL2 dc = lit
+        end
 
-      * voltage injection, then current injection
-      alter VPA acmag = 1
-      alter IPA acmag = 0
-      ac dec 40 1 1g
-      set voltage_run = $curplot
-      alter VPA acmag = 0
-      alter IPA acmag = 1
-      ac dec 40 1 1g
+        * voltage injection, then current injection
+        alter VPA acmag = 1
+        alter IPA acmag = 0
+        ac dec 40 1 1g
+        set voltage_run = $curplot
+        alter VPA acmag = 0
+        alter IPA acmag = 1
+        ac dec 40 1 1g
 
-      * return ratio from the two injections
-      let tv = -{$voltage_run}.v(innf)/{$voltage_run}.v(inng)
-      let igate = -i(vpa)
-      let ti = (1 - igate)/igate
-      let loop = (tv*ti - 1)/(tv + ti + 2)
-      let loopdb = vdb(loop)
-      let loopph = 180/pi*cph(loop)
-      let fc = -1
-      let phc = -1000
-      meas ac fc when loopdb=0 fall=1
-      meas ac phc find loopph when loopdb=0 fall=1
-      let pm = 180 + phc
-      if fc < 0
-        let pm = -1000
+        * return ratio from the two injections
+        let tv = -{$voltage_run}.v(innf)/{$voltage_run}.v(inng)
+        let igate = -i(vpa)
+        let ti = (1 - igate)/igate
+        let loop = (tv*ti - 1)/(tv + ti + 2)
+        let loopdb = vdb(loop)
+        let loopph = 180/pi*cph(loop)
+        let fc = -1
+        let phc = -1000
+        meas ac fc when loopdb=0 fall=1
+        meas ac phc find loopph when loopdb=0 fall=1
+        let pm = 180 + phc
+        if fc < 0
+          let pm = -1000
+        end
+        echo "amplifier speed $speed, $current A, converter load $load, spot on column $column"
+        echo "amp_pm_deg = $&pm"
+        destroy $voltage_run
       end
-      echo "amplifier speed $speed, converter load $load, spot on column $column"
-      echo "amp_pm_deg = $&pm"
-      destroy $voltage_run
     end
   end
 end

@@ -29,8 +29,9 @@ SIZE = (6.4, 3.4)
 DPI = 80
 # the settling testbench's steps, as in its post script
 SETTLE_STEP = 0.98 / 1.16 * 0.24
-SETTLE_CASES = [("axfx", "fast X", 20e-6), ("ayfy", "fast Y", 20e-6),
-                ("axsx", "slow X", 30e-6), ("aysy", "slow Y", 30e-6)]
+# output, label, first step, time to the next step
+SETTLE_CASES = [("axfx", "fast X", 20e-6, 60e-6), ("ayfy", "fast Y", 20e-6, 60e-6),
+                ("axsx", "slow X", 30e-6, 450e-6), ("aysy", "slow Y", 30e-6, 450e-6)]
 
 
 def read(path):
@@ -81,14 +82,15 @@ def plot_settle(build, run, out):
     """Fast and slow step responses at the amplifier outputs, each corner."""
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for corner in CORNERS:
-        for name, label, step in SETTLE_CASES:
+        for name, label, step, spacing in SETTLE_CASES:
             fast = label.startswith("fast")
             record = "settle_fast.dat" if fast else "settle_slow.dat"
             columns = read_wrdata(os.path.join(build, "spec", "settle", corner, record),
                                   ["time", name])
             time = columns["time"]
             axis = axes[0] if fast else axes[1]
-            settle = settling_time(time, columns[name], step, SETTLE_STEP)
+            window = time <= step + spacing
+            settle = settling_time(time[window], columns[name][window], step, SETTLE_STEP)
             before, after = (2e-6, 15e-6) if fast else (20e-6, 250e-6)
             shown = (time > step - before) & (time < step + after)
             style = "-" if label.endswith("X") else ":"
@@ -101,7 +103,7 @@ def plot_settle(build, run, out):
         axis.set_xlabel("time after the step (us)")
         axis.legend(fontsize=7, title="2 % settling", title_fontsize=7)
     axes[0].set_ylabel("amplifier output (V)")
-    figure.suptitle(f"Step to the next pixel, settle testbench, {run}", fontsize=9)
+    figure.suptitle(f"First step, edge to centre, settle testbench, {run}", fontsize=9)
     save(figure, os.path.join(out, "plot_settle.png"), run)
 
 

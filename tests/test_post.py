@@ -44,12 +44,12 @@ def settle_cases(case):
 def test_settle_known_answer(tmp_path):
     code, figures = post(tmp_path, "post_settle.py", settle_cases("good"), None)
     assert code == 0
-    # 2 % band of a single pole: tau ln 50
-    assert figures["fast_us"] == pytest.approx([3.912] * 2, rel=0.03)
-    assert figures["slow_us"] == pytest.approx([78.24] * 2, rel=0.03)
+    # 2 % band of a single pole: tau ln 50, four steps on each of two outputs
+    assert figures["fast_us"] == pytest.approx([3.912] * 8, rel=0.03)
+    assert figures["slow_us"] == pytest.approx([78.24] * 8, rel=0.03)
 
 
-@pytest.mark.parametrize("case", ["tiny", "wrong_sign"])
+@pytest.mark.parametrize("case", ["tiny", "wrong_sign", "third_reversed", "short"])
 def test_settle_dead_fails(tmp_path, case):
     code, figures = post(tmp_path, "post_settle.py", settle_cases(case), None)
     assert code != 0

@@ -27,13 +27,18 @@ def write(name, header, rows):
             out.write(" ".join(f"{value:.9g}" for value in row) + "\n")
 
 
-def settle_records(scale=1.0):
-    """Single-pole steps of +STEP: fast tau 1 us at 20 us, slow tau 20 us at 30 us."""
+def settle_records(scale=1.0, directions=(1, 1, -1, -1)):
+    """Single-pole steps of STEP in the given directions, fast tau 1 us every 60 us from
+    20 us, slow tau 20 us every 450 us from 30 us."""
     records = {}
-    for name, stop, grid, t_step, tau in (("fast", 45e-6, 0.05e-6, 20e-6, 1e-6),
-                                          ("slow", 290e-6, 0.25e-6, 30e-6, 20e-6)):
-        time = np.arange(0, stop + 1e-12, grid)
-        value = 0.9 - STEP + scale * STEP * (1 - np.exp(-(time - t_step) / tau)) * (time >= t_step)
+    for name, first, spacing, grid, tau in (("fast", 20e-6, 60e-6, 0.1e-6, 1e-6),
+                                            ("slow", 30e-6, 450e-6, 1e-6, 20e-6)):
+        time = np.arange(0, first + len(directions) * spacing + 1e-12, grid)
+        value = np.full_like(time, 0.9 - STEP)
+        for index, direction in enumerate(directions):
+            t_step = first + index * spacing
+            after = time >= t_step
+            value[after] += scale * direction * STEP * (1 - np.exp(-(time[after] - t_step) / tau))
         outputs = ["axfx", "ayfy"] if name == "fast" else ["axsx", "aysy"]
         records[name] = (["time", *outputs], [[now, level, level] for now, level in zip(time, value)])
     return records
@@ -136,6 +141,10 @@ def main():
     for case, scale in (("good", 1.0), ("tiny", 1e-5), ("wrong_sign", -1.0)):
         for name, record in settle_records(scale).items():
             write(f"settle_{name}_{case}.dat", *record)
+    for name, record in settle_records(directions=(1, 1, 1, -1)).items():
+        write(f"settle_{name}_third_reversed.dat", *record)
+    for name, (header, rows) in settle_records().items():
+        write(f"settle_{name}_short.dat", header, rows[:len(rows) * 9 // 10])
     write("startup_good.dat", *startup_record())
     write("startup_dead.dat", *startup_record(dead=("fast", "slow")))
     write("startup_slow_dead.dat", *startup_record(dead=("slow",)))
