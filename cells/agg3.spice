@@ -2,24 +2,62 @@
 
 .subckt agg3 V0 V1 V2 S0 S1 S2 OUT FB DRIVE GATE VCN VCP VBD VDD VSS
 
-* input pairs
+* input pairs, each finger stacked with its own drain cascode
 * 61 um2 gives 0.43 mV Vth sigma a device. W/L 12, the least that keeps the lit pair below IC 0.1
 * at 580 nA, gives the most Vgs to a dark pair and so the most headroom to its cascodes at 70 C.
-XP0 DP0 V0 S0 VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
-XM0 DM0 FB S0 VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
-XP1 DP1 V1 S1 VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
-XM1 DM1 FB S1 VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
-XP2 DP2 V2 S2 VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
-XM2 DM2 FB S2 VSS sky130_fd_pr__nfet_01v8 w=27 l=2.25 ad=7.83 as=7.83 pd=54.58 ps=54.58
-
-* drain cascodes
-* W/L 10 stays in weak inversion, so its Vgs tracks the pair's and the pair Vds holds steady from 50 pA to 300 nA
-XCP0 MIR VCN DP0 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCM0 OUT VCN DM0 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCP1 MIR VCN DP1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCM1 OUT VCN DM1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCP2 MIR VCN DP2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCM2 OUT VCN DM2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Each device is four 6.75/2.25 fingers, and each finger drives a 2.5/1 cascode drawn beside it.
+* The drain node then stays inside its stack: a shared drain net routed through the array
+* held about 55 fF, and with 50 pA a dark device it made a slow pole that the fast and slow
+* steps overshot on. The cascodes together are W/L 10, which stays in weak inversion, so
+* their Vgs tracks the pair's and the pair Vds holds steady from 50 pA to 300 nA.
+XP0A DP0A V0 S0 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCP0A MIR VCN DP0A VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XP0B DP0B V0 S0 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCP0B MIR VCN DP0B VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XP0C DP0C V0 S0 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCP0C MIR VCN DP0C VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XP0D DP0D V0 S0 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCP0D MIR VCN DP0D VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM0A DM0A FB S0 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCM0A OUT VCN DM0A VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM0B DM0B FB S0 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCM0B OUT VCN DM0B VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM0C DM0C FB S0 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCM0C OUT VCN DM0C VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM0D DM0D FB S0 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCM0D OUT VCN DM0D VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XP1A DP1A V1 S1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCP1A MIR VCN DP1A VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XP1B DP1B V1 S1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCP1B MIR VCN DP1B VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XP1C DP1C V1 S1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCP1C MIR VCN DP1C VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XP1D DP1D V1 S1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCP1D MIR VCN DP1D VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM1A DM1A FB S1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCM1A OUT VCN DM1A VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM1B DM1B FB S1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCM1B OUT VCN DM1B VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM1C DM1C FB S1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCM1C OUT VCN DM1C VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM1D DM1D FB S1 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCM1D OUT VCN DM1D VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XP2A DP2A V2 S2 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCP2A MIR VCN DP2A VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XP2B DP2B V2 S2 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCP2B MIR VCN DP2B VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XP2C DP2C V2 S2 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCP2C MIR VCN DP2C VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XP2D DP2D V2 S2 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCP2D MIR VCN DP2D VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM2A DM2A FB S2 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCM2A OUT VCN DM2A VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM2B DM2B FB S2 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCM2B OUT VCN DM2B VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM2C DM2C FB S2 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCM2C OUT VCN DM2C VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XM2D DM2D FB S2 VSS sky130_fd_pr__nfet_01v8 w=6.75 l=2.25 ad=1.96 as=1.96 pd=14.08 ps=14.08
+XCM2D OUT VCN DM2D VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * summing mirror
 * 204 um2 holds the Vth sigma to 0.41 mV a device, half the mismatch power of the old 102 um2
@@ -70,11 +108,14 @@ XCD MIR MIRC sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRZ1 MIRC MIRR VSS sky130_fd_pr__res_high_po_0p35 l=55
 XRZ2 MIRR VDD VSS sky130_fd_pr__res_high_po_0p35 l=55
 
-* output capacitor
-* The bootstrapped amplifier input turns into a negative conductance near its own closed-loop
-* bandwidth (0.6 MHz fast), just under this loop's crossover. 0.51 pF brings the crossover
-* down to 0.7 MHz and holds 53.6 degrees at 500 nA on the drawn core (ff), where 0.39 pF gave
-* 51.3 degrees. The fast step then settles in 9.5 us (ff, drawn), against 8.8 us with 0.39 pF.
-XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* output capacitor with its damping resistor
+* 0.29 pF keeps the fast step quick. The bootstrapped amplifier input turns into a negative
+* conductance near its own closed-loop bandwidth, under this loop's crossover at 500 nA. About
+* 160 kOhm in series makes the capacitor a positive conductance there (about 1 uS at 0.8 MHz)
+* and adds about 5 degrees at 500 nA, while at 50 nA it is still a plain capacitance.
+XCO OUT OZ sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XRO1 OZ OZ1 VSS sky130_fd_pr__res_high_po_0p35 l=55
+XRO2 OZ1 OZ2 VSS sky130_fd_pr__res_high_po_0p35 l=55
+XRO3 OZ2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=55
 
 .ends agg3

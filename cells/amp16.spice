@@ -72,10 +72,11 @@ XM7E OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 * Cc returns to the cascode source S1 rather than to X (indirect compensation).
 * This removes the right-half-plane zero and lifts the output pole, which a
 * 2.5 pF converter load on 46 uS of stage-2 gm would otherwise hold near 2.6 MHz.
-* 0.45 pF sets GBW near 10 MHz with 2.25 uA in each input device. The pair's
-* gate-to-tail charge pulls INP along on a 0.75 pF source and costs about 3 dB
-* of loop gain near crossover, which the smaller Cc gives back.
-XCC S1 OUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* 0.65 pF sets GBW near 7 MHz with 2.25 uA in each input device. On a 1 MOhm
+* source the pair's gate-to-tail charge pulls INP along and takes about 3 dB of
+* loop gain off near crossover, but at 500 nA the network holds INP and the
+* gain stays: 0.45 pF left 46 degrees there (ss, 1.62 V, low passives).
+XCC S1 OUT sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 .ends amp16_core
 
 * Gain network
@@ -100,10 +101,12 @@ XR15 F14 INN VSS sky130_fd_pr__res_high_po_0p35 l=120
 XR16 INN VREF VSS sky130_fd_pr__res_high_po_0p35 l=120
 
 * lead capacitor
-* 50 fF across the 15 feedback units cancels the pole that INN's gate and
-* resistor capacitance make with the 112 kOhm divider (11 degrees at tt)
+* 72 fF across the 15 feedback units cancels the pole that INN's gate and
+* resistor capacitance make with the 112 kOhm divider. With INP held by the
+* network at 500 nA, INN carries more of the pair's gate-to-tail charge, and
+* 50 fF gave 5 degrees less margin there.
 * Its top plate is the tap, so the bottom plate's charge to the substrate loads OUT.
-XCF INN OUT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCF INN OUT sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .ends amp16_gain
 
 * Amplifier with its gain network

@@ -6,7 +6,7 @@ from devices import (LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET3_LABEL, MET4, 
 
 # device sizes: total w, l (um) and fingers
 PAIR = dict(w=27, l=2.25, fingers=4)
-CASCODE_N = dict(w=10, l=1, fingers=2)
+CASCODE_N = dict(w=10, l=1, fingers=4)
 MIRROR = dict(w=120, l=1.7, fingers=8)
 CASCODE_P = dict(w=4, l=0.5, fingers=2)
 BUFFER_PAIR = dict(w=20, l=1, fingers=2)
@@ -21,7 +21,8 @@ REPLICA = dict(w=27, l=2.25, fingers=4)
 REPLICA_CASCODE = dict(w=1.4, l=4, fingers=1)
 LADDER_L = 50
 ZERO_L = 55
-OUT_CAP = dict(w=16, l=16)
+OUT_ZERO_UNITS = 3
+OUT_CAP = dict(w=12, l=12)
 NODE_CAP = dict(w=12, l=12)
 
 # networks: taps, tails, output, minus gates, side of the spines
@@ -34,13 +35,13 @@ PORTS = "VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX FBX CY FBY IBC IBD VDD VSS
 # spine order outward from the array, X nets on the left and Y nets on the right
 # A key NET/TAG is a second spine of NET. VSS/N are shields, tied along the bottom.
 SPINES_LEFT = ["VSS", "VLADL", "VLADH", "NLOW", "NHIGH", "VSS/1", "VMID", "VSS/2",
-               "COL0", "COL1", "COL2", "X.DP0", "X.DM0", "X.DP1", "X.DM1", "X.DP2", "X.DM2",
+               "COL0", "COL1", "COL2",
                "FBX", "CX", "X.DL", "X.GATE", "X.TAILB", "X.XA", "X.XB", "X.MIR", "X.MIRC",
-               "VDD/X", "VSS/3"]
+               "VDD/X", "X.OZ", "VSS/3"]
 SPINES_RIGHT = ["VDD", "VCN", "IBC", "IBD", "NB", "SR", "VSS/4",
-                "ROW0", "ROW1", "ROW2", "Y.DP0", "Y.DM0", "Y.DP1", "Y.DM1", "Y.DP2", "Y.DM2",
+                "ROW0", "ROW1", "ROW2",
                 "FBY", "CY", "Y.DL", "Y.GATE", "Y.TAILB", "Y.XA", "Y.XB", "Y.MIR", "Y.MIRC",
-                "VDD/Y", "VSS/5"]
+                "VDD/Y", "Y.OZ", "VSS/5"]
 
 TRACK_PITCH = 0.6
 SPINE_PITCH = 0.8
@@ -78,13 +79,61 @@ class Finger:
         self.l = size["l"]
         self.drain, self.gate, self.source = drain, gate, source
 
+    @property
+    def gates(self):
+        return (self.gate,)
+
+    def width(self):
+        return 2 * 0.3 + self.l
+
 
 def fingers(size, drain, gate, source):
     return [Finger(size, drain, gate, source) for _ in range(size["fingers"])]
 
 
+class Stack:
+    """A pair finger with its drain cascode finger beside it, joined by a short met1 bridge."""
+
+    def __init__(self, pair, cascode):
+        self.pair, self.cascode = pair, cascode
+        self.w, self.l = pair.w, pair.l
+
+    @property
+    def source(self):
+        return self.pair.source
+
+    @property
+    def drain(self):
+        return self.cascode.drain
+
+    @property
+    def gates(self):
+        return (self.pair.gate, self.cascode.gate)
+
+    def width(self):
+        return 2 * 0.3 + self.pair.l + FINGER_GAP + 2 * 0.3 + self.cascode.l
+
+
 def dummy(finger, rail):
     return Finger(dict(w=finger.w, l=finger.l, fingers=1), rail, rail, rail)
+
+
+def stack(x, y, unit):
+    """Draw a Stack at (x, y); returns the pins that leave it (tail, cascode drain, gates)."""
+    pair, cascode = unit.pair, unit.cascode
+    pins, width = mosfet(x, y, pair.w, pair.l, "", pair.gate, pair.source)
+    x_cascode = x + width + FINGER_GAP
+    more, _ = mosfet(x_cascode, y, cascode.w, cascode.l, cascode.drain, cascode.gate, "")
+    inner = [pin for pin in pins + more if pin.net == ""]
+
+    # the pair's drain column and the cascode's source column, both under met1, bridged
+    for pin, w in zip(inner, (pair.w, cascode.w)):
+        cuts = column(y + 0.06, y + w - 0.06, 0.17, 0.34)
+        vias = column(cuts[0] - 0.085, cuts[-1] + 0.085, 0.17, 0.36)
+        box(MET1, pin.x - 0.13, vias[0] - 0.145, pin.x + 0.13, vias[-1] + 0.145)
+        low, high = vias[0] - 0.145, vias[-1] + 0.145
+    box(MET1, inner[0].x - 0.13, low, inner[1].x + 0.13, high)
+    return [pin for pin in pins + more if pin.net != ""]
 
 
 def common_centroid(half):
@@ -102,7 +151,7 @@ class Row:
     def width(self):
         if self.kind == "res":
             return LADDER_L + 4.16
-        return sum(2 * 0.3 + unit.l + FINGER_GAP for unit in self.units) - FINGER_GAP
+        return sum(unit.width() + FINGER_GAP for unit in self.units) - FINGER_GAP
 
 
 channels = []   # (name, [(net, y)]) filled as rows are placed
@@ -126,7 +175,8 @@ def place_row(row, y, x0, x_left, x_right):
     # gather the nets of each channel
     bottom_nets, top_nets = [], []
     for unit in row.units:
-        for net, side in ((unit.source, "bottom"), (unit.drain, "bottom"), (unit.gate, "top")):
+        for net, side in ((unit.source, "bottom"), (unit.drain, "bottom"),
+                          *((gate, "top") for gate in unit.gates)):
             target = bottom_nets if side == "bottom" else top_nets
             if net not in target:
                 target.append(net)
@@ -144,6 +194,10 @@ def place_row(row, y, x0, x_left, x_right):
     tap_strip("n" if ptype else "p", x_left, x_right, y - 1.135)
     height = max(unit.w for unit in row.units)
     for unit in row.units:
+        if isinstance(unit, Stack):
+            pins += stack(x, y, unit)
+            x += unit.width() + FINGER_GAP
+            continue
         more, width = mosfet(x, y, unit.w, unit.l, unit.drain, unit.gate, unit.source)
         pins += more
         x += width + FINGER_GAP
@@ -191,13 +245,15 @@ plates = []       # (spine key, y, x) met4 straps from a spine to a capacitor pl
 
 
 def pair_row(axis, pattern):
+    """Stacks of a pattern, each finger with its own cascode to the mirror (P) or OUT (M)."""
     net = NETWORKS[axis]
     units = []
     for token in pattern.split():
         side, index = token[0], int(token[1])
-        drain = f"{axis}.D{side}{index}"
         gate = net["taps"][index] if side == "P" else net["fb"]
-        units += [Finger(PAIR, drain, gate, net["tails"][index])]
+        top = f"{axis}.MIR" if side == "P" else net["out"]
+        pair = Finger(PAIR, "", gate, net["tails"][index])
+        units.append(Stack(pair, Finger(CASCODE_N, top, "VCN", "")))
     return units
 
 
@@ -223,7 +279,7 @@ def build():
                  + fingers(BIAS_N0, "NB", "NB", "VSS")
                  + fingers(BIAS_N1, "SR", "NB", "VSS"), "VSS")
 
-    # input pairs: ABBA within each pair, X rows outside, Y rows inside
+    # input pairs with their cascodes: ABBA within each pair, X rows outside, Y rows inside
     half = "P0 M0 M0 P0 P1 M1 M1 P1 P2 M2 M2 P2"
     mirrored = " ".join(half.split()[::-1])
     pairs = [
@@ -232,14 +288,6 @@ def build():
         Row("pairs2", "nmos", pair_row("Y", mirrored), "VSS"),
         Row("pairs3", "nmos", pair_row("X", mirrored), "VSS"),
     ]
-
-    # drain cascodes
-    cascodes = []
-    for axis, net in NETWORKS.items():
-        for index in range(3):
-            cascodes.append(Finger(CASCODE_N, f"{axis}.MIR", "VCN", f"{axis}.DP{index}"))
-            cascodes.append(Finger(CASCODE_N, net["out"], "VCN", f"{axis}.DM{index}"))
-    cascode_n = Row("cascode_n", "nmos", common_centroid(cascodes), "VSS")
 
     # active diode loads, each axis on its own side
     load = Row("load", "nmos", [
@@ -276,7 +324,7 @@ def build():
                  + fingers(BIAS_P, "NB", "IBC", "VDD") + fingers(BUFFER_BIAS, "IBD", "IBD", "VDD"), "VDD")
 
     # substrate region, then the two lvt wells, then the VDD well
-    p_box = region("p", [ladder, bias_n] + pairs + [cascode_n, load], 0.0)
+    p_box = region("p", [ladder, bias_n] + pairs + [load], 0.0)
     ring_contact("VSS", p_box, -1)
     n_rows = [cascode_p] + mirrors + [tails, bias_p]
     n_width = max(row.width() for row in n_rows)
@@ -329,8 +377,22 @@ def place_outside(spine_x, y):
         plates.append((f"{axis}.MIR", y + NODE_CAP["l"] / 2, middle))
         y_out = y + NODE_CAP["l"] + 3.0
         tab, middle = capacitor(cap_x, y_out, OUT_CAP["w"], OUT_CAP["l"], side)
-        plates.append((f"VSS/{3 if side < 0 else 5}", y_out + 0.5, tab))
+        plates.append((f"{axis}.OZ", y_out + 0.5, tab))
         plates.append((net["out"], y_out + OUT_CAP["l"] / 2, middle))
+
+        # output capacitor's damping resistors above the zero resistors, in series
+        # from the bottom plate's spine to the shield, joined head to head in turn
+        y_damp = y + ZERO_L + 2 * 2.08 + 3.0
+        xs = [edge + side * (2.0 + 2.2 * index) for index in range(OUT_ZERO_UNITS)]
+        heads = [resistor_up(x, y_damp, ZERO_L) for x in xs]
+        connections.append((f"{axis}.OZ", heads[0][0][-2], xs[0], "via1"))
+        for index in range(OUT_ZERO_UNITS - 1):
+            end = (index + 1) % 2
+            joint = heads[index][end][len(heads[index][end]) // 2]
+            box(MET1, min(xs[index], xs[index + 1]) - 0.13, joint - 0.13,
+                max(xs[index], xs[index + 1]) + 0.13, joint + 0.13)
+        last = heads[-1][OUT_ZERO_UNITS % 2]
+        connections.append((f"VSS/{3 if side < 0 else 5}", last[1], xs[-1], "via1"))
 
 
 def spine_keys():
@@ -342,7 +404,8 @@ def spine_keys():
         uses.setdefault(key, set()).update({-1, -2})
     for number, (key, *_) in enumerate(connections + plates):
         uses.setdefault(key, set()).update({-10 - 2 * number, -11 - 2 * number})
-    outside = [f"{axis}.MIRC" for axis in NETWORKS] + [f"VDD/{axis}" for axis in NETWORKS]
+    outside = [f"{axis}.{node}" for axis in NETWORKS for node in ("MIRC", "OZ")]
+    outside += [f"VDD/{axis}" for axis in NETWORKS]
     for key in SPINES_LEFT + SPINES_RIGHT:
         if key.startswith("VSS/") or key in outside:
             uses.setdefault(key, set()).update({-1, -2})

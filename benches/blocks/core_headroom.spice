@@ -34,7 +34,8 @@ XCORE VLADL VLADH COL0 COL1 COL2 ROW0 ROW1 ROW2 CX CX CY CY IBC IBD VDD 0 core
 .control
 set noaskquit
 * margin is |Vds| - |Vdsat| of each device in the X network, checked against 50 mV
-* device_index counts xp0 xm0 xp1 xm1 xp2 xm2 xcp0 xcm0 xcp1 xcm1 xcp2 xcm2 xma xmb xca xcb,
+* device_index counts xp0a xm0a xp1a xm1a xp2a xm2a xcp0a xcm0a xcp1a xcm1a xcp2a xcm2a (finger A
+* of each pair device and its cascode) xma xmb xca xcb,
 * then the active diode's xdp1 xdp2a xdn1 xdn2 xdt1, from 0
 let supplies = vector(2)
 let supplies[0] = 1.62
@@ -90,18 +91,18 @@ while s < 2
         op
         * collect the margins of the X network
         let margins = vector(21)
-        let margins[0] = @m.xcore.xagx.xp0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xp0.msky130_fd_pr__nfet_01v8[vdsat]
-        let margins[1] = @m.xcore.xagx.xm0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xm0.msky130_fd_pr__nfet_01v8[vdsat]
-        let margins[2] = @m.xcore.xagx.xp1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xp1.msky130_fd_pr__nfet_01v8[vdsat]
-        let margins[3] = @m.xcore.xagx.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-        let margins[4] = @m.xcore.xagx.xp2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xp2.msky130_fd_pr__nfet_01v8[vdsat]
-        let margins[5] = @m.xcore.xagx.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-        let margins[6] = @m.xcore.xagx.xcp0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcp0.msky130_fd_pr__nfet_01v8[vdsat]
-        let margins[7] = @m.xcore.xagx.xcm0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcm0.msky130_fd_pr__nfet_01v8[vdsat]
-        let margins[8] = @m.xcore.xagx.xcp1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcp1.msky130_fd_pr__nfet_01v8[vdsat]
-        let margins[9] = @m.xcore.xagx.xcm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcm1.msky130_fd_pr__nfet_01v8[vdsat]
-        let margins[10] = @m.xcore.xagx.xcp2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcp2.msky130_fd_pr__nfet_01v8[vdsat]
-        let margins[11] = @m.xcore.xagx.xcm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcm2.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[0] = @m.xcore.xagx.xp0a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xp0a.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[1] = @m.xcore.xagx.xm0a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xm0a.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[2] = @m.xcore.xagx.xp1a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xp1a.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[3] = @m.xcore.xagx.xm1a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[4] = @m.xcore.xagx.xp2a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xp2a.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[5] = @m.xcore.xagx.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[6] = @m.xcore.xagx.xcp0a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcp0a.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[7] = @m.xcore.xagx.xcm0a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcm0a.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[8] = @m.xcore.xagx.xcp1a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcp1a.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[9] = @m.xcore.xagx.xcm1a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcm1a.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[10] = @m.xcore.xagx.xcp2a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcp2a.msky130_fd_pr__nfet_01v8[vdsat]
+        let margins[11] = @m.xcore.xagx.xcm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xagx.xcm2a.msky130_fd_pr__nfet_01v8[vdsat]
         let margins[12] = abs(@m.xcore.xagx.xma.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xma.msky130_fd_pr__pfet_01v8[vdsat])
         let margins[13] = abs(@m.xcore.xagx.xmb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xmb.msky130_fd_pr__pfet_01v8[vdsat])
         let margins[14] = abs(@m.xcore.xagx.xca.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xagx.xca.msky130_fd_pr__pfet_01v8[vdsat])
