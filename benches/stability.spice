@@ -218,10 +218,12 @@ else
   echo "stability: $&solved of $&count slow spots solved"
 end
 
-* amplifiers at beta 1/16, both speeds, converter load on and off
-* The spot sets the amplifier input: column 0, centred, column 2, at 50 nA and,
-* in fast bias, at 500 nA, where the network holds CX hardest near the
-* amplifier's own crossover.
+* amplifiers at beta 1/16, both ends of both ranges
+* The spot sets the amplifier input: column 0, centred, column 2. At the top of
+* the fast range the network holds CX hardest near the amplifier's own crossover.
+* The converter load is on and off at 50 nA, and on at the other ends, where
+* it was the worse of the two at every corner and crossing tried. The sweep
+* starts at 1 kHz, where the loop gain is still over 30 dB.
 alter VPX acmag = 0
 alter IPX acmag = 0
 alter VPY acmag = 0
@@ -230,10 +232,15 @@ foreach speed 1 0
   if $speed = 1
     set currents = ( 50e-9 500e-9 )
   else
-    set currents = ( 50e-9 )
+    set currents = ( 2e-9 50e-9 )
   end
   foreach current $currents
-    foreach load 1 0
+    if $current = 50e-9
+      set loads = ( 1 0 )
+    else
+      set loads = ( 1 )
+    end
+    foreach load $loads
       foreach column 0 1 2
         if $speed = 1
           alter VSPEED dc = $supply
@@ -263,11 +270,11 @@ foreach speed 1 0
         * voltage injection, then current injection
         alter VPA acmag = 1
         alter IPA acmag = 0
-        ac dec 40 1 1g
+        ac dec 40 1k 1g
         set voltage_run = $curplot
         alter VPA acmag = 0
         alter IPA acmag = 1
-        ac dec 40 1 1g
+        ac dec 40 1k 1g
 
         * return ratio from the two injections
         let tv = -{$voltage_run}.v(innf)/{$voltage_run}.v(inng)
