@@ -75,13 +75,12 @@ plots:
 	$(PYTHON) doc/plots.py build/signoff/channel $(if $(RUN),--run "$(RUN)")
 
 # crossings of the ranges, outside CI
-# Each block's shortest testbench runs once at each crossing, and the loop
-# testbench of the channel with them. Logs go to build/crossings. The settle and
-# stability testbenches then run on the drawn blocks at every corner of
-# signoff/crossings.toml, into build/crossings/drawn.
+# The settle and stability testbenches run on the drawn blocks at every corner of
+# signoff/crossings.toml, into build/crossings/drawn. Each block's shortest
+# testbench then runs once at each crossing, with its log in build/crossings.
 CROSSINGS := ff_low_supply ss_high_supply ss_hot ff_passives_high ss_passives_low
 CROSSING_BENCHES := core_headroom core_diode amp_loop bias_currents mux_settle dac_convert comp_noise
-CROSSING_DECKS := $(foreach b,$(CROSSING_BENCHES),benches/blocks/$(b).spice) benches/stability.spice
+CROSSING_DECKS := $(foreach b,$(CROSSING_BENCHES),benches/blocks/$(b).spice)
 DRAWN_CROSSINGS := $(shell sed -n 's/^name = "\([a-z_]*_[0-9]v[0-9]*_[0-9]*c\)"$$/\1/p' signoff/crossings.toml | paste -sd, -)
 
 crossings: benches/core_spots.inc layout
