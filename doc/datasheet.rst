@@ -157,8 +157,10 @@ Electrical characteristics
 Each figure is the worst over the testbench's own cases at one corner, and Min, Typ and
 Max are taken over the three sign-off corners: tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 70 C, resistors and capacitors low). Typ
-is the tt figure. Unless a row says otherwise, every figure comes from run M, the final
-clean-clone ``.ci/run``, with the aggregation core, the amplifiers and the DAC extracted
+is the tt figure. For settling and both phase margins the worst column is taken over the
+sign-off corners and the twenty crossings of ``signoff/crossings.toml`` (``make
+crossings``), and the crossing is named. Unless a row says otherwise, every figure comes
+from run N, the final clean-clone ``.ci/run``, with the aggregation core, the amplifiers and the DAC extracted
 by Magic (capacitance only) and the bias block, mux and comparator simulated from their
 schematics, all on transistors and with nominal devices except the offset rows. The
 sign-off tool's own table calls this netlist "schematic", because not every block is drawn. The testbench is
@@ -177,147 +179,147 @@ named in the last column.
      - Testbench, source
    * - Centroid error, fast mode, 50 and 500 nA, a spot on one pixel or split across two
      - 1.69
-     - 1.69
+     - 2.67
      - 3.64
      - % of pitch
      - at most 8
-     - channel, run M, extracted blocks
+     - channel, run N, extracted blocks
    * - Code against the ideal quantisation of the sampled amplifier output
-     - 0.47
-     - 0.52
-     - 0.60
+     - 0.50
+     - 0.50
+     - 0.61
      - LSB
      - at most 1
-     - channel, run M, extracted blocks
+     - channel, run N, extracted blocks
    * - Centroid error, slow mode, 2 nA, static
-     - 0.58
-     - 1.58
-     - 4.02
+     - 0.59
+     - 1.90
+     - 4.83
      - % of pitch
      - none set
-     - stability, run M, extracted blocks
-   * - Settling to 2 % of a step to the next pixel, fast mode, 50 nA (over 10 us at ss, 1.62 V, 70 C and ff, 1.98 V, 70 C, both with high passives)
-     - 8.36
-     - 8.72
-     - 9.48
+     - stability, run N, extracted blocks
+   * - Settling to 2 % of a step to the next pixel, both directions, fast mode, 50 nA
+     - 7.94
+     - 7.95
+     - 9.55
      - us
      - at most 10
-     - settle, run M, extracted blocks
-   * - Settling to 2 %, slow mode, 2 nA (over 200 us at ss, 1.62 V, 70 C, high passives)
-     - 161.4
-     - 166.3
-     - 175.3
+     - settle, run N, extracted blocks; Max at ss, 1.62 V, 70 C, high passives (crossings)
+   * - Settling to 2 %, both directions, slow mode, 2 nA
+     - 146.2
+     - 153.7
+     - 178.8
      - us
      - at most 200
-     - settle, run M, extracted blocks
-   * - Centroid loop phase margin, 2 to 500 nA, both axes (49.5 for X at 500 nA at ss, 1.62 V, 0 C, low passives)
-     - 52.6
-     - 53.2
+     - settle, run N, extracted blocks; Max at ss, 1.62 V, 70 C, high passives (crossings)
+   * - Centroid loop phase margin, both ends of both ranges, both axes
      - 53.7
+     - 56.3
+     - 56.6
      - deg
      - at least 50
-     - stability, run M, extracted blocks
-   * - Amplifier phase margin at a gain of 16, with and without the converter load, 50 nA spot (lower at 500 nA in fast bias, under 50 at ss with low passives)
-     - 62.6
-     - 64.4
+     - stability, run N, extracted blocks; Min at ss, 1.98 V, 0 C, low passives, 50 nA slow (crossings)
+   * - Amplifier phase margin in the channel at a gain of 16, with and without the converter load, 50 and 500 nA in fast bias, 2 and 50 nA in slow
+     - 57.1
+     - 66.1
      - 66.5
      - deg
      - at least 50
-     - stability, run M, extracted amplifier
+     - stability, run N, extracted amplifier; Min at ss, 1.62 V, 70 C, low passives, 500 nA fast (crossings)
    * - Start-up from the supply ramp, fast mode, 50 nA
-     - 55.9
-     - 55.9
-     - 56.0
+     - 53.5
+     - 53.6
+     - 53.8
      - us
      - at most 100
-     - startup, run M, extracted blocks, spot on pixel (0,0)
+     - startup, run N, extracted blocks, spot on pixel (0,0)
    * - Start-up from the supply ramp, slow mode, 2 nA
-     - 374.7
-     - 499.9
-     - 619.1
+     - 265.9
+     - 357.8
+     - 413.0
      - us
      - at most 2000
-     - startup, run M, extracted blocks, spot on pixel (2,2)
+     - startup, run N, extracted blocks, spot on pixel (2,2)
    * - Systematic offset at the ladder, centred spot, 50 nA
      - -0.031
      - 0.021
-     - 0.079
+     - 0.080
      - mV
      - none set
-     - stability, run M, extracted blocks
+     - stability, run N, extracted blocks
    * - Loop noise at the network output, 50 nA, 1 Hz to 100 MHz (an estimate from .noise)
-     - 189
-     - 213
-     - 245
+     - 247
+     - 271
+     - 301
      - uV rms
      - none set
-     - stability, run M, extracted blocks
+     - stability, run N, extracted blocks
    * - Offset sigma before trim, largest of the six single-pixel positions, 30 samples
-     - 1.62
-     - 1.66
-     - 1.71
+     - 1.44
+     - 1.46
+     - 1.48
      - mV
      - at most 2
-     - offset, run M, extracted blocks
+     - offset, run N, extracted blocks
    * - Offset 3 sigma after a zero calibration, worst edge position, 30 samples
-     - 2.44
-     - 2.45
-     - 2.45
+     - 2.34
+     - 2.35
+     - 2.35
      - mV
      - none set
-     - offset, run M, extracted blocks
+     - offset, run N, extracted blocks
    * - Supply power, fast mode, logic included
      - 
-     - 115.2
+     - 115.1
      - 
      - uW
      - below 170
-     - power, run M, extracted blocks
+     - power, run N, extracted blocks
    * - Supply power, slow mode, logic included (composed, see the note)
      - 
      - 18.1
      - 
      - uW
      - below 25 (stretch)
-     - power, run M, extracted blocks
+     - power, run N, extracted blocks
    * - DNL, worst of 5 mismatch samples
      - 0.157
      - 0.219
      - 0.251
      - LSB
      - at most 0.5
-     - linearity, run M, model
+     - linearity, run N, model
    * - SNDR, +-0.9 pitch at 1 kHz, 50 nA, worst of 5 mismatch samples
-     - 30.9
-     - 32.1
-     - 33.2
+     - 31.2
+     - 32.4
+     - 33.6
      - dB
      - at least 44 (stretch), missed
-     - linearity, run M, model
+     - linearity, run N, model
    * - SNDR as above, 500 nA
-     - 33.3
-     - 34.7
-     - 36.1
+     - 35.4
+     - 36.9
+     - 37.9
      - dB
      - none set
-     - linearity, run M, model
+     - linearity, run N, model
    * - Comparator input noise (an estimate from .noise), worst sample
      - 143
      - 146
      - 280
      - uV rms
      - none set
-     - linearity, run M, schematic comparator
+     - linearity, run N, schematic comparator
    * - Model against the transistors on fast settling time
-     - 1.7
-     - 3.5
-     - 6.0
+     - 13.3
+     - 14.2
+     - 14.2
      - %
      - at most 15
-     - model, run M, model and extracted blocks
+     - model, run N, model and extracted blocks
 
 Power is given at tt alone, as the specification asks. Of the fast-mode power, the analog
-channel draws 111.7 uW and the controller with its pin buffers 3.5 uW, and the references
+channel draws 111.7 uW and the controller with its pin buffers 3.45 uW, and the references
 and ladder ends deliver a net -0.01 uW. The two active diodes draw about 25 uA of it in
 fast mode.
 
@@ -396,7 +398,7 @@ CLK 15 of the third slot (29.4 us after the first slot starts in fast mode, 749 
 slow mode) and for Y one slot later.
 
 VALID marks the order of the slots only, not the settling of the analog chain. After
-power-up, wait the start-up time in the table (56 us in fast mode at 50 nA, 612 us in
+power-up, wait the start-up time in the table (54 us in fast mode at 50 nA, 413 us in
 slow mode at 2 nA) before you use a code. After the spot moves, a code taken within the
 settling time reflects a position still on its way. In fast mode the settling time
 (under 10 us) is shorter than the 20 us between two conversions of one axis, so the
@@ -413,8 +415,8 @@ the controller loads the pin while it synchronises the reset and the first slot 
 in the pin's mode. A change of SPEED while the channel runs is synchronised by two
 flip-flops and takes effect at the next slot boundary, which in slow mode can be up to
 250 us later. The bias switches at that boundary, which kicks each network's output by
-up to 80 mV at the ladder for about 13 us (block testbench core_diode), and the first code
-of each axis in the new mode is not flagged VALID.
+up to 92 mV at the ladder (block testbench core_diode, schematic, ff). It is back within
+0.1 mV 100 us later, and the first code of each axis in the new mode is not flagged VALID.
 
 Offset and zero calibration
 ---------------------------
@@ -424,7 +426,7 @@ networks and both amplifiers with a 50 nA spot on each diagonal pixel and adds t
 comparator's trip point divided by the amplifier gain, so it gives each of the six
 single-pixel positions an offset referred to the ladder (15 mV a pitch, so 1 mV is
 6.7 % of pitch). The table gives 3 sigma of each position over the 30 mismatch samples
-of run M, before any calibration and after a zero calibration.
+of run N, before any calibration and after a zero calibration.
 
 The zero calibration that the table assumes is the usual one at the system level. With
 the spot on the centre pixel, you store each axis's reading as its zero and subtract it
@@ -443,71 +445,69 @@ the edge positions keep what differs between their offset and the centre's.
      - Y row 1
      - Y row 2
    * - before trim, tt
-     - 3.18
-     - 2.93
-     - 3.18
-     - 3.00
-     - 2.76
-     - 2.46
+     - 2.75
+     - 2.07
+     - 2.43
+     - 2.97
+     - 2.95
+     - 2.52
    * - before trim, ss
-     - 3.12
-     - 2.86
-     - 3.13
+     - 2.73
+     - 2.05
+     - 2.39
      - 2.91
-     - 2.66
-     - 2.34
+     - 2.86
+     - 2.45
    * - before trim, ff
-     - 3.27
+     - 2.81
+     - 2.12
+     - 2.49
+     - 3.03
      - 3.04
-     - 3.27
-     - 3.08
-     - 2.83
-     - 2.55
+     - 2.59
    * - after the zero calibration, tt
-     - 2.24
+     - 2.35
      - 0
-     - 2.00
-     - 2.29
+     - 2.18
+     - 2.32
      - 0
-     - 2.45
+     - 2.11
    * - after the zero calibration, ss
-     - 2.25
+     - 2.35
      - 0
-     - 2.00
-     - 2.30
+     - 2.19
+     - 2.33
      - 0
-     - 2.45
+     - 2.11
    * - after the zero calibration, ff
-     - 2.24
+     - 2.34
      - 0
-     - 2.00
-     - 2.28
+     - 2.18
+     - 2.31
      - 0
-     - 2.44
+     - 2.10
 
 Before trim, the sign-off figure is the signed offset of largest magnitude among the six
-positions of each sample, and its 3 sigma is 4.98 mV at tt, 4.86 mV at ss and 5.11 mV at
-ff (sigma 1.66, 1.62 and 1.71 mV, against the 2 mV limit). Most of what remains after the
+positions of each sample, and its 3 sigma is 4.37 mV at tt, 4.33 mV at ss and 4.43 mV at
+ff (sigma 1.46, 1.44 and 1.48 mV, against the 2 mV limit). Most of what remains after the
 zero calibration is each pair's own mismatch weighted by its share of the current, which
 differs between positions, so the calibration removes the amplifier's and comparator's
-share and little else: 2.45 mV (16 % of pitch) at 3 sigma remains at the worst edge. If
+share and little else: 2.35 mV (16 % of pitch) at 3 sigma remains at the worst edge. If
 your system needs less, calibrate each axis at all three single-pixel positions and
 correct each reading by the offset interpolated at its code. Sample n of the offset
 testbench uses the same seed at every corner, which is why the calibrated figures barely
 change between corners.
 
 With 30 samples the figure's standard error is about 13 %, and it moves by that much
-when the draws change. Run J, with the amplifier's schematic still carrying its ps2dn
-junction, gave 1.38 mV at tt. The junction's instance draws random numbers of its own, and without it
-every later device gets other draws. On the same build with the amplifier from its
-schematic, the figure was 1.63 mV at tt without the instance and 1.42 mV with it, nothing
-else changed (``signoff sim`` on a local copy of ``channel.toml``).
+when the draws change. Run M gave 1.71 mV at ff on the core before its pair fingers were
+stacked with their cascodes. The stacked core has more device instances, so every device
+takes other draws, and the fall to 1.48 mV was not separated from that.
 
 Plots
 -----
 
 Every plot below was written by ``doc/plots.py`` from the finished build folder of run
-M (``python3 doc/plots.py build/signoff/channel --run "run M"``), and each names its run
+N (``python3 doc/plots.py build/signoff/channel --run "run N"``), and each names its run
 in its title. The PNG files are generated and committed with that script.
 
 .. figure:: plot_codes.png
@@ -515,14 +515,14 @@ in its title. The PNG files are generated and committed with that script.
 
    Code against the intensity-weighted spot position for the eleven spots of the channel
    testbench, both axes, 50 nA, at tt, ss and ff, and the distance of each code from the
-   ideal in % of pitch (run M, extracted blocks).
+   ideal in % of pitch (run N, extracted blocks).
 
 .. figure:: plot_settle.png
    :alt: fast and slow settling waveforms
 
    Amplifier output after the spot steps from an edge pixel to the centre, fast mode at
    50 nA and slow mode at 2 nA, with the converter held in track on the axis, at each
-   corner. The legend gives each 2 % settling time (settle testbench, run M, extracted
+   corner. The legend gives each 2 % settling time (settle testbench, run N, extracted
    blocks).
 
 .. figure:: plot_loop_margin.png
@@ -531,20 +531,20 @@ in its title. The PNG files are generated and committed with that script.
    Worst phase margin of the two centroid loops at each end of each range, with the
    spot on an edge or the centre pixel, fast bias (filled) and slow bias (open). Each
    loop is loaded by its amplifier, and the X loop also by the converter in track
-   (stability testbench, run M, extracted blocks).
+   (stability testbench, run N, extracted blocks).
 
 .. figure:: plot_offset.png
    :alt: offset histograms before and after a zero calibration
 
    Offsets of the six single-pixel positions over 30 mismatch samples at each corner,
    before trim, and of the four edge positions after a zero calibration with the spot
-   centred (offset testbench, run M, extracted blocks).
+   centred (offset testbench, run N, extracted blocks).
 
 .. figure:: plot_dnl.png
    :alt: DNL against code on the model
 
    DNL of codes 1 to 254 on the model, with the DAC weights and comparator noise of each
-   of the 5 mismatch samples at each corner (linearity testbench, run M, model).
+   of the 5 mismatch samples at each corner (linearity testbench, run N, model).
 
 Layout
 ------
@@ -565,15 +565,15 @@ Every channel figure above is simulated with the three drawn blocks extracted by
      - Area (um2)
      - Wiring (fF)
    * - core
-     - Both networks with their active diodes, input pairs ABBA in four rows, the ladder in common centroid, spines shielded between X and Y
-     - 148.7 x 279.7
-     - 41 600
-     - 2482
+     - Both networks with their active diodes, input pairs ABBA in four rows with each finger stacked on its own cascode finger, the ladder in common centroid, spines shielded between X and Y
+     - 144.4 x 251.6
+     - 36 338
+     - 2291
    * - amp16
      - Input pair ABBA with dummies in an isolated p-well over deep n-well, cascodes, mirror and second stage beside it, Cc and the lead capacitor as one MIM each, the 16 gain units interleaved in one row between dummies
      - 110.0 x 129.0
      - 14 181
-     - 856
+     - 868
    * - sar_dac
      - 256 unit MIMs in a 16 x 16 common-centroid array inside a ring of dummy units, the top plate over the array above a grounded met2 shield, switches and drivers in bit slices below
      - 73.7 x 143.5
@@ -598,15 +598,15 @@ plate.
      - Unit
      - Limit
    * - Amplifier loop phase margin, beta 1/16, converter in track, fast bias
-     - 65.5
-     - 68.3
-     - 69.6
+     - 72.4
+     - 75.6
+     - 77.2
      - deg
      - at least 50
    * - The same, slow bias
-     - 65.1
-     - 66.7
-     - 68.7
+     - 71.1
+     - 72.6
+     - 74.5
      - deg
      - at least 50
    * - Closed-loop DC gain against 16, fast bias
@@ -635,7 +635,7 @@ plate.
      - none set
 
 The amplifier figures come from ``signoff/amp16.toml`` and the DAC figures from
-``signoff/sar_dac.toml`` in run M. The gain error follows the loop gain (about -1/T at
+``signoff/sar_dac.toml`` in run N. The gain error follows the loop gain (about -1/T at
 66.5 dB) and the input pair's offset moving with the common mode, which is why it turns
 positive at ss in fast bias. The extracted amplifier carries no well junctions as devices,
 because Magic extracts none. Their zero-bias charge is kept as wiring capacitance (160 fF
@@ -645,7 +645,7 @@ most 0.5 degrees.
 .. figure:: core_layout.png
    :alt: layout of the aggregation core
 
-   The aggregation core, 148.7 by 279.7 um (written by ``layout/picture.py`` from the GDS
+   The aggregation core, 144.4 by 251.6 um (written by ``layout/picture.py`` from the GDS
    of ``make layout``).
 
 .. figure:: amp16_layout.png
@@ -664,13 +664,12 @@ Open items
 ----------
 
 Every row of the specification is met on the three drawn blocks at the sign-off corners,
-and ``signoff/pending`` is empty. Three rows are missed at crossings that those corners do
-not run: fast settling at ss, 1.62 V, 70 C and at ff, 1.98 V, 70 C, slow settling at ss,
-1.62 V, 70 C (both with high passives), and the amplifier's and the X centroid loop's
-margins at 500 nA at ss with low passives. The SNDR on the model misses its stretch target of 44 dB (30.9 dB at ff and
-50 nA), because the noise at the amplifier output is about 1 LSB at the converter. The
-fast step settles in 9.48 us and the loop keeps 52.6 degrees at ff, which meet their limits
-but not the 8.5 us and 55 degrees aimed. The offset sigma of 1.71 mV at ff meets its limit
-of 2 mV but not the 1.6 mV aimed. The core's devices keep 32.6 mV over saturation at 2 nA
-and 70 C against the 50 mV aimed (block testbench core_headroom, schematic core,
-``make crossings``).
+and ``signoff/pending`` is empty. Settling and both phase margins are also met at the
+twenty crossings of ``signoff/crossings.toml``. The SNDR on the model misses its stretch
+target of 44 dB (31.2 dB at ff and 50 nA), because the noise at the amplifier output is
+about 1 LSB at the converter. At the crossings the fast step settles in 9.55 us, the loop
+keeps 53.7 degrees and the amplifier 57.1 degrees, which meet their limits but not the
+8.5 us, 55 degrees and 60 degrees aimed. The model agrees with the transistors' fast
+settling within 14.2 %, close to its 15 % limit. The core's devices keep 36.4 mV over
+saturation at 2 nA and 70 C against the 50 mV aimed (block testbench core_headroom,
+schematic core, ``make crossings``).

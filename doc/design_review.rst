@@ -237,110 +237,105 @@ named, and "run J" is the final clean-clone ``.ci/run`` on the drawn core.
      - moderate
      - Fault 6 joins one gain unit's terminal to its neighbour's node in ``layout/amp16.py``, and fault 7 joins one unit of bit 6 to bit 5's bottom-plate line in ``layout/sar_dac.py``. Both rebuild the layout.
      - amp16.toml: gain_unit_joined caught by LVS. sar_dac.toml: bit6_unit_on_bit5 caught by LVS (run M).
+   * - R39
+     - Settling and 500 nA margins missed at crossings outside the sign-off corners.
+     - moderate
+     - Pair fingers stacked on cascodes, damped 0.29 pF output capacitor, Cc 0.65 pF, 72 fF lead.
+     - crossings.toml rows. make crossings: 9.55 us, 178.8 us, 53.7, 57.1 deg.
 
 Testbench times
 ---------------
 
-Each testbench's time alone is one run at one corner on one thread (``signoff sim`` or
-ngspice on the sign-off's own deck, with little else on the machine), and its time in
-run G is the median wall time of its runs in that clean-clone ``.ci/run``, where the
-sign-off ran sixteen runs at once. CPU minutes are runs times the time alone.
+Each testbench's time alone is one run at one corner on one thread with little else on
+the machine. The channel, stability and settle times were taken on the host of run N,
+and the others on the earlier host of runs G to M, which was two to three times as fast
+(the channel testbench's two runs at tt took 6.3 minutes there). Its
+time in run N is the median wall time of its runs in that clean-clone ``.ci/run``, where
+the sign-off ran sixteen runs at once and the crossings two more beside them. CPU minutes
+are runs times the time alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Minutes a run alone
-     - Minutes a run in run G
+     - Minutes a run in run N
      - Runs
      - CPU minutes
    * - channel
-     - 8.2 (tt, 500 nA, beside one other run)
-     - 18.6
+     - 16.5 (tt, 50 and 500 nA side by side)
+     - 42.5
      - 6
-     - 49
+     - 99
    * - stability
-     - 1.0
-     - 5.2
-     - 3
-     - 3
-   * - settle
-     - 0.8 (ff, 200 ns maximum step, beside other runs)
-     - 3.1
-     - 3
-     - 2.5
+     - 3.9 (tt)
+     - 11.6
+     - 3, and 2 in crossings.toml
+     - 19.5
+   * - settle (two decks)
+     - 1.8 (tt)
+     - 5.1
+     - 3, and 2 in crossings.toml
+     - 9
    * - startup
-     - 1.4 (tt, beside two other runs)
-     - 3.3
+     - 1.4 (tt, beside two other runs, earlier host)
+     - 6.5
      - 3
      - at most 4
    * - offset
-     - 0.35 a sample (ff)
-     - 0.8
+     - 0.35 a sample (ff, earlier host)
+     - 2.1
      - 90
      - 32
    * - linearity
-     - 1.0 a sample (tt, beside one other run), 0.35 before its ten-period record
-     - 0.7, before its ten-period record
+     - 1.0 a sample (tt, beside one other run, earlier host)
+     - 6.3
      - 15, and 15 more for the planted DAC fault
      - 30
    * - power
-     - 8.5 (four runs side by side; the fast kit-cell run is the longest, 505 s of CPU)
-     - 9.5
+     - 8.5 (four runs side by side, earlier host)
+     - 13.8
      - 1
      - 13
    * - model
-     - 0.25 (drawn core, beside one other run)
-     - 0.8
+     - 0.25 (beside one other run, earlier host)
+     - 2.3
      - 3
      - 0.75
    * - logic
-     - 0.7
-     - 1.0
+     - 0.7 (earlier host)
+     - 2.6
      - 1, and 1 more for the planted logic fault
      - 1.4
    * - flow
-     - 4.7
-     - 5.4
+     - 4.7 (earlier host)
+     - 8.5
      - 1
      - 4.7
    * - core.toml (DRC, LVS, extraction, core bench, faults)
-     - 0.5 in all
+     - 0.5 in all (earlier host)
      - 0.5
      - 1
      - 0.5
    * - amp16.toml (DRC, LVS, extraction, six AC runs, fault 6)
-     - 0.2 in all
+     - 0.2 in all (earlier host)
      - 0.3
      - 1
      - 0.2
    * - sar_dac.toml (DRC, LVS, extraction, three charge runs, fault 7)
-     - 0.2 in all
+     - 0.2 in all (earlier host)
      - 0.3
      - 1
      - 0.2
 
-Run M, the final clean-clone ``.ci/run`` with the core, the amplifier and the DAC drawn,
-took 25.2 minutes: 19.7 for the specification rows of ``channel.toml``, 4.5 for its
-three faults, and its figures equal those of run L, the run before it with the same
-testbenches, which took 21.2 minutes: 16.8 for the specification rows of ``channel.toml``, 3.6 for its three
-faults (the DAC fault now redraws the layout and extracts it again), under half a minute
-for each of ``amp16.toml``, ``core.toml`` and ``sar_dac.toml``, and under a minute for the
-build and pytest. The channel testbench on the extracted amplifier and DAC took 6.3
-minutes at tt for its two runs (``signoff sim``, little else on the machine), so the
-extraction did not slow it past its share. Run J, the final
-clean-clone ``.ci/run`` with the active diodes, the bootstrapped amplifier and the
-redrawn core, took 21.7 minutes: 17.3 for the specification rows of
-``channel.toml``, 3.8 for its three faults, and under a minute for the build,
-``core.toml`` and pytest. Its per-testbench times were not taken, so the columns above
-are from run G and the single runs named, except the linearity row, whose ten-period
-record now takes about a minute a sample. Run G, the clean-clone ``.ci/run`` of commit 3efeff9, took 22.8 minutes, and run H, of
-commit 6a509f8 with the same testbenches, 20.8 minutes. Run G spent 21.5 minutes on the
-specification rows of ``channel.toml``, 0.8 for its two faults, and under a minute for
-the build, ``core.toml`` and pytest. The run before it (run F, the same testbenches with
-the linearity testbench twice as long, eight runs at once) took 28.5 minutes, because the
-six channel runs held six of the eight slots for 13 minutes and the power testbench, whose
-kit-cell run is the longest serial run of CI, started only at 16.8 minutes. With sixteen
-runs at once it started at 12.2 minutes. On this machine, whose kind is given two cores
-but whose ``nproc`` gives 8, eight copies of one offset sample side by side gave 4.6 times
-the work of one alone, and twelve gave 5.2 times.
+Run N, the clean-clone ``.ci/run`` of commit dd931f4, took 56.8 minutes: 46.3 for the
+specification rows of ``channel.toml``, 8.9 for its three faults, under half a minute for
+each of ``amp16.toml``, ``core.toml`` and ``sar_dac.toml``, and under a minute for the
+build and pytest. ``crossings.toml`` ran beside them and took 16.3 minutes. The six
+channel runs set the time, and on this host they alone need about 100 CPU minutes of the
+roughly 290 that CI asks. Run M, of the core before its fingers were stacked, took 25.2
+minutes on the earlier host. On the host of run N a channel run of that core took 16.5
+minutes at tt and one of the stacked core 17.1 (two ``signoff sim`` runs side by side,
+each of two runs), so CI's time has grown with the host rather than with the design. The
+channel testbench exceeds the 5 minutes a run that the plan allows, and CI exceeds its
+30 minutes on a host as slow as this one.

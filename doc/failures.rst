@@ -40,7 +40,19 @@ Fast settling on the drawn core
 
    1. The output capacitor cut from 0.51 to 0.39 pF: 10.19 us, from 10.8 us, with 54.5 degrees of loop margin at tt.
    2. Quiet routes for the mirror and mirror-cascode nodes (previous entry), then for the photocurrent tails as well (tail wiring 45.6 to 39.3 fF): 10.47 us and 10.53 us. The response rose faster and overshot more. Not kept.
-   3. The output capacitor cut to 0.29 pF (12 x 12 um): 9.59 us, with 52.4 degrees of loop margin at tt, 52.5 at ss and 53.0 at ff (stability). 0.34 pF gave 9.88 us and 53.4 degrees. This is the design as built: the margin is above its 50 degree limit but under the 55 degrees aimed.
+   3. The output capacitor cut to 0.29 pF (12 x 12 um): 9.59 us, with 52.4 degrees of loop margin at tt, 52.5 at ss and 53.0 at ff (stability). 0.34 pF gave 9.88 us and 53.4 degrees. This was the design until the entry below: the margin was above its 50 degree limit but under the 55 degrees aimed.
+
+Settling and margins at the crossings
+   The sign-off corners pair ss with 0 C and ff with low passives, so no sign-off run combined 70 C with high passives, or ss with low passives. At those crossings the drawn blocks missed three rows (probe decks of the settle and stability testbenches, ``signoff sim``): fast settling 10.4 to 10.8 us at ss, 1.62 V, 70 C and 10.4 us at ff, 1.98 V, 70 C (high passives), slow settling 203.8 us at ss, 1.62 V, 70 C, and at 500 nA the X loop 49.5 deg and the amplifier 46.4 to 46.7 deg at ss with low passives. The settle testbench had read 188.9 us for the slow step there, because its record ended 260 us after the step while the output still crept; its slow windows are now 450 us long, and the spot now moves both ways.
+
+   Three causes were found. Each pair device's drain net ran on its own spine and tracks through the array and held about 55 fF. With about 50 pA on a dark device in slow mode and 1.5 nA in fast mode, its cascode's source made a pole near 50 us and 1.8 us, and the steps overshot by up to 7 % and 14 % and settled on its decay (40 fF added to each drain node of the schematic core moved the slow step from 142 to 180 us and the fast one by 0.8 us). The amplifier had been compensated on the amp16 testbench's 1 MOhm source, on which the pair's gate-to-tail charge takes 3 dB of loop gain off near crossover, while at 500 nA the network holds INP and the gain stays. The 0.51 pF output capacitor held the loop margin at 500 nA and slowed the step. Attempts (probe decks, drawn blocks):
+
+   1. The output capacitor cut to 0.39 and 0.29 pF: fast 9.96 and 9.22 us at ss, 1.62 V, 70 C, slow 190 and 175 us, but the X loop fell to 47.3 and 45.5 deg and the amplifier to 45.4 and 44.2 deg. Not kept alone.
+   2. The amplifier alone: Cc 0.65 pF raised its margin at 500 nA to 53.7 deg and the loop's to 53.2 deg; five fast bias units in place of eight gave 51.2 and 52.7 deg. Settling moved by under 0.2 us.
+   3. A res_high_po resistor in series with the output capacitor (schematic core): 52, 105 and 157 kOhm raised the loop margin at 500 nA by 2.0, 3.7 and 5.1 deg and left settling unchanged.
+   4. Each pair finger stacked with its own cascode finger beside it, so that the drain node stays inside the stack (1.4 fF of wiring): the rising steps took 9.4 and 9.6 us against 10.3 and 10.8 us and the slow steps 157 and 167 us, but the falling steps slowed to 10.2 us. Their overshoot had masked the lag of the tail that goes dark, whose recovery goes as C_t n U_T / I_dark.
+
+   The combination is built: stacked fingers, 0.29 pF with about 160 kOhm in series, Cc 0.65 pF, and the lead capacitor raised from 50 to 72 fF, which gave the amplifier 5 deg at 500 nA for 0.13 us of fast settling (98 fF gave 10 deg for 0.27 us, and five fast bias units with the rest 6 deg for 0.27 us). Over the twenty crossings of ``signoff/crossings.toml`` (``make crossings``) fast settling is at most 9.55 us and slow settling 178.8 us (ss, 1.62 V, 70 C), the loop keeps 53.7 deg (ss with low passives, 1.98 V, 0 C) and the amplifier 57.1 deg (ss with low passives, 1.62 V, 70 C). The model's settling agreement fell from 6.0 to 14.2 %, within its 15 % limit, and its fit error is 15.6 to 18.4 % (model, tt, ss and ff). Stacked fingers with a plain 0.29 pF capacitor and the old amplifier gave 14.2 % at tt as well, so the change came with the stacks. Its cause was not found, and the model is unchanged.
 
 Channel offset over six positions
    Taken as the signed largest of the six single-pixel positions, the offset sigma over 30 samples is 2.14 mV at ff on the drawn core with 0.29 pF outputs (offset, ``signoff sim``), against 2 mV. The part common to the three positions of an axis has a sigma of 1.46 mV (X) and 1.13 mV (Y), and each position's own part about 0.45 mV, so the summing mirror and the amplifier's input pair set the figure, and both load the loop when made larger. Three attempts were made:
@@ -277,6 +289,9 @@ CI over its 30 minutes once the model, logic and flow testbenches came
    3. The power testbench ran the kit cells on into a slow slot after the fast ones. The slow kit-cell run is now a run of its own from reset, beside the fast one (power, tt: 505 s for the fast kit-cell run, 124 s for the slow one).
 
    Attempts that were not kept: the fast kit-cell run at reltol 3e-4 and 1e-3 lost the slot count again (Y code 0, and both codes 0), so it stays at 1e-4 and is the longest run of CI. One strobe a decision in the offset testbench moved the trip points by +0.6 to +1.25 mV at TOP, because the kick of the first strobe stays on the floating input, so the second strobe is kept. Removing the channel testbench's strobe breakpoints cut its time points by 16 % (13 568 to 11 356 over 60 us at tt, 500 nA) with no clear change of its time, because most of its steps are spent on the logic edges of every clock. Breakpoints over the first 12 ns of each strobe in place of 24 ns saved 5 % of the run but moved many codes by 1 LSB (conv_error_lsb 0.93 against 0.49 at tt, 500 nA), so the 24 ns window is kept. The fast kit-cell run at reltol 1e-3 with trtol 1 kept its codes (logic_uw 3.42 against 3.45 uW) but saved little time (437 s against about 500 s on a shared machine), so it was not taken, and reltol 1e-3 with chgtol 1e-16 lost the count again.
+
+Channel runs past their time-out on a slower host
+   The clean-clone ``.ci/run`` of commit d044923 stopped all six channel runs at the sign-off's 30-minute time-out, in CI and here, and ended red after 53 minutes in CI. The host was two to three times slower than that of run M: the channel testbench's two runs at tt took 16.5 minutes side by side for the core before its fingers were stacked and 17.1 for the stacked core (``signoff sim``), against 6.3 minutes in run M's time. With sixteen runs at once and the crossings beside them, each channel run got under half a core. The channel testbench now has an hour a run. The crossings were then run at the lowest priority so as not to slow the channel runs, and starved: none of their four runs ended within its own 30 minutes. They now run two at a time at normal priority and end in about 16 minutes (run N, 56.8 minutes in all, green). CI's 30 minutes are not met on such a host.
 
 Start-up testbench passed a dead channel
    Both spots sat on the centre pixel, so every output's target was VREF, where the gain string holds a dead amplifier. With IBIAS at 0 the testbench read 49.8 us (fast) and 44.7 us (slow) at ff and met both rows (startup, ``signoff sim``, schematic core, a local copy of the deck). The fast spot is now on pixel (0,0) and the slow one on pixel (2,2), and ``post_startup.py`` computes each output's target from its spot (0.6972 V and 1.1028 V), checks the deck's currents against the spot and allows 10 mV. With IBIAS at 0 the outputs now end at 0.9043 V at ff (0.8999 V at tt), 0.2 V from their targets, and the post script fails. Alive, the channel starts up in 53.3 us (fast) and 265.4 us (slow) at ff, and 53.2 and 269.5 us at tt.

@@ -42,58 +42,62 @@ Three blocks are drawn: the aggregation core (`layout/core.py`), the amplifier
 `layout/picture.py`. Every channel figure below is simulated with these three extracted by
 Magic (capacitance only) and the bias block, mux and comparator as schematics, at the
 corners tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C), with nominal devices
-except the offset and linearity rows. The worst corner is named. Each figure comes from
-run M, a clean-clone `.ci/run` with an empty HOME on 2026-12-23 (25.2 minutes), which
-ended SIGNOFF PASS for `channel.toml` (every specification row, faults 2, 4 and 5 caught),
-`core.toml` (faults 1 and 3), `amp16.toml` (fault 6) and `sar_dac.toml` (fault 7).
-Figures marked schematic come from `signoff sim ... --schematic` at the corner named.
+except the offset and linearity rows. The worst corner is named. Settling and both
+margins are the worst over these corners and the twenty crossings of
+`signoff/crossings.toml` (`make crossings`), whose corner is then named in full. Each other
+figure comes from run N, a clean-clone `.ci/run` with an empty HOME on 2026-12-24 (56.8
+minutes on a host two to three times slower than that of run M), which ended SIGNOFF PASS
+for `channel.toml` (every specification row, faults 2, 4 and 5 caught), `core.toml`
+(faults 1 and 3), `amp16.toml` (fault 6), `sar_dac.toml` (fault 7) and `crossings.toml`.
+Figures marked schematic come from block testbenches on the schematic at the corner named.
 
 | Figure | Limit | Result | Testbench, worst corner |
 |---|---|---|---|
 | DRC (KLayout and Magic), LVS of the core, amplifier and DAC | 0 errors, match | 0, match | core.toml, amp16.toml, sar_dac.toml |
-| Amplifier phase margin alone, extracted, converter in track, fast and slow bias | at least 50 deg | 65.1 deg | amp16, ff slow bias |
+| Amplifier phase margin alone, extracted, converter in track, fast and slow bias | at least 50 deg | 71.1 deg | amp16, ff slow bias |
 | Amplifier closed-loop gain against 16 (no limit) | | -0.24 % | amp16, ff slow bias |
 | DAC DNL from its group charges, extracted, nominal devices | at most 0.5 LSB | 0.10 LSB | sar_dac, ff |
 | DAC top plate's parasitic capacitance against the array's (no limit) | | 0.071 | sar_dac, ff |
-| Core centroid error, DC, 50 and 500 nA | at most 8 % of pitch | 1.56 % | core, ss 500 nA |
-| Core crosstalk, the other axis moved by a step on one axis (no limit) | | 1.27 % of pitch for 50 nA, 13.5 % for 500 nA, 0 once settled | core, ff |
+| Core centroid error, DC, 50 and 500 nA | at most 8 % of pitch | 1.54 % | core, ss 500 nA |
+| Core crosstalk, the other axis moved by a step on one axis (no limit) | | 1.21 % of pitch for 50 nA (ff), 15.8 % for 500 nA (ss), 0 once settled | core |
 | Centroid error, 50 and 500 nA | at most 8 % of pitch | 3.64 % | channel, ff 50 nA |
-| Centroid error at typical | at most 8 % of pitch | 1.69 % | channel, tt |
-| Converter error against the sampled input | at most 1 LSB | 0.60 LSB | channel, ff 50 nA |
-| Fast settling, 50 nA step to the next pixel | at most 10 us (8.5 aimed) | 9.48 us, aim missed; missed at ss, 1.62 V, 70 C and ff, 1.98 V, 70 C, both with high passives | settle, ff |
-| Slow settling, 2 nA | at most 200 us (180 aimed) | 175.3 us; missed at ss, 1.62 V, 70 C with high passives | settle, ff |
-| Centroid loop phase margin, 2 to 500 nA | at least 50 deg (55 aimed) | 52.6 deg, aim missed; 49.5 deg at ss, 1.62 V, 0 C with low passives | stability, ff 500 nA |
-| Amplifier phase margin, beta 1/16, 50 nA spot | at least 50 deg (60 aimed) | 62.6 deg; lower at 500 nA in fast bias, under 50 deg at ss with low passives | stability, ff |
-| Active diode loop margin, 2 to 500 nA (no limit) | | 45.6 deg | core_diode, ss_passives_low 50 nA slow, schematic |
-| Fast start-up, 50 nA, corner pixel | at most 100 us | 56.0 us | startup, ff |
-| Slow start-up, 2 nA, corner pixel | at most 2000 us | 619.1 us | startup, ss |
-| Offset sigma before trim, largest of six positions, 30 samples | at most 2 mV (1.6 aimed) | 1.71 mV, aim missed | offset, ff (1.66 mV at tt, 1.62 mV at ss) |
-| Fast-mode supply power | below 170 uW | 115.2 uW | power, tt: analog channel 111.7 uW, controller and pin buffers 3.5 uW |
+| Centroid error at typical | at most 8 % of pitch | 2.67 % | channel, tt 50 nA |
+| Converter error against the sampled input | at most 1 LSB | 0.61 LSB | channel, ff 50 nA |
+| Fast settling, 50 nA step to the next pixel, both directions | at most 10 us (8.5 aimed) | 9.55 us, aim missed (8.64 us at the sign-off corners) | settle, ss, 1.62 V, 70 C, high passives |
+| Slow settling, 2 nA, both directions | at most 200 us (180 aimed) | 178.8 us (167.6 us at the sign-off corners) | settle, ss, 1.62 V, 70 C, high passives |
+| Centroid loop phase margin, 2 to 500 nA | at least 50 deg (55 aimed) | 53.7 deg, aim missed (55.8 deg at the sign-off corners) | stability, ss, 1.98 V, 0 C, low passives, 50 nA slow |
+| Amplifier phase margin in the channel, beta 1/16, 50 and 500 nA fast, 2 and 50 nA slow | at least 50 deg (60 aimed) | 57.1 deg, aim missed (61.8 deg at the sign-off corners) | stability, ss, 1.62 V, 70 C, low passives, 500 nA |
+| Active diode loop margin, 2 to 500 nA (no limit) | | 43.7 deg | core_diode, ss_passives_low 50 nA slow, schematic |
+| Fast start-up, 50 nA, corner pixel | at most 100 us | 53.8 us | startup, ff |
+| Slow start-up, 2 nA, corner pixel | at most 2000 us | 413.0 us | startup, ss |
+| Offset sigma before trim, largest of six positions, 30 samples | at most 2 mV (1.6 aimed) | 1.48 mV | offset, ff (1.46 mV at tt, 1.44 mV at ss) |
+| Fast-mode supply power | below 170 uW | 115.1 uW | power, tt: analog channel 111.7 uW, controller and pin buffers 3.45 uW |
 | Slow-mode power (stretch) | below 25 uW | 18.1 uW | power, tt, composed from short runs: analog track 15.1 uW, conversions 0.09 uW, controller and pin buffers 2.9 uW |
-| Model against the transistors, fast settling time | within 15 % | 6.0 % (model 8.75 us, transistors 8.25 us) | model, ss; 3.5 % at tt, 1.7 % at ff |
-| Model's AC fit error (aimed 10 %, no limit) | | 18.3 %, aim missed | model, ff |
+| Model against the transistors, fast settling time | within 15 % | 14.2 % (model 7.80 us, transistors 6.83 us) | model, tt; 13.6 % at ss, 13.3 % at ff |
+| Model's AC fit error (aimed 10 %, no limit) | | 18.4 %, aim missed | model, ff |
 | DNL on the model, 5 mismatch samples a corner | within 0.5 LSB | 0.25 LSB | linearity, ff |
-| SNDR on the model, 50 and 500 nA (stretch) | above 44 dB | 30.9 dB, missed | linearity, ff 50 nA; 33.3 dB at 500 nA |
+| SNDR on the model, 50 and 500 nA (stretch) | above 44 dB | 31.2 dB, missed | linearity, ff 50 nA; 35.4 dB at 500 nA |
 | Logic testbench: codes, order, VALID, control outputs, reset and SPEED | 0 failures, at least 1000 conversions | 0 failures in 1957 conversions | logic |
 | Outputs unknown after reset (Icarus) | 0 | 0 | logic |
 | Controller through the OpenROAD flow: violations | 0 | 0 | flow |
 | Controller: worst setup and hold slack, 5 % derate | at least 0 ns | hold 0.20 ns at worst | flow |
-| Slow-mode centroid error at 2 nA (no limit) | | 4.02 % | stability, ff |
-| Loop noise at CX, 50 nA (estimate from .noise, no limit) | | 245 uV rms | stability, ff |
-| Core saturation margin at 2 nA, 70 C (aimed, no limit) | at least 50 mV | 32.6 mV, missed | core_headroom, ff and the crossings, schematic core, `make crossings` |
+| Slow-mode centroid error at 2 nA (no limit) | | 4.83 % | stability, ff |
+| Loop noise at CX, 50 nA (estimate from .noise, no limit) | | 301 uV rms | stability, ff |
+| Core saturation margin at 2 nA, 70 C (aimed, no limit) | at least 50 mV | 36.4 mV, missed | core_headroom, ff and the crossings, schematic core, `make crossings` |
 
-On the schematic the fast step settles in 7.5 us and the loop keeps 54.9 to 56.3 degrees
-at ff, ss and tt. The drawn core's wiring raises the step's overshoot from 16 to 29 mV,
-and with it the settling time, so the drawn channel misses the two aims of 8.5 us and 55
-degrees, while it keeps both limits. A smaller output capacitor trades one aim for the
-other (design failures). The drawn amplifier costs the centroid loop another degree (53.6
-degrees in run J with its schematic). The offset figure moved from 1.38 mV in run J to
-1.71 mV, mostly with the mismatch draws: the amplifier's schematic lost its ps2dn junction
-instance, which drew random numbers of its own, and with that instance put back the same
-build gave 1.42 mV at tt against 1.63 mV without it (datasheet, offset and zero
-calibration). The SNDR misses its stretch row as the design review predicted:
-the noise at the amplifier output is about 1 LSB at the converter, and the bootstrapped
-amplifier's input raised the loop noise at CX from 150 to 250 uV rms.
+Settling is slowest at 70 C with high passives, because each subthreshold device's gm at
+a given current falls with U_T. Both margins are lowest with low passives, which leave
+the least capacitance on each network output: the loop's at 50 nA in slow mode, the
+amplifier's at 500 nA in fast mode. Each pair finger is stacked with its own cascode
+finger, so the node between them carries almost no wiring and adds no slow pole, and the
+0.29 pF output capacitor has about 160 kOhm of res_high_po in series, whose zero lifts
+the loop's margin at 500 nA without slowing the step (design failures). The drawn channel
+meets these four limits at all twenty crossings but misses the aims of 8.5 us, 55 degrees
+and 60 degrees there. The offset sigma fell from 1.71 mV in run M to 1.48 mV with the
+stacked core. Its pair and cascode fingers are separate instances now, so every device
+takes other mismatch draws, and the cause of the fall was not separated. The SNDR misses
+its stretch row as the design review predicted: the noise at the amplifier output is
+about 1 LSB at the converter, and the loop noise at CX is 301 uV rms at ff.
 
 The power testbench (`benches/power.py`) is four transistor runs side by side. The fast
 figure is the sum of two: the analog channel with the extracted blocks and the controller
@@ -110,15 +114,16 @@ which counts 389 times, and the fast slots give that of a converting clock, whic
 cells' slot count. The fast kit-cell run is the longest, about 8 minutes at reltol 1e-4,
 and the others end within it.
 
-Every row is met at the three sign-off corners, and `signoff/pending` is empty. Three rows
-are missed at crossings that these corners do not run: fast settling (ss, 1.62 V, 70 C and
-ff, 1.98 V, 70 C, high passives), slow settling (ss, 1.62 V, 70 C, high passives), and the
-amplifier and X loop margins at 500 nA (ss, low passives). The design failures
-(`doc/failures.rst`) record every attempt, the aims missed included. Bench times and CPU
-minutes are in the design-review table (`doc/design_review.rst`). The crossings in
-`doc/crossings.rst` give each block's shortest testbench at the five crossings of the
-ranges; the active diode, headroom, amplifier and loop testbenches were run there again
-with the present core and amplifier.
+Every row is met at the three sign-off corners, and `signoff/pending` is empty. Both
+settling rows and both margin rows are also met at the twenty crossings of supply,
+temperature, process and passives in `signoff/crossings.toml`. CI runs that file's four
+rows at the corners that bound them (both settling rows at 70 C with high passives, both
+margin rows at ss with low passives), and `make crossings` runs its testbenches at all
+twenty corners. The design failures (`doc/failures.rst`) record every attempt, the aims
+missed included. Bench times and CPU minutes are in the design-review table
+(`doc/design_review.rst`). The crossings (`doc/crossings.rst`) give the settling and
+margin figures at each of the twenty corners, and each block's shortest testbench at the
+five crossings of the ranges.
 
 ## Getting started
 
@@ -142,9 +147,10 @@ The project needs `signoff`, the sign-off tool installed on the machine. It runs
 testbench at the corners and holds each figure to the specification's limits in
 `signoff/channel.limits.toml`. It checks each drawn block's DRC, LVS and its own row on
 the extracted netlist with `signoff/core.toml` (centroid), `signoff/amp16.toml` (phase
-margin) and `signoff/sar_dac.toml` (DNL). Only its last line `SIGNOFF PASS` is a sign-off. Until the
-whole specification is built it ends `SIGNOFF OPEN`, with the open items listed in
-`signoff/pending`.
+margin) and `signoff/sar_dac.toml` (DNL), and the settling and margin rows at the
+crossings with `signoff/crossings.toml`. Only its last line `SIGNOFF PASS` is a sign-off.
+Until the whole specification is built it ends `SIGNOFF OPEN`, with the open items listed
+in `signoff/pending`.
 
 ## Ports
 
@@ -202,8 +208,8 @@ The model steps at a fixed interval (`+step_ns`). Each tail, drain node and the 
 obey a logistic equation for a fixed gate drive, which is solved exactly over the step,
 and the output node takes its minus devices' conductance into the step. The step can
 therefore be longer than the fastest node (the lit tail at 520 nA, about 9 ns) and stay
-stable. With the model testbench's tt parameters on the drawn core, a 100 ns step gave a
-fast settling time of 9.48 us against 9.49 us at 5 ns. The model testbench steps at 5 ns,
+stable. With the model testbench's tt parameters on the core as drawn before its fingers
+were stacked, a 100 ns step gave a fast settling time of 9.48 us against 9.49 us at 5 ns. The model testbench steps at 5 ns,
 the spots at 20 ns, and the SNDR records at 100 ns, where the held inputs of a noiseless
 2 ms record lay within 0.05 LSB rms of a 10 ns run at 500 nA (C_out / g about 130 ns)
 and within 0.03 LSB at 50 nA.
@@ -255,15 +261,16 @@ centroid error.
 
 | Figure (model testbench, drawn core) | tt | ss | ff |
 |---|---|---|---|
-| `fit_error_pct` | 9.51 | 9.53 | 9.35 |
-| C_d, C_m (fF) | 126, 1062 | 136, 1176 | 114, 958 |
-| `transistor_fast_us`, `model_fast_us` | 8.70, 9.49 | 8.37, 9.14 | 9.43, 10.26 |
-| `settle_agree_pct` | 9.13 | 9.23 | 8.80 |
-| `transistor_overshoot_mv`, `model_overshoot_mv` | 35.4, 24.3 | 33.7, 23.3 | 37.6, 25.9 |
+| `fit_error_pct` | 17.02 | 15.58 | 18.41 |
+| C_d, C_m (fF) | 92, 693 | 101, 836 | 82, 579 |
+| `transistor_fast_us`, `model_fast_us` | 6.83, 7.80 | 6.84, 7.77 | 7.25, 8.22 |
+| `settle_agree_pct` | 14.21 | 13.62 | 13.30 |
+| `transistor_overshoot_mv`, `model_overshoot_mv` | 31.3, 25.7 | 31.3, 26.0 | 31.7, 25.7 |
 
-These are `signoff sim signoff/channel.toml model --corner X` runs of the drawn core, and
-each took about 14 s. On the schematic core the fit error is 7.8 to 7.9 % and the
-agreement 9.5 to 9.8 %.
+These are the model runs of run N on the drawn core, each about 2.3 minutes beside the
+other runs of the sign-off. The agreement was 6.0 % at worst before the pair fingers were
+stacked with their cascodes, and the change came with the stacks (design failures). Its
+cause was not found, and the model is unchanged.
 
 The linearity testbench (`benches/linearity.py`) takes, at its corner and mismatch sample,
 the DAC's weights from the charge that each group draws from a held top plate, the top
@@ -286,12 +293,12 @@ nominal devices).
 
 | Figure (linearity testbench, drawn core, 5 samples) | tt | ss | ff |
 |---|---|---|---|
-| `dnl_lsb`, worst | 0.156 | 0.156 | 0.219 |
-| `sndr_50n_db`, worst | 33.52 | 34.46 | 32.52 |
-| `sndr_500n_db`, worst | 35.84 | 36.63 | 34.80 |
+| `dnl_lsb`, worst | 0.219 | 0.157 | 0.251 |
+| `sndr_50n_db`, worst | 32.44 | 33.61 | 31.16 |
+| `sndr_500n_db`, worst | 36.85 | 37.94 | 35.41 |
 
-These come from `signoff sim signoff/channel.toml linearity --corner tt,ss,ff --samples 5`,
-whose 15 runs took 15.3 CPU minutes, two at a time.
+These are the linearity runs of run N, each about 6.3 minutes beside the other runs of
+the sign-off.
 
 The slew rate is the design's estimate (the first stage's 4.5 uA into the 0.65 pF
 compensation capacitor, the output's 11 uA sink into the 2.5 pF converter load) and is not
@@ -300,8 +307,8 @@ step is 0.11 V/us, as is the transistors'.
 
 The model does not carry the DAC's kick on the amplifier when the mux closes, the mirror
 cascodes' nodes or the amplifier's second pole. On the fast step its overshoot is about
-two thirds of the transistors' on the drawn core, and its overshoot decays more slowly, so
-it settles 9 % later. Before the drain nodes entered the model, the fit error was 21.2 to
+four fifths of the transistors' on the drawn core, and its overshoot decays more slowly,
+so it settles 13 to 14 % later. Before the drain nodes entered the model, the fit error was 21.2 to
 21.9 %, the overshoot a third of the transistors' and the model settled 3 to 4 % early;
 the design failures give the four attempts.
 
@@ -356,6 +363,7 @@ The core's block testbenches load it with the amplifiers, bias and converter as 
 channel does (`benches/blocks/core_load.inc`). `core_diode` breaks the X active diode's
 loop at 2, 50 and 500 nA in both modes, prints its margin and the window between the
 summing node and the mirror gates, and steps SPEED at 50 nA.
-`make crossings` runs each block's shortest testbench at the five crossings of the
-corners outside CI (about 18 minutes on one thread), and `doc/crossings.rst` records
+`make crossings` runs the settle and stability testbenches on the drawn blocks at the
+twenty corners of `signoff/crossings.toml`, on every core, and then each block's shortest
+testbench at the five crossings of the ranges on one thread. `doc/crossings.rst` records
 the figures.
