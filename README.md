@@ -65,7 +65,7 @@ Figures marked schematic come from block testbenches on the schematic at the cor
 | Converter error against the sampled input | at most 1 LSB | 0.61 LSB | channel, ff 50 nA |
 | Fast settling, 50 nA step to the next pixel, both directions | at most 10 us (8.5 aimed) | 9.55 us, aim missed (8.64 us at the sign-off corners) | settle, ss, 1.62 V, 70 C, high passives |
 | Slow settling, 2 nA, both directions | at most 200 us (180 aimed) | 178.8 us (167.6 us at the sign-off corners) | settle, ss, 1.62 V, 70 C, high passives |
-| Centroid loop phase margin, 2 to 500 nA | at least 50 deg (55 aimed) | 53.7 deg, aim missed (55.8 deg at the sign-off corners) | stability, ss, 1.98 V, 0 C, low passives, 50 nA slow |
+| Centroid loop phase margin, both ends of both ranges | at least 50 deg (55 aimed) | 53.7 deg, aim missed (55.8 deg at the sign-off corners) | stability, ss, 1.98 V, 0 C, low passives, 50 nA slow |
 | Amplifier phase margin in the channel, beta 1/16, 50 and 500 nA fast, 2 and 50 nA slow | at least 50 deg (60 aimed) | 57.1 deg, aim missed (61.8 deg at the sign-off corners) | stability, ss, 1.62 V, 70 C, low passives, 500 nA |
 | Active diode loop margin, 2 to 500 nA (no limit) | | 43.7 deg | core_diode, ss_passives_low 50 nA slow, schematic |
 | Fast start-up, 50 nA, corner pixel | at most 100 us | 53.8 us | startup, ff |
