@@ -113,8 +113,8 @@ Run both sets from the project's root::
 
 The drawn set runs first, through ``signoff sim`` on every core, and writes
 its runs to ``build/crossings/drawn`` and its figures to
-``build/crossings/drawn.log``. Each of its corners costs about 2 CPU minutes of
-settling and 3.5 of stability on this machine. The block set then runs on one
+``build/crossings/drawn.log``. Each of its corners costs about 1.8 CPU minutes of
+settling and 3.9 of stability on this machine (tt, ``signoff sim``). The block set then runs on one
 thread.
 
 Bias, mux, DAC and comparator
